@@ -1,0 +1,62 @@
+import math
+
+from exsyl.route import Terminal, route
+from exsyl.stick import Stick
+
+NMOS_WIDTH = 0.74
+PMOS_WIDTH = 1.12
+LENGTH = 0.13
+PORTS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+
+
+def fingers(drive, nmos_limit, pmos_limit):
+    count = max(math.ceil(NMOS_WIDTH * drive / nmos_limit - 1e-9), math.ceil(PMOS_WIDTH * drive / pmos_limit - 1e-9))
+    return count, round(NMOS_WIDTH * drive / count, 3), round(PMOS_WIDTH * drive / count, 3)
+
+
+def frame(stick, table):
+    stick.column("left", fixed=0)
+    stick.row("vss", fixed=0)
+    stick.row("n")
+    stick.row("p")
+    stick.row("vdd", fixed=table.frame["height"])
+
+
+def stage(stick, table, name, input_net, output_net, count, nmos_width, pmos_width):
+    """One CMOS inverting stage of count fingers that share diffusion, sources on the outside."""
+    terminals = []
+    diffusions = []
+    for index in range(count + 1):
+        drain = index % 2 == 1
+        column = stick.column(f"{name}_diffusion_{index}", pin=drain and output_net in stick.ports)
+        diffusions.append(column)
+        if drain:
+            stick.add("CONT_DIF_N", output_net, (column, "n"), width=nmos_width, metal=table.frame["via1_pad_yx"][0])
+            stick.add("CONT_DIF_P", output_net, (column, "p"), width=pmos_width, metal=table.frame["via1_pad_yx"][0])
+            terminals += [Terminal(output_net, column, "n", "metal"), Terminal(output_net, column, "p", "metal")]
+        else:
+            stick.add("CONT_DIF_N", "VSS", (column, "n"), width=nmos_width)
+            stick.add("CONT_DIF_P", "VDD", (column, "p"), width=pmos_width)
+            stick.wire("ALU1", "VSS", (column, "vss"), (column, "n"))
+            stick.wire("ALU1", "VDD", (column, "p"), (column, "vdd"))
+        if index < count:
+            gate = stick.column(f"{name}_gate_{index}")
+            stick.add("NTRANS", input_net, (gate, "n"), width=nmos_width, length=LENGTH)
+            stick.add("PTRANS", input_net, (gate, "p"), width=pmos_width, length=LENGTH)
+            terminals += [Terminal(input_net, gate, "n", "poly"), Terminal(input_net, gate, "p", "poly")]
+    stick.wire("NDIF", None, (diffusions[0], "n"), (diffusions[-1], "n"), width=nmos_width)
+    stick.wire("PDIF", None, (diffusions[0], "p"), (diffusions[-1], "p"), width=pmos_width)
+    return terminals
+
+
+def inverter(drive, table):
+    stick = Stick(f"exsyl_inv_{drive}", dict(PORTS))
+    frame(stick, table)
+    count, nmos_width, pmos_width = fingers(drive, table.frame["nmos_finger_max"], table.frame["pmos_finger_max"])
+    terminals = stage(stick, table, "stage", "A", "Y", count, nmos_width, pmos_width)
+    stick.column("right")
+    stick.add("FRAME", None, ("left", "vss"), ("right", "vdd"), frame=True)
+    return route(stick, table, terminals, "n", "p")
+
+
+CELLS = {"exsyl_inv_1": lambda table: inverter(1, table)}

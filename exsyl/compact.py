@@ -1,0 +1,312 @@
+import math
+import sys
+from dataclasses import dataclass, field
+
+from exsyl import primitives
+from exsyl.tech import nm
+
+
+class CompactionError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Constraint:
+    source: int
+    target: int
+    distance: int
+    kind: str
+    rule: str | None = None
+    classes: tuple = ()
+    where: tuple = ()
+
+
+@dataclass
+class Axis:
+    name: str
+    lines: list
+    position: list
+    binding: list = field(default_factory=list)
+
+    def at(self, line):
+        return self.position[[entry.name for entry in self.lines].index(line)]
+
+
+@dataclass
+class Placement:
+    cell: str
+    x: Axis
+    y: Axis
+    shapes: list
+
+    @property
+    def width(self):
+        return self.x.position[-1]
+
+
+def _matches(key, cls):
+    return cls == key or cls.startswith(key + ":")
+
+
+class Rules:
+    def __init__(self, table):
+        self.table = table
+        self._spacing = {}
+        self._enclosure = {}
+
+    def _lookup(self, part, first, second, ordered):
+        best = None
+        for key, rule in part.items():
+            outer, inner = key.split()
+            hit = _matches(outer, first) and _matches(inner, second)
+            if not ordered:
+                hit = hit or (_matches(outer, second) and _matches(inner, first))
+            if hit:
+                value = nm(self.table.rule(rule))
+                if best is None or value > best[0]:
+                    best = (value, rule)
+        return best
+
+    def spacing(self, a, b):
+        key = (a.cls, b.cls)
+        if key not in self._spacing:
+            self._spacing[key] = self._lookup(self.table.spacing, a.cls, b.cls, False)
+        found = self._spacing[key]
+        if found and a.layer == b.layer and a.net is not None and a.net == b.net:
+            return None
+        return found
+
+    def enclosure(self, outer, inner):
+        key = (outer.cls, inner.cls)
+        if key not in self._enclosure:
+            self._enclosure[key] = self._lookup(self.table.enclosure, outer.cls, inner.cls, True)
+        return self._enclosure[key]
+
+    def half_space(self, shape):
+        found = self.spacing(shape, primitives.Shape(shape.cls, None, 0, 0, 0, 0, 0, 0, 0, 0, ""))
+        if not found:
+            return None
+        return self.table.snap_up(found[0] / 2), found[1]
+
+
+def _overlap(a0, a1, b0, b1):
+    return a0 <= b1 and b0 <= a1
+
+
+def _short(a, b, axis):
+    if a.drawn and b.drawn and a.layer == b.layer and a.net and b.net and a.net != b.net:
+        raise CompactionError(f"{a.source} and {b.source} share grid lines on {a.layer} "
+                              f"with different nets ({a.net}, {b.net})")
+
+
+def _one_diffusion(a, b, diffusions):
+    """True for gate poly and an Activ shape on one diffusion strip that the poly crosses."""
+    gate, other = (a, b) if a.layer == "GatPoly" else (b, a)
+    if gate.layer != "GatPoly" or other.layer != "Activ" or gate.c0 != gate.c1 or other.r0 != other.r1:
+        return False
+    return any(gate.r0 <= row <= gate.r1 and row == other.r0 and c0 <= gate.c0 <= c1
+               and c0 <= other.c0 and other.c1 <= c1 for row, c0, c1 in diffusions)
+
+
+def x_constraints(shapes, rules, left, right):
+    found = []
+    diffusions = [(s.r0, s.c0, s.c1) for s in shapes if s.source.startswith(("NDIF", "PDIF")) and s.r0 == s.r1]
+    for i, a in enumerate(shapes):
+        for b in shapes[i + 1:]:
+            if a.frame and b.frame:
+                continue
+            if not _overlap(a.r0, a.r1, b.r0, b.r1):
+                continue
+            if a.c1 < b.c0:
+                low, high = a, b
+            elif b.c1 < a.c0:
+                low, high = b, a
+            else:
+                _short(a, b, "x")
+                continue
+            rule = rules.spacing(low, high)
+            if rule and not _one_diffusion(low, high, diffusions):
+                found.append(Constraint(low.c1, high.c0, low.right + high.left + rule[0], "spacing",
+                                        rule[1], (low.cls, high.cls), (low.source, high.source)))
+    found += _enclosures(shapes, rules, "x")
+    for shape in shapes:
+        if shape.frame or not shape.drawn:
+            continue
+        half = rules.half_space(shape)
+        if half:
+            found.append(Constraint(left, shape.c0, shape.left + half[0], "boundary", half[1],
+                                    ("edge", shape.cls), ("cell edge", shape.source)))
+            found.append(Constraint(shape.c1, right, shape.right + half[0], "boundary", half[1],
+                                    (shape.cls, "edge"), (shape.source, "cell edge")))
+    return found
+
+
+def _enclosures(shapes, rules, axis):
+    found = []
+    for outer in shapes:
+        if not outer.frame:
+            continue
+        for inner in shapes:
+            if inner.frame:
+                continue
+            rule = rules.enclosure(outer, inner)
+            if not rule:
+                continue
+            if axis == "x":
+                low = (outer.c0, inner.c0, inner.left - outer.left + rule[0])
+                high = (inner.c1, outer.c1, inner.right - outer.right + rule[0])
+            else:
+                low = (outer.r0, inner.r0, inner.bottom - outer.bottom + rule[0])
+                high = (inner.r1, outer.r1, inner.top - outer.top + rule[0])
+            for source, target, distance in (low, high):
+                found.append(Constraint(source, target, distance, "enclosure", rule[1],
+                                        (outer.cls, inner.cls), (outer.source, inner.source)))
+    return found
+
+
+def y_constraints(shapes, rules, x, grid):
+    found = []
+    for i, a in enumerate(shapes):
+        for b in shapes[i + 1:]:
+            if a.frame and b.frame:
+                continue
+            if _overlap(a.r0, a.r1, b.r0, b.r1):
+                if _overlap(a.c0, a.c1, b.c0, b.c1):
+                    _short(a, b, "y")
+                continue
+            low, high = (a, b) if a.r1 < b.r0 else (b, a)
+            rule = rules.spacing(low, high)
+            if not rule:
+                continue
+            space = rule[0]
+            low_x = (x[low.c0] - low.left, x[low.c1] + low.right)
+            high_x = (x[high.c0] - high.left, x[high.c1] + high.right)
+            gap = max(high_x[0] - low_x[1], low_x[0] - high_x[1])
+            if gap >= space:
+                continue
+            kind = "spacing"
+            if gap > 0:
+                space = -(-math.ceil(math.sqrt(space * space - gap * gap) - 1e-6) // grid) * grid
+                kind = "oblique"
+            found.append(Constraint(low.r1, high.r0, low.top + high.bottom + space, kind, rule[1],
+                                    (low.cls, high.cls), (low.source, high.source)))
+    return found + _enclosures(shapes, rules, "y")
+
+
+def solve(cell, name, lines, constraints, pitches):
+    count = len(lines)
+    order = [Constraint(i, i + 1, 0, "order") for i in range(count - 1)]
+    constraints = constraints + order
+    fixed = {i: nm(line.fixed) for i, line in enumerate(lines) if line.fixed is not None}
+    position = [fixed.get(i, -10**9) for i in range(count)]
+    for _ in range(count * 4 + 8):
+        changed = False
+        for constraint in constraints:
+            need = position[constraint.source] + constraint.distance
+            if need > position[constraint.target] and constraint.target not in fixed:
+                position[constraint.target] = need
+                changed = True
+        for i, pitch in pitches.items():
+            snapped = -(-position[i] // pitch) * pitch
+            if snapped != position[i]:
+                position[i] = snapped
+                changed = True
+        if not changed:
+            break
+    else:
+        raise CompactionError(f"{cell}: the {name} constraints form a cycle")
+
+    axis = Axis(name, lines, position)
+    for i in range(count):
+        incoming = [c for c in constraints if c.target == i]
+        best = max(incoming, key=lambda c: position[c.source] + c.distance, default=None)
+        if i in fixed:
+            axis.binding.append(("fixed", None))
+        elif best is None:
+            axis.binding.append(("free", None))
+        elif position[best.source] + best.distance < position[i]:
+            axis.binding.append(("aligned", best))
+        else:
+            axis.binding.append(("rule", best))
+
+    for constraint in constraints:
+        if constraint.target in fixed and position[constraint.source] + constraint.distance > position[constraint.target]:
+            raise CompactionError(_overflow(cell, axis, constraint))
+    return axis
+
+
+def _overflow(cell, axis, constraint):
+    need = axis.position[constraint.source] + constraint.distance
+    target = axis.lines[constraint.target]
+    chain = []
+    line, step = constraint.source, constraint
+    seen = set()
+    while line not in seen:
+        seen.add(line)
+        chain.append(f"{axis.lines[step.source].name} to {axis.lines[step.target].name} by {describe(step)}")
+        kind, step = axis.binding[line]
+        if step is None:
+            break
+        line = step.source
+    return (f"{cell} does not fit its frame: {axis.name} line {target.name} is fixed at "
+            f"{axis.position[constraint.target] / 1000:.3f} um but the stick needs {need / 1000:.3f} um "
+            f"({need - axis.position[constraint.target]} nm over). Binding steps, last first: "
+            + "; ".join(chain))
+
+
+def describe(constraint):
+    if constraint is None:
+        return "nothing"
+    if constraint.kind == "order":
+        return "grid order"
+    text = f"{constraint.rule} ({constraint.kind}, {' to '.join(constraint.classes)})"
+    if constraint.where:
+        text += f" between {' and '.join(constraint.where)}"
+    return text
+
+
+def compact(stick, table):
+    element_shapes = [shape for element in stick.elements for shape in primitives.shapes(element, stick, table)]
+    rules = Rules(table)
+    frame = table.frame
+    left, right = 0, len(stick.columns) - 1
+
+    column_pitches = {i: nm(frame["track_x"]) for i, line in enumerate(stick.columns) if line.pin}
+    column_pitches[right] = nm(frame["site"])
+    x = solve(stick.name, "column", stick.columns, x_constraints(element_shapes, rules, left, right), column_pitches)
+
+    row_pitches = {i: nm(frame["track_y"]) for i, line in enumerate(stick.rows) if line.pin}
+    y = solve(stick.name, "row", stick.rows, y_constraints(element_shapes, rules, x.position, table.grid), row_pitches)
+    return Placement(stick.name, x, y, element_shapes)
+
+
+def report(placement):
+    lines = [f"{placement.cell}: width {placement.width / 1000:.3f} um"]
+    for axis in (placement.x, placement.y):
+        for line, position, (kind, constraint) in zip(axis.lines, axis.position, axis.binding):
+            if kind == "aligned":
+                text = f"aligned to the grid of its pins after {describe(constraint)} from {axis.lines[constraint.source].name}"
+            elif kind == "rule":
+                text = f"{describe(constraint)} from {axis.lines[constraint.source].name}"
+            else:
+                text = kind
+            lines.append(f"{axis.name} {line.name:8s} {position / 1000:7.3f}  {text}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    from exsyl import build, tech
+    if len(argv) != 1:
+        print("usage: python -m exsyl.compact CELL", file=sys.stderr)
+        return 2
+    try:
+        stick = build.stick(argv[0])
+        print(report(compact(stick, tech.load())))
+    except (KeyError, CompactionError, build.BuildError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

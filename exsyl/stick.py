@@ -1,0 +1,89 @@
+from dataclasses import dataclass, field
+
+
+class StickError(Exception):
+    pass
+
+
+@dataclass
+class Line:
+    name: str
+    pin: bool = False
+    fixed: float | None = None
+
+
+@dataclass
+class Element:
+    kind: str
+    net: str | None
+    points: tuple
+    width: float | None = None
+    length: float | None = None
+    metal: float | None = None
+    pin: str | None = None
+    pad: bool = False
+    frame: bool = False
+
+    @property
+    def columns(self):
+        return [point[0] for point in self.points]
+
+    @property
+    def rows(self):
+        return [point[1] for point in self.points]
+
+
+@dataclass
+class Stick:
+    """A cell on the virtual grid: named columns and rows in order, and elements on their crossings."""
+    name: str
+    ports: dict
+    columns: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    elements: list = field(default_factory=list)
+
+    def column(self, name, pin=False, fixed=None, before=None):
+        return self._add(self.columns, Line(name, pin, fixed), before)
+
+    def row(self, name, pin=False, fixed=None, before=None):
+        return self._add(self.rows, Line(name, pin, fixed), before)
+
+    def _add(self, lines, line, before):
+        if any(other.name == line.name for other in lines):
+            raise StickError(f"{self.name}: grid line {line.name!r} exists already")
+        if before is None:
+            lines.append(line)
+        else:
+            lines.insert(self.index(lines, before), line)
+        return line.name
+
+    def index(self, lines, name):
+        for position, line in enumerate(lines):
+            if line.name == name:
+                return position
+        raise StickError(f"{self.name}: no grid line {name!r}")
+
+    def column_index(self, name):
+        return self.index(self.columns, name)
+
+    def row_index(self, name):
+        return self.index(self.rows, name)
+
+    def add(self, kind, net, *points, **options):
+        for column, row in points:
+            self.column_index(column)
+            self.row_index(row)
+        element = Element(kind, net, tuple(points), **options)
+        self.elements.append(element)
+        return element
+
+    def wire(self, kind, net, *points, **options):
+        if len(points) < 2:
+            raise StickError(f"{self.name}: a {kind} wire of {net} needs two points or more")
+        for (c0, r0), (c1, r1) in zip(points, points[1:]):
+            if c0 != c1 and r0 != r1:
+                raise StickError(f"{self.name}: {kind} wire of {net} bends between grid points {c0},{r0} and {c1},{r1}")
+        return self.add(kind, net, *points, **options)
+
+    def terminals(self, kind):
+        return [element for element in self.elements if element.kind == kind]

@@ -1,0 +1,34 @@
+# Exsyl
+
+Exsyl is a library of standard cells for the IHP SG13G2 kit. Each cell family is written once in
+Python as a stick diagram on a virtual grid. The compactor places the grid lines by the kit's own
+design rules, the channel router wires the gap between the NMOS and PMOS rows, and gdstk draws the
+result on the kit's layers. The design is described in the project's plan, and the rule table in
+tech/sg13g2.rds.toml is generated from the kit's KLayout DRC deck by tech/read_deck.py.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | builds the library: GDS in build/gds and LEF in build/lef |
+| `make check` | runs the tests and `signoff run` on signoff/central.toml and signoff/exsyl.toml |
+| `make views` | rewrites the committed LEF views in lef/ from a fresh build |
+| `make table` | regenerates the rules part of tech/sg13g2.rds.toml from the kit's deck |
+| `python -m exsyl.compact CELL` | prints the constraint that sets each column and row of a cell |
+
+## Requirements
+
+The project needs the kit under $PDK_ROOT/ihp-sg13g2, Python 3.11 with the packages of
+requirements.txt, GNU make, patch, and the sign-off command `signoff`, which runs the kit's DRC and
+LVS decks, Magic, netgen and ngspice. `signoff` is the project's sign-off. Only a run whose last line
+is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in
+signoff/pending with its reason. `.ci/run` installs the packages, runs `make check` with an empty
+HOME, and prints signoff/pending.
+
+## Cells
+
+| Cell | Function | Size (um) | State |
+|---|---|---|---|
+| exsyl_inv_1 | Y = !A | 1.44 by 3.78 | drc, abutment, lvs, pex, lef and original pass in `signoff run signoff/central.toml` |
+
+The other nine cells of the plan are rows of signoff/pending until they are drawn.
