@@ -22,23 +22,27 @@ def frame(stick, table):
     stick.row("vdd", fixed=table.frame["height"])
 
 
-def stage(stick, table, name, input_net, output_net, count, nmos_width, pmos_width):
-    """One CMOS inverting stage of count fingers that share diffusion, sources on the outside."""
+def stage(stick, table, name, input_net, output_net, count, nmos_width, pmos_width, shared=None, drain_first=False):
+    """One inverting stage of count fingers that share diffusion; shared names a source column to start on."""
     terminals = []
     diffusions = []
+    strap = table.frame["via1_pad_yx"][0]
     for index in range(count + 1):
-        drain = index % 2 == 1
-        column = stick.column(f"{name}_diffusion_{index}", pin=drain and output_net in stick.ports)
-        diffusions.append(column)
-        if drain:
-            stick.add("CONT_DIF_N", output_net, (column, "n"), width=nmos_width, metal=table.frame["via1_pad_yx"][0])
-            stick.add("CONT_DIF_P", output_net, (column, "p"), width=pmos_width, metal=table.frame["via1_pad_yx"][0])
-            terminals += [Terminal(output_net, column, "n", "metal"), Terminal(output_net, column, "p", "metal")]
+        drain = (index % 2 == 1) != drain_first
+        if index == 0 and shared:
+            column = shared
         else:
-            stick.add("CONT_DIF_N", "VSS", (column, "n"), width=nmos_width)
-            stick.add("CONT_DIF_P", "VDD", (column, "p"), width=pmos_width)
-            stick.wire("ALU1", "VSS", (column, "vss"), (column, "n"))
-            stick.wire("ALU1", "VDD", (column, "p"), (column, "vdd"))
+            column = stick.column(f"{name}_diffusion_{index}", pin=output_net if drain and output_net in stick.ports else False)
+            if drain:
+                stick.add("CONT_DIF_N", output_net, (column, "n"), width=nmos_width, metal=strap)
+                stick.add("CONT_DIF_P", output_net, (column, "p"), width=pmos_width, metal=strap)
+                terminals += [Terminal(output_net, column, "n", "metal"), Terminal(output_net, column, "p", "metal")]
+            else:
+                stick.add("CONT_DIF_N", "VSS", (column, "n"), width=nmos_width)
+                stick.add("CONT_DIF_P", "VDD", (column, "p"), width=pmos_width)
+                stick.wire("ALU1", "VSS", (column, "vss"), (column, "n"))
+                stick.wire("ALU1", "VDD", (column, "p"), (column, "vdd"))
+        diffusions.append(column)
         if index < count:
             gate = stick.column(f"{name}_gate_{index}")
             stick.add("NTRANS", input_net, (gate, "n"), width=nmos_width, length=LENGTH)
@@ -46,17 +50,21 @@ def stage(stick, table, name, input_net, output_net, count, nmos_width, pmos_wid
             terminals += [Terminal(input_net, gate, "n", "poly"), Terminal(input_net, gate, "p", "poly")]
     stick.wire("NDIF", None, (diffusions[0], "n"), (diffusions[-1], "n"), width=nmos_width)
     stick.wire("PDIF", None, (diffusions[0], "p"), (diffusions[-1], "p"), width=pmos_width)
-    return terminals
+    return terminals, diffusions
 
 
-def inverter(drive, table):
-    stick = Stick(f"exsyl_inv_{drive}", dict(PORTS))
+def single_stage(name, table, count, nmos_width, pmos_width):
+    stick = Stick(name, dict(PORTS))
     frame(stick, table)
-    count, nmos_width, pmos_width = fingers(drive, table.frame["nmos_finger_max"], table.frame["pmos_finger_max"])
-    terminals = stage(stick, table, "stage", "A", "Y", count, nmos_width, pmos_width)
+    terminals, _ = stage(stick, table, "stage", "A", "Y", count, nmos_width, pmos_width)
     stick.column("right")
     stick.add("FRAME", None, ("left", "vss"), ("right", "vdd"), frame=True)
     return route(stick, table, terminals, "n", "p")
 
 
-CELLS = {"exsyl_inv_1": lambda table: inverter(1, table)}
+def inverter(drive, table):
+    limits = table.frame["nmos_finger_max"], table.frame["pmos_finger_max"]
+    return single_stage(f"exsyl_inv_{drive}", table, *fingers(drive, *limits))
+
+
+CELLS = {f"exsyl_inv_{drive}": (lambda table, drive=drive: inverter(drive, table)) for drive in (1, 3)}

@@ -1,3 +1,4 @@
+import itertools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -76,6 +77,15 @@ class Rules:
             return None
         return found
 
+    def notch(self, a, b):
+        """The spacing of two shapes of one net on one layer, which must touch or keep it to avoid a notch."""
+        if a.layer != b.layer or a.net is None or a.net != b.net:
+            return None
+        key = (a.cls, b.cls)
+        if key not in self._spacing:
+            self._spacing[key] = self._lookup(self.table.spacing, a.cls, b.cls, False)
+        return self._spacing[key]
+
     def enclosure(self, outer, inner):
         key = (outer.cls, inner.cls)
         if key not in self._enclosure:
@@ -100,7 +110,10 @@ def _short(a, b, axis):
 
 
 def _one_diffusion(a, b, diffusions):
-    """True for gate poly and an Activ shape on one diffusion strip that the poly crosses."""
+    """True for two Activ shapes on one diffusion strip, or gate poly and Activ on a strip that it crosses."""
+    if a.layer == "Activ" and b.layer == "Activ":
+        return any(a.r0 == a.r1 == b.r0 == b.r1 == row and c0 <= min(a.c0, b.c0) and max(a.c1, b.c1) <= c1
+                   for row, c0, c1 in diffusions)
     gate, other = (a, b) if a.layer == "GatPoly" else (b, a)
     if gate.layer != "GatPoly" or other.layer != "Activ" or gate.c0 != gate.c1 or other.r0 != other.r1:
         return False
@@ -108,9 +121,21 @@ def _one_diffusion(a, b, diffusions):
                and c0 <= other.c0 and other.c1 <= c1 for row, c0, c1 in diffusions)
 
 
+def _strips(shapes):
+    """Diffusion strips of each row, with strips that meet at a column joined into one."""
+    spans = sorted((s.r0, s.c0, s.c1) for s in shapes if s.source.startswith(("NDIF", "PDIF")) and s.r0 == s.r1)
+    strips = []
+    for row, c0, c1 in spans:
+        if strips and strips[-1][0] == row and c0 <= strips[-1][2]:
+            strips[-1] = (row, strips[-1][1], max(c1, strips[-1][2]))
+        else:
+            strips.append((row, c0, c1))
+    return strips
+
+
 def x_constraints(shapes, rules, left, right):
     found = []
-    diffusions = [(s.r0, s.c0, s.c1) for s in shapes if s.source.startswith(("NDIF", "PDIF")) and s.r0 == s.r1]
+    diffusions = _strips(shapes)
     for i, a in enumerate(shapes):
         for b in shapes[i + 1:]:
             if a.frame and b.frame:
@@ -186,7 +211,7 @@ def y_constraints(shapes, rules, x, grid):
                 continue
             kind = "spacing"
             if gap > 0:
-                space = -(-math.ceil(math.sqrt(space * space - gap * gap) - 1e-6) // grid) * grid
+                space = _oblique(space, gap, grid)
                 kind = "oblique"
             found.append(Constraint(low.r1, high.r0, low.top + high.bottom + space, kind, rule[1],
                                     (low.cls, high.cls), (low.source, high.source)))
@@ -265,18 +290,99 @@ def describe(constraint):
     return text
 
 
+def _pin_choices(lines):
+    """Lines to align: every line with pin True, and one line of each named group of pin lines."""
+    always = [i for i, line in enumerate(lines) if line.pin is True]
+    groups = {}
+    for i, line in enumerate(lines):
+        if isinstance(line.pin, str):
+            groups.setdefault(line.pin, []).append(i)
+    return [always + list(choice) for choice in itertools.product(*groups.values())]
+
+
+def _oblique(space, gap, grid):
+    return -(-math.ceil(math.sqrt(space * space - gap * gap) - 1e-6) // grid) * grid
+
+
+def _covered(region, rects):
+    x0, y0, x1, y1 = region
+    return any(r[0] <= x0 and r[1] <= y0 and r[2] >= x1 and r[3] >= y1 for r in rects)
+
+
+def find_notches(shapes, rules, x, y, grid):
+    """Constraints that open the gaps between shapes of one net and layer that face each other too closely."""
+    groups = {}
+    for shape in shapes:
+        if shape.drawn and not shape.frame and shape.net:
+            groups.setdefault((shape.layer, shape.net), []).append(shape)
+    found = []
+    for members in groups.values():
+        rects = [shape.rect(x, y) for shape in members]
+        for i, a in enumerate(members):
+            for j in range(i + 1, len(members)):
+                b = members[j]
+                rule = rules.notch(a, b)
+                if not rule:
+                    continue
+                space, name = rule
+                ra, rb = rects[i], rects[j]
+                gap_x = max(rb[0] - ra[2], ra[0] - rb[2])
+                gap_y = max(rb[1] - ra[3], ra[1] - rb[3])
+                if (gap_x <= 0) == (gap_y <= 0) or max(gap_x, gap_y) >= space:
+                    continue
+                if gap_y > 0:
+                    region = (max(ra[0], rb[0]), min(ra[3], rb[3]), min(ra[2], rb[2]), max(ra[1], rb[1]))
+                else:
+                    region = (min(ra[2], rb[2]), max(ra[1], rb[1]), max(ra[0], rb[0]), min(ra[3], rb[3]))
+                if _covered(region, rects):
+                    continue
+                found.append(_opening(a, b, ra, rb, gap_x, space, name, grid))
+    return [constraint for constraint in found if constraint]
+
+
+def _opening(a, b, ra, rb, gap_x, space, rule, grid):
+    rows = _overlap(a.r0, a.r1, b.r0, b.r1)
+    columns = _overlap(a.c0, a.c1, b.c0, b.c1)
+    if gap_x > 0 and rows and not columns:
+        low, high = (a, b) if ra[0] < rb[0] else (b, a)
+        return ("column", Constraint(low.c1, high.c0, low.right + high.left + space, "notch", rule,
+                                     (low.cls, high.cls), (low.source, high.source)))
+    if not rows:
+        low, high = (a, b) if a.r1 < b.r0 else (b, a)
+        need = _oblique(space, gap_x, grid) if gap_x > 0 else space
+        return ("row", Constraint(low.r1, high.r0, low.top + high.bottom + need, "notch", rule,
+                                  (low.cls, high.cls), (low.source, high.source)))
+    raise CompactionError(f"{a.source} and {b.source} leave a notch of {a.layer} that no grid line can open")
+
+
 def compact(stick, table):
     element_shapes = [shape for element in stick.elements for shape in primitives.shapes(element, stick, table)]
     rules = Rules(table)
     frame = table.frame
     left, right = 0, len(stick.columns) - 1
 
-    column_pitches = {i: nm(frame["track_x"]) for i, line in enumerate(stick.columns) if line.pin}
-    column_pitches[right] = nm(frame["site"])
-    x = solve(stick.name, "column", stick.columns, x_constraints(element_shapes, rules, left, right), column_pitches)
-
+    x_constraints_found = x_constraints(element_shapes, rules, left, right)
+    added = {"column": [], "row": []}
     row_pitches = {i: nm(frame["track_y"]) for i, line in enumerate(stick.rows) if line.pin}
-    y = solve(stick.name, "row", stick.rows, y_constraints(element_shapes, rules, x.position, table.grid), row_pitches)
+    for _ in range(len(element_shapes)):
+        x = None
+        for aligned in _pin_choices(stick.columns):
+            pitches = {i: nm(frame["track_x"]) for i in aligned}
+            pitches[right] = nm(frame["site"])
+            trial = solve(stick.name, "column", stick.columns, x_constraints_found + added["column"], pitches)
+            if x is None or trial.position[-1] < x.position[-1]:
+                x = trial
+        found = y_constraints(element_shapes, rules, x.position, table.grid)
+        y = solve(stick.name, "row", stick.rows, found + added["row"], row_pitches)
+
+        notches = [(axis, c) for axis, c in find_notches(element_shapes, rules, x.position, y.position, table.grid)
+                   if c not in added[axis]]
+        if not notches:
+            break
+        for axis, constraint in notches:
+            added[axis].append(constraint)
+    else:
+        raise CompactionError(f"{stick.name}: notches of one net remain after every pass")
     return Placement(stick.name, x, y, element_shapes)
 
 

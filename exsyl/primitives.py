@@ -7,6 +7,9 @@ from exsyl.geometry import Rect
 from exsyl.tech import nm
 
 
+CUT_LAYERS = {"Cont": "Cnt_b", "Via1": "V1_b"}
+
+
 class PrimitiveError(Exception):
     pass
 
@@ -47,8 +50,7 @@ def cut_count(table, width_um):
     return count
 
 
-def cut_offsets(table, count):
-    cut, space = nm(table.rules["Cnt_a"]), nm(table.rules["Cnt_b"])
+def cut_offsets(cut, space, count):
     span = count * cut + (count - 1) * space
     return [-span // 2 + cut // 2 + index * (cut + space) for index in range(count)], span
 
@@ -97,12 +99,18 @@ def contact_shapes(element, stick, table):
     c, r = stick.column_index(column), stick.row_index(row)
     source = _label(element)
     count = cut_count(table, element.width) if element.kind.startswith("CONT_DIF") else 1
-    offsets, span = cut_offsets(table, count)
+    classes = _classes(table, element.kind)
+    cuts = [cls for cls in classes if cls.split(":")[0] in CUT_LAYERS]
+    if len(cuts) != 1:
+        raise PrimitiveError(f"symbolic layer {element.kind} must make one cut layer, not {len(cuts)}")
+    cut = table.size(classes[cuts[0]]["width"])
+    space = nm(table.rules[CUT_LAYERS[cuts[0].split(":")[0]]])
+    offsets, span = cut_offsets(cut, space, count)
     shapes = []
     for cls, entry in _classes(table, element.kind).items():
         across = table.size(entry["width"], **_variables(element))
         extension = table.length(entry["extension"], **_variables(element))
-        if cls.split(":")[0] in ("Cont", "Via1"):
+        if cls in cuts:
             half = across // 2
             for offset in offsets:
                 shapes.append(Shape(cls, element.net, c, c, r, r, half, half, half - offset, half + offset, source))

@@ -7,8 +7,9 @@ class StickError(Exception):
 
 @dataclass
 class Line:
+    """A grid column or row; pin True aligns it to its tracks, a pin group name aligns one line of the group."""
     name: str
-    pin: bool = False
+    pin: bool | str = False
     fixed: float | None = None
 
 

@@ -1,0 +1,29 @@
+from cells.inv import fingers, frame, stage
+from exsyl.route import route
+from exsyl.stick import Stick
+
+PORTS = {"A": "input", "X": "output", "VDD": "power", "VSS": "ground"}
+INTERNAL = "net1"
+
+
+def two_stages(name, table, first, second):
+    """A buffer from two inverting stages, each given as (fingers, NMOS width, PMOS width) per finger."""
+    stick = Stick(name, dict(PORTS))
+    frame(stick, table)
+    count, nmos_width, pmos_width = first
+    terminals, columns = stage(stick, table, "first", "A", INTERNAL, count, nmos_width, pmos_width,
+                               drain_first=count % 2 == 1)
+    count, nmos_width, pmos_width = second
+    more, _ = stage(stick, table, "second", INTERNAL, "X", count, nmos_width, pmos_width, shared=columns[-1])
+    stick.column("right")
+    stick.add("FRAME", None, ("left", "vss"), ("right", "vdd"), frame=True)
+    return route(stick, table, terminals + more, "n", "p")
+
+
+def buffer(drive, table):
+    """Output stage of the kit's P/N ratio at drive times inverter 1, first stage about a third of it."""
+    limits = table.frame["nmos_finger_max"], table.frame["pmos_finger_max"]
+    return two_stages(f"exsyl_buf_{drive}", table, fingers(max(1, round(drive / 3)), *limits), fingers(drive, *limits))
+
+
+CELLS = {"exsyl_buf_6": lambda table: buffer(6, table)}

@@ -1,0 +1,105 @@
+import pytest
+
+from cells import inv
+from exsyl import build, compact, tech
+from exsyl.route import RouteError, Terminal, route
+from exsyl.stick import Stick
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tech.load()
+
+
+def channel_stick(table, ports):
+    stick = Stick("route_case", ports)
+    inv.frame(stick, table)
+    return stick
+
+
+def test_inverter_channel(table):
+    stick = build.stick("exsyl_inv_1", table)
+    kinds = {(element.kind, element.net, element.points) for element in stick.elements}
+    assert ("POLY", "A", (("stage_gate_0", "n"), ("stage_gate_0", "p"))) in kinds
+    assert ("ALU1", "Y", (("stage_diffusion_1", "n"), ("stage_diffusion_1", "p"))) in kinds
+    pad = [element for element in stick.elements if element.kind == "CONT_POLY"]
+    assert [(element.net, element.pin, element.points) for element in pad] == [("A", "A", (("pad_A", "track_0"),))]
+
+
+def test_input_pad_on_a_track(table):
+    placement = compact.compact(build.stick("exsyl_inv_1", table), table)
+    assert placement.y.at("track_0") % 420 == 0
+    assert placement.x.at("pad_A") % 480 == 0
+
+
+def trunk_rows(stick):
+    rows = {}
+    for element in stick.elements:
+        columns, lines = element.columns, element.rows
+        if len(set(lines)) == 1 and len(set(columns)) > 1:
+            rows[element.net] = lines[0]
+    return rows
+
+
+def crossing_case(table, terminals):
+    stick = channel_stick(table, {})
+    for column in ("c1", "c2", "c3", "c4"):
+        stick.column(column)
+    return route(stick, table, terminals, "n", "p")
+
+
+@pytest.mark.parametrize("upper, lower", [("P", "Q"), ("Q", "P")])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_branches_that_would_cross_get_ordered_tracks(table, upper, lower, reverse):
+    terminals = [Terminal(upper, "c1", "p", "poly"), Terminal(upper, "c3", "p", "poly"),
+                 Terminal(lower, "c2", "n", "poly"), Terminal(lower, "c4", "n", "poly")]
+    stick = crossing_case(table, terminals[::-1] if reverse else terminals)
+    rows = trunk_rows(stick)
+    assert rows == {upper: "track_0", lower: "track_1"}
+    assert stick.row_index("track_1") < stick.row_index("track_0") < stick.row_index("p")
+
+
+def test_constraint_cycle(table):
+    terminals = [Terminal("P", "c1", "p", "poly"), Terminal("P", "c3", "n", "poly"),
+                 Terminal("Q", "c2", "n", "poly"), Terminal("Q", "c4", "p", "poly")]
+    with pytest.raises(RouteError, match="nets [PQ] and [PQ] must each lie above the other"):
+        crossing_case(table, terminals)
+
+
+def test_too_few_tracks(table):
+    stick = channel_stick(table, {})
+    for column in ("c1", "c2", "c3", "c4"):
+        stick.column(column)
+    terminals = [Terminal("P", "c1", "p", "poly"), Terminal("P", "c3", "p", "poly"),
+                 Terminal("Q", "c2", "n", "poly"), Terminal("Q", "c4", "n", "poly")]
+    with pytest.raises(RouteError, match="1 tracks hold no room for nets Q"):
+        route(stick, table, terminals, "n", "p", max_tracks=1)
+
+
+def test_trunk_across_a_straight_gate(table):
+    terminals = [Terminal("P", "c1", "p", "poly"), Terminal("P", "c3", "p", "poly"),
+                 Terminal("R", "c2", "n", "poly"), Terminal("R", "c2", "p", "poly")]
+    with pytest.raises(RouteError, match="poly trunk of P crosses the poly of R at column c2"):
+        crossing_case(table, terminals)
+
+
+def test_layers_do_not_clash(table):
+    terminals = [Terminal("P", "c1", "p", "poly"), Terminal("P", "c3", "p", "poly"),
+                 Terminal("Q", "c2", "n", "metal"), Terminal("Q", "c4", "n", "metal")]
+    assert trunk_rows(crossing_case(table, terminals)) == {"P": "track_0", "Q": "track_0"}
+
+
+def test_input_without_gate(table):
+    stick = channel_stick(table, {"A": "input", "Y": "output"})
+    stick.column("one")
+    terminals = [Terminal("Y", "one", "n", "metal"), Terminal("Y", "one", "p", "metal")]
+    with pytest.raises(RouteError, match="input A drives no gate"):
+        route(stick, table, terminals, "n", "p")
+
+
+def test_output_without_drain(table):
+    stick = channel_stick(table, {"A": "input", "Y": "output"})
+    stick.column("one")
+    terminals = [Terminal("A", "one", "n", "poly"), Terminal("A", "one", "p", "poly")]
+    with pytest.raises(RouteError, match="output Y has no drain terminal"):
+        route(stick, table, terminals, "n", "p")
