@@ -270,7 +270,9 @@ def _overflow(cell, axis, constraint):
         seen.add(line)
         chain.append(f"{axis.lines[step.source].name} to {axis.lines[step.target].name} by {describe(step)}")
         kind, step = axis.binding[line]
-        if step is None:
+        if step is None or axis.lines[step.source].fixed is not None:
+            if step is not None:
+                chain.append(f"{axis.lines[step.source].name} to {axis.lines[step.target].name} by {describe(step)}")
             break
         line = step.source
     return (f"{cell} does not fit its frame: {axis.name} line {target.name} is fixed at "

@@ -1,0 +1,144 @@
+Design review
+=============
+
+This table carries the findings of the plan's design review (R1 to R11) and of its second review into the
+project. For each it gives the failing case, its severity, what the project does about it, and the test or
+run that covers it. Where the part is not built yet, the row names its line in signoff/pending and the work
+that will bring it. Commands are run from the repository root.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - On ihp-sg13g2 the flow builds LIB_FILES from TYP_LIB_FILES only, so a Liberty given in ADDITIONAL_LIBS never
+       reaches synthesis and exsyl_inv_1 is an undefined module.
+     - high
+     - The exsyl Liberty goes in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS.
+     - Not built. Pending rows ``central:routed:run`` and ``library:study:block``. The counter block will bring a test
+       that the synthesised netlist holds exsyl masters.
+   * - R2
+     - The flow removes buffers it judges useless, and a keep attribute does not stop it, so exsyl_buf_6 can vanish
+       from the block and clock tree synthesis uses only one or two masters.
+     - high
+     - One explicit instance of each cell of the set, clock buffers chained at the clock port, all set_dont_touch
+       before placement.
+     - Not built. Pending rows ``central:routed:run`` and ``library:study:block``. The block will bring a test that
+       reads 6_final.odb and finds every cell of the set.
+   * - R3
+     - A block RTL that names all ten cells cannot be built while only the central four exist.
+     - high
+     - The counter RTL is generated from the cell list of the configuration being signed off.
+     - Not built. Pending row ``central:routed:run``.
+   * - R4
+     - Sizing a clock buffer for equal delays alone accepts points with unequal edges, which fail the locked slew row.
+     - high
+     - Output stage sized for equal slews, first stage for equal delays, at both corners, confirmed on the extracted
+       cell.
+     - Not built. Pending rows ``central:spec:clkbuf_4_delay_balance``, ``central:spec:clkbuf_4_slew_balance`` and
+       ``library:study:clock_sizing``.
+   * - R5
+     - One deck that instantiates all three clock buffers fails on the undrawn ones and voids the clkbuf_4 rows.
+     - high
+     - One bench per clock buffer. signoff/central.toml and signoff/exsyl.toml each include their own locked limits,
+       so the central run names only clkbuf_4.
+     - The split configurations run in ``make check``. The benches are pending with the clock buffers.
+   * - R6
+     - An upset bisection that stops at 100 fC leaves every drive of 6 and more unmeasured.
+     - high
+     - Upper bound of 25 fC times the drive, doubled at most six times, then 16 bisection steps.
+     - Not built. Pending row ``library:study:upset``.
+   * - R7
+     - A deck run in a fresh folder with HOME empty fails on the PSP model, which only a .spiceinit loads.
+     - high
+     - Every run folder gets the kit's .spiceinit, and runs set PDK_ROOT and PDK.
+     - Not built. The project runs no ngspice deck of its own yet. Pending rows ``library:study:characterisation``
+       and ``library:study:clock_sizing``.
+   * - R8
+     - A pin rule that asks for a Via1_XX pad rejects every 0.16 um strap, and the installed make_tracks.tcl lays
+       other pitches than the pin rule names.
+     - medium
+     - exsyl.lef checks that each signal pin holds a Via1_YX or Via1_XX Metal1 pad centred on a crossing of x = 0.48 k
+       and y = 0.42 k. Output straps are drawn as wide as the Via1_YX pad (0.21 um). The compactor aligns pin columns
+       and pin rows to these tracks, and one output drain column of a cell to x = 0.48 k.
+     - tests/test_lef.py (a pad held exactly, 0.005 um short on each side, shifted off the crossing, a missing pin),
+       tests/test_route.py (the input pad on its tracks), and ``make cells``, which refuses a cell whose pins fail.
+       The block's own MAKE_TRACKS is pending with ``library:study:block``.
+   * - R9
+     - A generator guard that accepts only names read by a rule file rejects the seven rules that only
+       sg13g2_maximal.drc checks.
+     - medium
+     - tech/read_deck.py also accepts a rule that the maximal deck outputs with the JSON value in its message, and
+       stops on a differing value.
+     - tests/test_read_deck.py (a made-up rule name, a maximal value that differs in the JSON and in the deck, a rule
+       checked only in the maximal deck, a missing or garbled JSON).
+   * - R10
+     - The height budget left out the gate end cap's spacing to the tie Activ, and with it M1_b no longer bounds the
+       rows, so the Metal1 fault is caught only where M1_b binds inside a cell.
+     - medium
+     - The budget is recomputed by the compactor from the rule table (see case P1 below, which narrows it further).
+       tests/test_faults.py reports where M1_b binds. No cell is drawn tighter to make it bind.
+     - tests/test_fingers.py draws the largest fingers that fit and holds them to the kit's deck through
+       ``signoff run tests/cases/fingers.toml --only drc``. tests/test_faults.py finds that M1_b sets a line of
+       exsyl_inv_1 and exsyl_inv_3 only before pin alignment, which absorbs the lowered value, and sets column
+       first_diffusion_1 of exsyl_buf_6, which moves. The faulted build breaks M1.b in exsyl_buf_6, but the fault is
+       pending as ``central:faults:metal1_spacing_lowered`` until the clean drc run has no error item.
+   * - R11
+     - A clock buffer's area ratio against the kit's buffer also measures its larger PMOS, and would be read as
+       symbolic overhead.
+     - medium
+     - The area report prints a second ratio, area per um of total gate width, beside the document's statement.
+     - tests/test_report.py (a row against a hand calculation from the kit's LEF and CDL, interpolation in both
+       orders, a missing kit cell, an unreadable LEF, a missing CDL).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Compaction kept no clearance at the cell's left and right edges, so a cell clean alone could break M1_b when a
+       mirrored copy or another cell abuts it.
+     - high
+     - The compactor holds every drawn shape at least half of its own layer's spacing rule from x = 0 and from the
+       cell width (Activ 0.105 um, GatPoly and Metal1 0.09 um, Cont 0.09 um), and the frame's implant enclosures
+       from the cell edge as well.
+     - tests/test_compact.py (shapes near both edges), and the abutment check of ``signoff run
+       signoff/central.toml``, which places every pair of cells in every flip beside three kit cells.
+
+Findings of the project
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The plan's height budget puts NMOS Activ from 0.40 um and PMOS Activ up to 3.38 um. The maximal deck's pSD.j
+       and pSD.i keep NFET and PFET gates 0.30 um from the pSD edges, so gates there fail. Fingers are limited to
+       0.96 um (N, 0.48 to 1.44 um) and 1.24 um (P, 2.06 to 3.30 um), not 1.04 and 1.32 um.
+     - medium
+     - The rule table's spacing and enclosure parts carry pSD_j and pSD_i, and its frame part records the two finger
+       limits that the families use. The central cells use fingers of 0.74 and 1.12 um and are not affected.
+     - tests/test_fingers.py: the plan's fingers fail exactly pSD.i and pSD.j in the kit's deck, the largest fingers
+       of the table pass, and fingers 0.01 um wider do not compact.

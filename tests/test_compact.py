@@ -1,0 +1,242 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from cells import inv
+from exsyl import build, compact, tech
+from exsyl.primitives import PrimitiveError
+from exsyl.stick import Stick
+
+FRAME = {"grid": 0.005, "track_x": 0.48, "track_y": 0.42, "site": 0.005, "height": 0.0}
+
+
+def small_table(symbolic, spacing, rules, enclosure=None):
+    return tech.Table(layers={}, symbolic=symbolic, spacing=spacing, enclosure=enclosure or {},
+                      frame=FRAME, pad={}, rules=rules, path=Path("paper"))
+
+
+def grid(name, columns, rows):
+    """A stick whose first column and first row are fixed at 0 and whose other lines are free."""
+    stick = Stick(name, {})
+    stick.column("left", fixed=0)
+    for column in columns:
+        line, fixed = column if isinstance(column, tuple) else (column, None)
+        stick.column(line, fixed=fixed)
+    stick.column("right")
+    stick.row("bottom", fixed=0)
+    for row in rows:
+        stick.row(row)
+    return stick
+
+
+def binding(axis, line):
+    return axis.binding[[entry.name for entry in axis.lines].index(line)]
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tech.load()
+
+
+# figures 6a to 6c of the paper, in its units taken as um
+
+PAPER = {
+    "POLY": {"GatPoly": {"width": "4", "extension": "0"}},
+    "ALU1": {"Metal1": {"width": "4", "extension": "0"}},
+    "CONT_POLY": {"Cont:poly": {"width": "Cnt_a", "extension": "0"}, "GatPoly": {"width": "5", "extension": "1"},
+                  "Metal1": {"width": "7", "extension": "2"}},
+}
+
+
+@pytest.mark.parametrize("columns", [("A", "B"), ("B", "A")])
+def test_figure_6_separation(columns):
+    paper = small_table(PAPER, {"GatPoly GatPoly": "POLY_POLY", "Metal1 GatPoly": "ALU1_POLY"},
+                        {"POLY_POLY": 4, "ALU1_POLY": 0, "Cnt_a": 3, "Cnt_b": 3})
+    stick = grid("figure_6", columns, ["middle", "top"])
+    stick.wire("POLY", "a", ("A", "bottom"), ("A", "top"))
+    stick.add("CONT_POLY", "b", ("B", "middle"))
+    stick.wire("POLY", "b", ("B", "middle"), ("B", "top"))
+    stick.wire("ALU1", "b", ("B", "middle"), ("B", "bottom"))
+
+    placement = compact.compact(stick, paper)
+
+    first, second = columns
+    assert placement.x.at(second) - placement.x.at(first) == 8500
+    kind, constraint = binding(placement.x, second)
+    assert kind == "rule"
+    assert constraint.rule == "POLY_POLY"
+    assert placement.x.lines[constraint.source].name == first
+
+
+# figure 7, a rule that reaches over a column
+
+@pytest.mark.parametrize("reach, source, rule, separation", [
+    (10, "c0", "NDIF_PDIF", 12000),
+    (2, "c1", "ALU1_DIFF", 5000),
+])
+def test_figure_7_backtracking(reach, source, rule, separation):
+    symbolic = {
+        "NDIF": {"Activ:n": {"width": "2", "extension": "0"}},
+        "PDIF": {"Activ:p": {"width": "2", "extension": "0"}},
+        "ALU1": {"Metal1": {"width": "1", "extension": "0"}},
+    }
+    paper = small_table(symbolic, {"Activ:n Activ:p": "NDIF_PDIF", "Metal1 Activ": "ALU1_DIFF"},
+                        {"NDIF_PDIF": reach, "ALU1_DIFF": 1})
+    stick = grid("figure_7", ["c0", "c1", "c2"], ["top"])
+    stick.wire("NDIF", "n", ("c0", "bottom"), ("c0", "top"))
+    stick.wire("ALU1", "m", ("c1", "bottom"), ("c1", "top"))
+    stick.wire("PDIF", "p", ("c2", "bottom"), ("c2", "top"))
+
+    placement = compact.compact(stick, paper)
+
+    assert placement.x.at("c2") - placement.x.at("c0") == separation
+    kind, constraint = binding(placement.x, "c2")
+    assert kind == "rule"
+    assert constraint.rule == rule
+    assert placement.x.lines[constraint.source].name == source
+    assert f"{rule} (spacing" in compact.report(placement)
+
+
+# figure 8, oblique check in the Y pass
+
+CUTS = small_table({"CONT_POLY": {"Cont:poly": {"width": "Cnt_a", "extension": "0"}}},
+                   {"Cont Cont": "Cnt_b"}, {"Cnt_a": 0.16, "Cnt_b": 0.18})
+
+
+@pytest.mark.parametrize("upper", ["a", "b"])
+@pytest.mark.parametrize("gap, rise", [
+    (0.1, 160 + 150),
+    (0.175, 160 + 45),
+    (0.18, 0),
+    (0.185, 0),
+])
+def test_figure_8_oblique(gap, rise, upper):
+    stick = grid("figure_8", [("a", 0.5), ("b", round(0.5 + 0.16 + gap, 3))], ["low", "high", "top"])
+    lower = "b" if upper == "a" else "a"
+    stick.add("CONT_POLY", "p", (lower, "low"))
+    stick.add("CONT_POLY", "q", (upper, "high"))
+
+    placement = compact.compact(stick, CUTS)
+
+    assert placement.x.at("b") - placement.x.at("a") - 160 == round(gap * 1000)
+    assert placement.y.at("high") - placement.y.at("low") == rise
+    kind, constraint = binding(placement.y, "high")
+    if rise:
+        assert (kind, constraint.kind, constraint.rule) == ("rule", "oblique", "Cnt_b")
+    else:
+        assert constraint.kind == "order"
+
+
+# unequal widths
+
+@pytest.mark.parametrize("widths", [(0.25, 0.16), (0.16, 0.25)])
+def test_unequal_widths(table, widths):
+    stick = grid("widths", ["first", "second"], ["top"])
+    stick.wire("ALU1", "a", ("first", "bottom"), ("first", "top"), width=widths[0])
+    stick.wire("ALU1", "b", ("second", "bottom"), ("second", "top"), width=widths[1])
+
+    placement = compact.compact(stick, table)
+
+    assert placement.x.at("second") - placement.x.at("first") == (250 + 160) // 2 + 180
+    assert binding(placement.x, "second")[1].rule == "M1_b"
+
+
+# row height overflow
+
+def inverter(table, pmos_width):
+    return inv.single_stage("exsyl_inv_wide", table, 1, inv.NMOS_WIDTH, pmos_width)
+
+
+@pytest.mark.parametrize("width", [1.6, 1.25, 1.245])
+def test_finger_over_the_row_height_fails(table, width):
+    with pytest.raises(compact.CompactionError) as error:
+        compact.compact(inverter(table, width), table)
+    message = str(error.value)
+    assert "exsyl_inv_wide" in message
+    assert re.search(r"\bvdd\b", message)
+    assert any(re.search(rf"\b{name}\b", message) for name in table.rules)
+
+
+def test_largest_finger_fits(table):
+    assert table.frame["pmos_finger_max"] == 1.24
+    placement = compact.compact(inverter(table, 1.24), table)
+    assert placement.y.at("vdd") == 3780
+
+
+# the real inverter
+
+def test_inverter_binding(table):
+    placement = compact.compact(build.stick("exsyl_inv_1", table), table)
+    text = compact.report(placement)
+
+    assert placement.width == 1440
+    assert "free" not in text
+    for axis in (placement.x, placement.y):
+        for line, (kind, constraint) in zip(axis.lines, axis.binding):
+            if line.fixed is not None:
+                assert kind == "fixed", line.name
+            elif kind == "rule":
+                assert constraint.rule in table.rules, line.name
+                assert re.search(rf"{axis.name} {line.name} .*{constraint.rule}", text), line.name
+            else:
+                assert kind == "aligned", line.name
+
+
+# cell edges
+
+@pytest.mark.parametrize("kind, cls, width, rule, cell_width", [
+    ("ALU1", "Metal1", 0.30, "M1_b", 480),
+    ("ALU1", "Metal1", 0.31, "M1_b", 960),
+    ("NDIF", "Activ:n", 0.27, "Act_b", 480),
+    ("NDIF", "Activ:n", 0.28, "Act_b", 960),
+])
+def test_edges_hold_half_the_spacing(table, kind, cls, width, rule, cell_width):
+    stick = grid("edges", ["strap"], ["top"])
+    stick.wire(kind, "Y", ("strap", "bottom"), ("strap", "top"), width=width)
+
+    placement = compact.compact(stick, table)
+
+    [shape] = [shape for shape in placement.shapes if shape.cls == cls]
+    x0, _, x1, _ = shape.rect(placement.x.position, placement.y.position)
+    half = tech.nm(table.rules[rule]) // 2
+    assert placement.width == cell_width
+    assert x0 == half
+    assert placement.width - x1 >= half
+    assert 2 * x0 >= tech.nm(table.rules[rule])
+    assert 2 * (placement.width - x1) >= tech.nm(table.rules[rule])
+
+
+# shorts and broken input
+
+@pytest.mark.parametrize("nets", [("a", "b"), ("b", "a")])
+def test_two_nets_on_one_line_fail(table, nets):
+    stick = grid("short", ["strap"], ["middle", "top"])
+    stick.wire("ALU1", nets[0], ("strap", "bottom"), ("strap", "middle"))
+    stick.wire("ALU1", nets[1], ("strap", "middle"), ("strap", "top"))
+
+    with pytest.raises(compact.CompactionError, match=r"Metal1 with different nets"):
+        compact.compact(stick, table)
+
+
+def test_one_net_on_one_line_passes(table):
+    stick = grid("joined", ["strap"], ["middle", "top"])
+    stick.wire("ALU1", "a", ("strap", "bottom"), ("strap", "middle"))
+    stick.wire("ALU1", "a", ("strap", "middle"), ("strap", "top"))
+    assert compact.compact(stick, table).width == 480
+
+
+def test_spacing_of_a_missing_rule_fails():
+    broken = small_table(PAPER, {"GatPoly GatPoly": "POLY_POLY"}, {"Cnt_a": 3, "Cnt_b": 3})
+    stick = grid("missing_rule", ["A", "B"], ["top"])
+    stick.wire("POLY", "a", ("A", "bottom"), ("A", "top"))
+    stick.wire("POLY", "b", ("B", "bottom"), ("B", "top"))
+    with pytest.raises(tech.TableError, match="POLY_POLY"):
+        compact.compact(stick, broken)
+
+
+def test_element_missing_from_the_table_fails():
+    stick = grid("missing_kind", ["A"], ["top"])
+    stick.wire("ALU2", "a", ("A", "bottom"), ("A", "top"))
+    with pytest.raises(PrimitiveError, match="ALU2"):
+        compact.compact(stick, small_table(PAPER, {}, {}))

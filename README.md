@@ -27,8 +27,16 @@ HOME, and prints signoff/pending.
 
 ## Cells
 
-| Cell | Function | Size (um) | State |
+| Cell | Function | Size (um) | Area against the kit |
 |---|---|---|---|
-| exsyl_inv_1 | Y = !A | 1.44 by 3.78 | drc, abutment, lvs, pex, lef and original pass in `signoff run signoff/central.toml` |
+| exsyl_inv_1 | Y = !A | 1.44 by 3.78 | 1.000 of sg13g2_inv_1 |
+| exsyl_inv_3 | Y = !A | 2.40 by 3.78 | 1.000 of sg13g2_inv_2 and sg13g2_inv_4, interpolated |
+| exsyl_buf_6 | X = A | 5.28 by 3.78 | 1.048 of sg13g2_buf_4 and sg13g2_buf_8, interpolated |
 
-The other nine cells of the plan are rows of signoff/pending until they are drawn.
+The areas are those of `python -m exsyl.report area`, which also prints the ratio of area per um of gate
+width. Each cell passes drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`.
+The other cells of the plan are rows of signoff/pending until they are drawn.
+
+| Command | Prints |
+|---|---|
+| `python -m exsyl.report area` | the area report against the kit cells of the plan's Library table |
