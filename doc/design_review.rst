@@ -43,8 +43,10 @@ Findings of the plan's review
      - high
      - Output stage sized for equal slews, first stage for equal delays, at both corners, confirmed on the extracted
        cell.
-     - Not built. Pending rows ``central:spec:clkbuf_4_delay_balance``, ``central:spec:clkbuf_4_slew_balance`` and
-       ``library:study:clock_sizing``.
+     - ``python -m exsyl.sizing exsyl_clkbuf_4`` and doc/clock_sizing.rst. The spec rows clkbuf_4_delay_balance and
+       clkbuf_4_slew_balance pass in ``signoff run signoff/central.toml``. tests/test_sizing.py checks that the
+       committed widths are the sweep's choice, and tests/test_balance_bench.py compares the sweep with the bench.
+       The sweeps of exsyl_clkbuf_2 and exsyl_clkbuf_8 are pending as ``library:study:clock_sizing``.
    * - R5
      - One deck that instantiates all three clock buffers fails on the undrawn ones and voids the clkbuf_4 rows.
      - high
@@ -59,9 +61,10 @@ Findings of the plan's review
    * - R7
      - A deck run in a fresh folder with HOME empty fails on the PSP model, which only a .spiceinit loads.
      - high
-     - Every run folder gets the kit's .spiceinit, and runs set PDK_ROOT and PDK.
-     - Not built. The project runs no ngspice deck of its own yet. Pending rows ``library:study:characterisation``
-       and ``library:study:clock_sizing``.
+     - Every run folder of exsyl.sizing gets the kit's .spiceinit, and its runs set PDK_ROOT and PDK.
+     - tests/test_sizing.py runs one deck with HOME empty, and shows that the same deck fails without the
+       .spiceinit. CI runs the tests with HOME empty. Characterisation will reuse the run folders and is pending as
+       ``library:study:characterisation``.
    * - R8
      - A pin rule that asks for a Via1_XX pad rejects every 0.16 um strap, and the installed make_tracks.tcl lays
        other pitches than the pin rule names.
@@ -97,7 +100,8 @@ Findings of the plan's review
      - medium
      - The area report prints a second ratio, area per um of total gate width, beside the document's statement.
      - tests/test_report.py (a row against a hand calculation from the kit's LEF and CDL, interpolation in both
-       orders, a missing kit cell, an unreadable LEF, a missing CDL).
+       orders, a missing kit cell, an unreadable LEF, a missing CDL). For exsyl_clkbuf_4,
+       ``python -m exsyl.report area`` gives an area ratio of 1.250 and an area per gate width ratio of 1.173.
 
 Cases of the second review
 --------------------------

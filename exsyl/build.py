@@ -6,7 +6,7 @@ from exsyl import compact, primitives, tech
 from exsyl.geometry import Built, Rect
 
 ROOT = tech.ROOT
-FAMILIES = ("cells.inv", "cells.buf")
+FAMILIES = ("cells.inv", "cells.buf", "cells.clkbuf")
 
 
 class BuildError(Exception):

@@ -1,0 +1,345 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+LIMITS = ROOT / "signoff" / "central.limits.toml"
+LENGTH = 0.13
+FIGURES = ("tplh", "tphl", "trise", "tfall")
+
+# the bench's ramp is 0.0966 ns from 20% to 80%, so the full swing takes 0.161 ns
+RAMP = 0.0966 / 0.6
+RISE_AT = 1.0
+FALL_AT = 3.0
+STOP = 5.0
+STEP = 0.001
+TIMEOUT = 120
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+CORNERS = (
+    Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
+    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
+)
+
+
+@dataclass(frozen=True)
+class Stage:
+    count: int
+    nmos: float
+    pmos: float
+
+    def total(self):
+        return round(self.count * self.nmos, 3), round(self.count * self.pmos, 3)
+
+
+@dataclass(frozen=True)
+class Design:
+    cell: str
+    load_ff: float
+    first: Stage
+    second: Stage
+
+    def widths(self):
+        return self.first.total() + self.second.total()
+
+
+@dataclass(frozen=True)
+class Point:
+    design: Design
+    corner: str
+    tplh: float
+    tphl: float
+    trise: float
+    tfall: float
+
+    @property
+    def delay_mismatch_pct(self):
+        return 100 * (self.tplh - self.tphl) / ((self.tplh + self.tphl) / 2)
+
+    @property
+    def slew_mismatch_pct(self):
+        return 100 * (self.trise - self.tfall) / ((self.trise + self.tfall) / 2)
+
+
+@dataclass(frozen=True)
+class Plan:
+    design: Design
+    second_pmos: tuple
+    first_pmos: tuple
+    rounds: int
+
+
+# sweep plans, one per clock buffer
+PLANS = {
+    "exsyl_clkbuf_4": Plan(
+        Design("exsyl_clkbuf_4", 40, Stage(2, 0.37, 0.56), Stage(5, 0.59, 1.12)),
+        second_pmos=tuple(round(0.96 + 0.02 * step, 2) for step in range(15)),
+        first_pmos=tuple(round(0.56 + 0.03 * step, 2) for step in range(15)),
+        rounds=3,
+    ),
+}
+
+
+def committed(drive):
+    """The design point that cells/clkbuf.py draws."""
+    from cells import clkbuf
+
+    first, second = clkbuf.SIZES[drive]
+    return Design(f"exsyl_clkbuf_{drive}", 10 * drive, Stage(*first), Stage(*second))
+
+
+def limits(path=LIMITS, cell="exsyl_clkbuf_4"):
+    """The delay and slew balance rows of the specification, as (delay max, slew max) in percent."""
+    try:
+        spec = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the specification {path}: {error}") from None
+    short = cell.removeprefix("exsyl_")
+    rows = {row.get("name"): row for row in spec.get("spec", [])}
+    found = []
+    for aim in ("delay", "slew"):
+        name = f"{short}_{aim}_balance"
+        if name not in rows or "max" not in rows[name]:
+            raise SizingError(f"{path} has no spec row {name} with a max")
+        found.append(float(rows[name]["max"]))
+    return tuple(found)
+
+
+def netlist(design):
+    """The schematic of a design point, one device line per finger as in cdl/."""
+    lines = [f".subckt {design.cell} A X VDD VSS"]
+    number = 0
+    for net_in, net_out, stage in (("A", "net1", design.first), ("net1", "X", design.second)):
+        for _ in range(stage.count):
+            lines.append(f"XN{number} {net_out} {net_in} VSS VSS sg13_lv_nmos w={stage.nmos:.3f}u l={LENGTH}u ng=1")
+            lines.append(f"XP{number} {net_out} {net_in} VDD VDD sg13_lv_pmos w={stage.pmos:.3f}u l={LENGTH}u ng=1")
+            number += 1
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def deck(design, corner):
+    vdd = corner.vdd
+    return f"""{design.cell} balance point
+.lib cornerMOSlv.lib {corner.section}
+.temp {corner.temp}
+.param vdd={vdd}
+{netlist(design)}
+Vsupply vdd 0 {vdd}
+Vinput a 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + RAMP:.6f}n {vdd} {FALL_AT}n {vdd} {FALL_AT + RAMP:.6f}n 0)
+Xdut a x vdd 0 {design.cell}
+Cload x 0 {design.load_ff}f
+.tran {STEP}n {STOP}n
+.meas tran tplh trig v(a) val={vdd / 2} rise=1 targ v(x) val={vdd / 2} rise=1
+.meas tran tphl trig v(a) val={vdd / 2} fall=1 targ v(x) val={vdd / 2} fall=1
+.meas tran trise trig v(x) val={0.2 * vdd:.4f} rise=1 targ v(x) val={0.8 * vdd:.4f} rise=1
+.meas tran tfall trig v(x) val={0.8 * vdd:.4f} fall=1 targ v(x) val={0.2 * vdd:.4f} fall=1
+.end
+"""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    init = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SizingError(f"the kit's ngspice set-up {init} is missing")
+    return Path(root), init
+
+
+def prepare(folder, design, corner):
+    """A run folder with the kit's .spiceinit, which alone loads the PSP OSDI, and one thread."""
+    _, init = kit_root()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+    (folder / "point.sp").write_text(deck(design, corner))
+    return folder / "point.sp"
+
+
+def parse(text, where):
+    """The four times in seconds from ngspice's output; a failed, missing or garbled measure stops."""
+    values = {}
+    for line in text.splitlines():
+        failed = re.match(r"\s*meas\s+tran\s+(\w+)\s.*failed!", line, re.I)
+        if failed:
+            raise SizingError(f"{where}: measure {failed.group(1)} failed in ngspice")
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in FIGURES:
+            name, word = match.group(1).lower(), match.group(2)
+            try:
+                value = float(word)
+            except ValueError:
+                raise SizingError(f"{where}: measure {name} printed {word!r}, not a number") from None
+            if not math.isfinite(value) or value <= 0:
+                raise SizingError(f"{where}: measure {name} printed {word}, not a positive time")
+            if name in values:
+                raise SizingError(f"{where}: measure {name} is printed twice")
+            values[name] = value
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise SizingError(f"{where}: ngspice printed no {', '.join(missing)}")
+    return values
+
+
+def simulate(design, corner, folder):
+    root, _ = kit_root()
+    path = prepare(folder, design, corner)
+    where = f"{design.cell} at {corner.name}, widths {format_widths(design)}"
+    environment = dict(os.environ, PDK_ROOT=str(root), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                             capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"{where}: ngspice ran past {TIMEOUT} s") from None
+    (folder / "point.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SizingError(f"{where}: ngspice exited with {run.returncode}, see {folder / 'point.out'}")
+    values = parse(run.stdout, where)
+    return Point(design, corner.name, **{name: values[name] * 1e9 for name in FIGURES})
+
+
+def format_widths(design):
+    first_n, first_p, second_n, second_p = design.widths()
+    return f"first {first_n}/{first_p} um, second {second_n}/{second_p} um"
+
+
+def margin(points, delay_max, slew_max):
+    """The least fraction of either limit left over at any corner of one design point."""
+    return min(min(1 - abs(p.delay_mismatch_pct) / delay_max, 1 - abs(p.slew_mismatch_pct) / slew_max)
+               for p in points)
+
+
+def pick_slew(candidates):
+    """The design whose worst corner has the smallest slew mismatch."""
+    return min(candidates, key=lambda points: max(abs(p.slew_mismatch_pct) for p in points))
+
+
+def pick_margin(candidates, delay_max, slew_max):
+    """The design with the larger margin to both rows at both corners."""
+    return max(candidates, key=lambda points: margin(points, delay_max, slew_max))
+
+
+class Sweep:
+    def __init__(self, folder, workers=None, log=sys.stderr):
+        self.folder = Path(folder)
+        self.workers = workers or os.cpu_count() or 1
+        self.log = log
+        self.runs = 0
+
+    def points(self, designs, corners=CORNERS):
+        jobs = [(design, corner) for design in designs for corner in corners]
+        folders = []
+        for design, corner in jobs:
+            self.runs += 1
+            folders.append(self.folder / f"run_{self.runs:03d}_{corner.name}")
+        with ThreadPoolExecutor(self.workers) as pool:
+            results = list(pool.map(lambda job: simulate(*job), [(d, c, f) for (d, c), f in zip(jobs, folders)]))
+        for point in results:
+            print(f"{point.corner:16} {format_widths(point.design):40} "
+                  f"delay {point.delay_mismatch_pct:+6.2f}%  slew {point.slew_mismatch_pct:+6.2f}%",
+                  file=self.log, flush=True)
+        return [results[index:index + len(corners)] for index in range(0, len(results), len(corners))]
+
+
+def size(plan, folder, workers=None, log=sys.stderr, limits_path=LIMITS):
+    """Output stage PMOS for equal slews, then first stage PMOS for equal delays, for a fixed count of rounds."""
+    delay_max, slew_max = limits(limits_path, plan.design.cell)
+    sweep = Sweep(folder, workers, log)
+    design = plan.design
+    history = []
+    for round_number in range(1, plan.rounds + 1):
+        designs = [replace(design, second=replace(design.second, pmos=width)) for width in plan.second_pmos]
+        results = sweep.points(designs)
+        history.append((round_number, "second", results))
+        design = pick_slew(results)[0].design
+
+        designs = [replace(design, first=replace(design.first, pmos=width)) for width in plan.first_pmos]
+        results = sweep.points(designs)
+        history.append((round_number, "first", results))
+        chosen = pick_margin(results, delay_max, slew_max)
+        design = chosen[0].design
+    return chosen, history, sweep.runs
+
+
+def table(history, chosen):
+    """The sweep as an reStructuredText table of widths and both mismatches at both corners."""
+    header = ["round", "swept", "first P (um)", "second P (um)"]
+    for corner in CORNERS:
+        header += [f"delay {corner.name} (%)", f"slew {corner.name} (%)"]
+    rows = []
+    for round_number, swept, results in history:
+        for points in results:
+            _, first_p, _, second_p = points[0].design.widths()
+            row = [str(round_number), swept, f"{first_p:.2f}", f"{second_p:.2f}"]
+            for point in points:
+                row += [f"{point.delay_mismatch_pct:+.2f}", f"{point.slew_mismatch_pct:+.2f}"]
+            if points[0].design == chosen[0].design and (round_number, swept) == history[-1][:2]:
+                row[1] += " (chosen)"
+            rows.append(row)
+    widths = [max(len(cells[index]) for cells in [header] + rows) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsyl.sizing",
+                                     description="Sizes a clock buffer's two stages for matched edges and delays.")
+    parser.add_argument("cell", choices=sorted(PLANS))
+    parser.add_argument("--folder", default=None, help="run folders, default build/sizing/CELL")
+    parser.add_argument("--workers", type=int, default=None)
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder or ROOT / "build" / "sizing" / arguments.cell)
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        chosen, history, runs = size(PLANS[arguments.cell], folder, arguments.workers)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    delay_max, slew_max = limits(cell=arguments.cell)
+    print(table(history, chosen))
+    print()
+    design = chosen[0].design
+    print(f"chosen: {format_widths(design)}, first stage {design.first.count} fingers of "
+          f"{design.first.nmos}/{design.first.pmos} um, second stage {design.second.count} fingers of "
+          f"{design.second.nmos}/{design.second.pmos} um; {runs} ngspice runs")
+    for point in chosen:
+        print(f"{point.corner}: tplh {point.tplh * 1000:.1f} ps, tphl {point.tphl * 1000:.1f} ps, "
+              f"trise {point.trise * 1000:.1f} ps, tfall {point.tfall * 1000:.1f} ps, "
+              f"delay mismatch {point.delay_mismatch_pct:+.2f}% (limit {delay_max:g}), "
+              f"slew mismatch {point.slew_mismatch_pct:+.2f}% (limit {slew_max:g})")
+    print(f"margin to both rows: {margin(chosen, delay_max, slew_max):.2f} of the limit")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+import os
+import re
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from exsyl import sizing as s
+
+ROOT = Path(__file__).resolve().parent.parent
+GOOD = """
+No. of Data Rows : 5020
+tplh                =  1.385001e-10 targ=  1.206000e-09 trig=  1.080500e-09
+tphl                =  1.405172e-10 targ=  3.228172e-09 trig=  3.080500e-09
+trise               =  5.036003e-11 targ=  1.229469e-09 trig=  1.185709e-09
+tfall               =  4.959843e-11 targ=  3.253377e-09 trig=  3.203598e-09
+"""
+
+
+def point(delay, slew, corner="typ_1p20V_25C", width=1.0):
+    """A point whose mismatches are the given percentages."""
+    design = s.Design("exsyl_clkbuf_4", 40, s.Stage(2, 0.37, width), s.Stage(5, 0.59, 1.08))
+    tplh, tphl = 100 + delay / 2, 100 - delay / 2
+    trise, tfall = 50 * (1 + slew / 200), 50 * (1 - slew / 200)
+    return s.Point(design, corner, tplh, tphl, trise, tfall)
+
+
+# reading ngspice output
+
+def test_parse_reads_the_four_times():
+    values = s.parse(GOOD, "here")
+    assert values["tplh"] == pytest.approx(1.385001e-10)
+    assert values["tfall"] == pytest.approx(4.959843e-11)
+
+
+def test_a_missing_measure_stops():
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("trise"))
+    with pytest.raises(s.SizingError, match="no trise"):
+        s.parse(text, "here")
+
+
+def test_a_failed_measure_stops():
+    text = GOOD.replace("trise               =  5.036003e-11 targ=  1.229469e-09 trig=  1.185709e-09",
+                        " meas tran trise trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1 failed!")
+    with pytest.raises(s.SizingError, match="trise failed"):
+        s.parse(text, "here")
+
+
+def test_a_garbled_measure_stops():
+    with pytest.raises(s.SizingError, match="not a number"):
+        s.parse(GOOD.replace("1.405172e-10", "1.40#172e-10"), "here")
+
+
+def test_a_negative_time_stops():
+    with pytest.raises(s.SizingError, match="not a positive time"):
+        s.parse(GOOD.replace("5.036003e-11", "-5.036003e-11"), "here")
+
+
+def test_a_measure_printed_twice_stops():
+    with pytest.raises(s.SizingError, match="twice"):
+        s.parse(GOOD + "tplh = 1.2e-10\n", "here")
+
+
+def test_empty_output_stops():
+    with pytest.raises(s.SizingError, match="no tplh, tphl, trise, tfall"):
+        s.parse("", "here")
+
+
+# mismatch figures
+
+def test_mismatches_are_signed_against_the_mean():
+    p = s.Point(s.committed(4), "typ_1p20V_25C", tplh=0.105, tphl=0.095, trise=0.045, tfall=0.055)
+    assert p.delay_mismatch_pct == pytest.approx(10.0)
+    assert p.slew_mismatch_pct == pytest.approx(-20.0)
+
+
+def test_margin_just_past_each_limit_is_negative():
+    assert s.margin([point(5.01, 0)], 5, 10) < 0
+    assert s.margin([point(4.99, 0)], 5, 10) > 0
+    assert s.margin([point(0, 10.02)], 5, 10) < 0
+    assert s.margin([point(0, -9.98)], 5, 10) > 0
+
+
+def test_margin_takes_the_worse_corner():
+    typical = point(1, 1, "typ_1p20V_25C")
+    slow = point(4, 1, "slow_1p08V_125C")
+    assert s.margin([typical, slow], 5, 10) == pytest.approx(0.2)
+    assert s.margin([slow, typical], 5, 10) == pytest.approx(0.2)
+
+
+# choosing between points
+
+def test_pick_margin_in_both_orders():
+    better = [point(1.0, 2.0, width=0.7), point(1.5, -3.0, "slow_1p08V_125C", width=0.7)]
+    worse = [point(0.5, 1.0, width=0.8), point(3.0, 1.0, "slow_1p08V_125C", width=0.8)]
+    assert s.pick_margin([better, worse], 5, 10) is better
+    assert s.pick_margin([worse, better], 5, 10) is better
+
+
+def test_pick_slew_in_both_orders():
+    better = [point(9, 2.0, width=0.7), point(9, -2.5, "slow_1p08V_125C", width=0.7)]
+    worse = [point(0, 0.1, width=0.8), point(0, 3.0, "slow_1p08V_125C", width=0.8)]
+    assert s.pick_slew([better, worse]) is better
+    assert s.pick_slew([worse, better]) is better
+
+
+# the specification's rows
+
+def test_limits_are_the_specification_rows():
+    assert s.limits() == (5.0, 10.0)
+
+
+def test_a_missing_row_stops(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text((ROOT / "signoff" / "central.limits.toml").read_text().replace(
+        'name = "clkbuf_4_slew_balance"', 'name = "clkbuf_4_slew_spread"'))
+    with pytest.raises(s.SizingError, match="no spec row clkbuf_4_slew_balance"):
+        s.limits(path)
+
+
+def test_a_garbled_specification_stops(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = \n")
+    with pytest.raises(s.SizingError, match="cannot read"):
+        s.limits(path)
+
+
+# run folders and the kit
+
+def test_one_deck_runs_with_home_empty(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", "")
+    folder = tmp_path / "run"
+    result = s.simulate(s.committed(4), s.CORNERS[0], folder)
+    assert (folder / ".spiceinit").read_text().startswith(
+        (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text())
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    assert 0.05 < result.tplh < 0.5
+
+
+def test_a_deck_without_the_spiceinit_fails(tmp_path):
+    folder = tmp_path / "run"
+    s.prepare(folder, s.committed(4), s.CORNERS[0])
+    (folder / ".spiceinit").unlink()
+    environment = dict(os.environ, HOME="", PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True, timeout=120)
+    with pytest.raises(s.SizingError):
+        s.parse(run.stdout + run.stderr, "without .spiceinit")
+
+
+def test_a_missing_kit_root_stops(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(s.SizingError, match="PDK_ROOT is not set"):
+        s.simulate(s.committed(4), s.CORNERS[0], tmp_path / "run")
+
+
+def test_a_kit_root_without_the_kit_stops(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(s.SizingError, match="missing"):
+        s.simulate(s.committed(4), s.CORNERS[0], tmp_path / "run")
+
+
+def test_a_failing_ngspice_run_stops(tmp_path, monkeypatch):
+    design = replace(s.committed(4), second=replace(s.committed(4).second, pmos=-1.0))
+    with pytest.raises(s.SizingError, match="exsyl_clkbuf_4 at typ_1p20V_25C"):
+        s.simulate(design, s.CORNERS[0], tmp_path / "run")
+
+
+# the committed cell
+
+def test_the_committed_widths_are_the_sweeps_choice(tmp_path):
+    chosen, history, runs = s.size(s.PLANS["exsyl_clkbuf_4"], tmp_path, log=open(os.devnull, "w"))
+    plan = s.PLANS["exsyl_clkbuf_4"]
+    assert runs == plan.rounds * (len(plan.second_pmos) + len(plan.first_pmos)) * len(s.CORNERS)
+    assert chosen[0].design == s.committed(4)
+
+
+def test_the_schematic_has_the_chosen_fingers():
+    design = s.committed(4)
+    devices = re.findall(r"^M(\w+) (\w+) (\w+) \w+ \w+ (sg13_lv_\w+) w=([0-9.]+)u l=([0-9.]+)u",
+                         (ROOT / "cdl" / "exsyl_clkbuf_4.cdl").read_text(), re.M)
+    found = sorted((output, gate, model, float(width)) for _, output, gate, model, width, _ in devices)
+    wanted = []
+    for gate, output, stage in (("A", "net1", design.first), ("net1", "X", design.second)):
+        wanted += [(output, gate, "sg13_lv_nmos", stage.nmos)] * stage.count
+        wanted += [(output, gate, "sg13_lv_pmos", stage.pmos)] * stage.count
+    assert found == sorted(wanted)
+    assert {float(length) for *_, length in devices} == {s.LENGTH}

@@ -15,6 +15,7 @@ tech/sg13g2.rds.toml is generated from the kit's KLayout DRC deck by tech/read_d
 | `make views` | rewrites the committed LEF views in lef/ from a fresh build |
 | `make table` | regenerates the rules part of tech/sg13g2.rds.toml from the kit's deck |
 | `python -m exsyl.compact CELL` | prints the constraint that sets each column and row of a cell |
+| `python -m exsyl.sizing exsyl_clkbuf_4` | sweeps a clock buffer's PMOS widths in ngspice and prints the chosen point |
 
 ## Requirements
 
@@ -32,10 +33,13 @@ HOME, and prints signoff/pending.
 | exsyl_inv_1 | Y = !A | 1.44 by 3.78 | 1.000 of sg13g2_inv_1 |
 | exsyl_inv_3 | Y = !A | 2.40 by 3.78 | 1.000 of sg13g2_inv_2 and sg13g2_inv_4, interpolated |
 | exsyl_buf_6 | X = A | 5.28 by 3.78 | 1.048 of sg13g2_buf_4 and sg13g2_buf_8, interpolated |
+| exsyl_clkbuf_4 | X = A | 4.80 by 3.78 | 1.250 of sg13g2_buf_4 |
 
 The areas are those of `python -m exsyl.report area`, which also prints the ratio of area per um of gate
 width. Each cell passes drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`.
-The other cells of the plan are rows of signoff/pending until they are drawn.
+exsyl_clkbuf_4 is sized for matched edges and delays as doc/clock_sizing.rst describes, and its bench
+clkbuf_4_balance holds the spec rows clkbuf_4_delay_balance and clkbuf_4_slew_balance at both corners on the
+extracted cell. The other cells of the plan are rows of signoff/pending until they are drawn.
 
 | Command | Prints |
 |---|---|
