@@ -8,7 +8,7 @@ PMOS width for equal 20% to 80% rise and fall slews, and then the first stage's 
 tphl. Both sweeps use the bench's conditions, a straight input ramp of 0.0966 ns from 20% to 80% and a load of
 10 fF per unit of drive, at typ_1p20V_25C and slow_1p08V_125C.
 
-The limits are read from the spec rows of signoff/central.limits.toml, 5% for the delay mismatch and 10% for
+The corners and limits are read from signoff/central.limits.toml, 5% for the delay mismatch and 10% for
 the slew mismatch. The slew sweep keeps the width whose worse corner has the smaller slew mismatch. The delay
 sweep keeps the width with the larger margin to both rows, where margin is the smallest fraction of either
 limit left over at either corner.

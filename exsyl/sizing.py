@@ -37,12 +37,6 @@ class Corner:
     temp: float
 
 
-CORNERS = (
-    Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
-    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-)
-
-
 @dataclass(frozen=True)
 class Stage:
     count: int
@@ -109,12 +103,29 @@ def committed(drive):
     return Design(f"exsyl_clkbuf_{drive}", 10 * drive, Stage(*first), Stage(*second))
 
 
-def limits(path=LIMITS, cell="exsyl_clkbuf_4"):
-    """The delay and slew balance rows of the specification, as (delay max, slew max) in percent."""
+def read(path):
     try:
-        spec = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read the specification {path}: {error}") from None
+
+
+def corners(path=LIMITS):
+    """The specification's corners, each with its section of cornerMOSlv.lib."""
+    found = []
+    for row in read(path).get("corner", []):
+        try:
+            found.append(Corner(row["name"], f"mos_{row['process']}", float(row["vdd"]), float(row["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: corner {row.get('name', '?')} needs a name, process, vdd and temp") from None
+    if not found:
+        raise SizingError(f"{path} has no [[corner]]")
+    return tuple(found)
+
+
+def limits(path=LIMITS, cell="exsyl_clkbuf_4"):
+    """The delay and slew balance rows of the specification, as (delay max, slew max) in percent."""
+    spec = read(path)
     short = cell.removeprefix("exsyl_")
     rows = {row.get("name"): row for row in spec.get("spec", [])}
     found = []
@@ -246,13 +257,15 @@ def pick_margin(candidates, delay_max, slew_max):
 
 
 class Sweep:
-    def __init__(self, folder, workers=None, log=sys.stderr):
+    def __init__(self, folder, corners, workers=None, log=sys.stderr):
         self.folder = Path(folder)
+        self.corners = corners
         self.workers = workers or os.cpu_count() or 1
         self.log = log
         self.runs = 0
 
-    def points(self, designs, corners=CORNERS):
+    def points(self, designs):
+        corners = self.corners
         jobs = [(design, corner) for design in designs for corner in corners]
         folders = []
         for design, corner in jobs:
@@ -270,7 +283,7 @@ class Sweep:
 def size(plan, folder, workers=None, log=sys.stderr, limits_path=LIMITS):
     """Output stage PMOS for equal slews, then first stage PMOS for equal delays, for a fixed count of rounds."""
     delay_max, slew_max = limits(limits_path, plan.design.cell)
-    sweep = Sweep(folder, workers, log)
+    sweep = Sweep(folder, corners(limits_path), workers, log)
     design = plan.design
     history = []
     for round_number in range(1, plan.rounds + 1):
@@ -290,8 +303,8 @@ def size(plan, folder, workers=None, log=sys.stderr, limits_path=LIMITS):
 def table(history, chosen):
     """The sweep as an reStructuredText table of widths and both mismatches at both corners."""
     header = ["round", "swept", "first P (um)", "second P (um)"]
-    for corner in CORNERS:
-        header += [f"delay {corner.name} (%)", f"slew {corner.name} (%)"]
+    for point in chosen:
+        header += [f"delay {point.corner} (%)", f"slew {point.corner} (%)"]
     rows = []
     for round_number, swept, results in history:
         for points in results:

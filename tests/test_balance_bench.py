@@ -25,7 +25,7 @@ def bench(*options):
         if match:
             pairs = dict(pair.split("=") for pair in match.group(2).split(", "))
             figures[match.group(1)] = {name: float(value) for name, value in pairs.items()}
-    assert set(figures) == {corner.name for corner in s.CORNERS}, run.stdout
+    assert set(figures) == {corner.name for corner in s.corners()}, run.stdout
     for values in figures.values():
         for name in TIMES:
             values[name] *= 1e9
@@ -35,7 +35,7 @@ def bench(*options):
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sweep")
-    return {corner.name: s.simulate(s.committed(4), corner, folder / corner.name) for corner in s.CORNERS}
+    return {corner.name: s.simulate(s.committed(4), corner, folder / corner.name) for corner in s.corners()}
 
 
 @pytest.fixture(scope="module")

@@ -111,6 +111,25 @@ def test_limits_are_the_specification_rows():
     assert s.limits() == (5.0, 10.0)
 
 
+def test_corners_are_the_specification_corners():
+    assert [(c.name, c.section, c.vdd, c.temp) for c in s.corners()] == [
+        ("typ_1p20V_25C", "mos_tt", 1.2, 25), ("slow_1p08V_125C", "mos_ss", 1.08, 125)]
+
+
+def test_a_specification_without_corners_stops(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(s.SizingError, match="no \\[\\[corner\\]\\]"):
+        s.corners(path)
+
+
+def test_a_corner_without_its_supply_stops(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text((ROOT / "signoff" / "central.limits.toml").read_text().replace("vdd = 1.08\n", ""))
+    with pytest.raises(s.SizingError, match="corner slow_1p08V_125C needs"):
+        s.corners(path)
+
+
 def test_a_missing_row_stops(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text((ROOT / "signoff" / "central.limits.toml").read_text().replace(
@@ -131,7 +150,7 @@ def test_a_garbled_specification_stops(tmp_path):
 def test_one_deck_runs_with_home_empty(tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", "")
     folder = tmp_path / "run"
-    result = s.simulate(s.committed(4), s.CORNERS[0], folder)
+    result = s.simulate(s.committed(4), s.corners()[0], folder)
     assert (folder / ".spiceinit").read_text().startswith(
         (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text())
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
@@ -140,7 +159,7 @@ def test_one_deck_runs_with_home_empty(tmp_path, monkeypatch):
 
 def test_a_deck_without_the_spiceinit_fails(tmp_path):
     folder = tmp_path / "run"
-    s.prepare(folder, s.committed(4), s.CORNERS[0])
+    s.prepare(folder, s.committed(4), s.corners()[0])
     (folder / ".spiceinit").unlink()
     environment = dict(os.environ, HOME="", PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=environment,
@@ -152,19 +171,19 @@ def test_a_deck_without_the_spiceinit_fails(tmp_path):
 def test_a_missing_kit_root_stops(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(s.SizingError, match="PDK_ROOT is not set"):
-        s.simulate(s.committed(4), s.CORNERS[0], tmp_path / "run")
+        s.simulate(s.committed(4), s.corners()[0], tmp_path / "run")
 
 
 def test_a_kit_root_without_the_kit_stops(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(s.SizingError, match="missing"):
-        s.simulate(s.committed(4), s.CORNERS[0], tmp_path / "run")
+        s.simulate(s.committed(4), s.corners()[0], tmp_path / "run")
 
 
 def test_a_failing_ngspice_run_stops(tmp_path, monkeypatch):
     design = replace(s.committed(4), second=replace(s.committed(4).second, pmos=-1.0))
     with pytest.raises(s.SizingError, match="exsyl_clkbuf_4 at typ_1p20V_25C"):
-        s.simulate(design, s.CORNERS[0], tmp_path / "run")
+        s.simulate(design, s.corners()[0], tmp_path / "run")
 
 
 # the committed cell
@@ -172,7 +191,7 @@ def test_a_failing_ngspice_run_stops(tmp_path, monkeypatch):
 def test_the_committed_widths_are_the_sweeps_choice(tmp_path):
     chosen, history, runs = s.size(s.PLANS["exsyl_clkbuf_4"], tmp_path, log=open(os.devnull, "w"))
     plan = s.PLANS["exsyl_clkbuf_4"]
-    assert runs == plan.rounds * (len(plan.second_pmos) + len(plan.first_pmos)) * len(s.CORNERS)
+    assert runs == plan.rounds * (len(plan.second_pmos) + len(plan.first_pmos)) * len(s.corners())
     assert chosen[0].design == s.committed(4)
 
 
