@@ -2,8 +2,9 @@ import importlib
 import sys
 from pathlib import Path
 
-from exsyl import compact, primitives, tech
+from exsyl import compact, cuts, primitives, tech
 from exsyl.geometry import Built, Rect
+from exsyl.stick import StickError
 
 ROOT = tech.ROOT
 FAMILIES = ("cells.inv", "cells.buf", "cells.clkbuf")
@@ -11,6 +12,11 @@ FAMILIES = ("cells.inv", "cells.buf", "cells.clkbuf")
 
 class BuildError(Exception):
     pass
+
+
+# what a family, the rule table or a built cell can get wrong, as opposed to a fault in this code
+FAILURES = (BuildError, StickError, compact.CompactionError, primitives.PrimitiveError, tech.TableError,
+            cuts.CutError)
 
 
 def cells():
@@ -53,20 +59,36 @@ def build(name, table=None, out=None):
     placement = compact.compact(cell, table)
     built = realize(placement, cell, table)
     if out is not None:
-        Path(out).mkdir(parents=True, exist_ok=True)
-        primitives.draw(built, table).write_gds(str(Path(out) / f"{name}.gds"))
+        path = Path(out) / f"{name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        primitives.draw(built, table).write_gds(str(path))
+        problems = cuts.check(cell, placement, table, path)
+        if problems:
+            raise cuts.CutError("; ".join(problems))
     return built
 
 
-def main(argv):
-    names = argv or sorted(cells())
+def main(argv, out=ROOT / "build" / "gds", table_path=tech.TABLE):
+    try:
+        table = tech.load(table_path)
+        names = argv or sorted(cells())
+    except FAILURES as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    failed = 0
     for name in names:
         try:
-            built = build(name, out=ROOT / "build" / "gds")
-        except (BuildError, compact.CompactionError, tech.TableError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        print(f"{name}: {built.width / 1000:.3f} by {built.height / 1000:.3f} um, build/gds/{name}.gds")
+            built = build(name, table, out)
+        except FAILURES as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        path = Path(out) / f"{name}.gds"
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        print(f"{name}: {built.width / 1000:.3f} by {built.height / 1000:.3f} um, {shown}, every pad holds its cuts")
+    if failed:
+        print(f"error: {failed} of {len(names)} cells failed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -205,7 +205,7 @@ def check_pins(built, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exsyl.lef",
                                      description="Build cells, check their pins and write their LEF abstracts.")
-    parser.add_argument("cells", metavar="CELL", nargs="+")
+    parser.add_argument("cells", metavar="CELL", nargs="*", help="cells to write, every cell of the families by default")
     parser.add_argument("--out", type=Path, default=tech.ROOT / "lef", help="directory for CELL.lef")
     arguments = parser.parse_args(argv)
 
@@ -216,12 +216,22 @@ def main(argv=None):
             raise
         print("exsyl.lef: the cell builder exsyl.build is missing", file=sys.stderr)
         return 1
-    table = tech.load()
+    try:
+        table = tech.load()
+        names = arguments.cells or sorted(build.cells())
+    except build.FAILURES as error:
+        print(f"exsyl.lef: {error}", file=sys.stderr)
+        return 1
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     failed = 0
-    for name in arguments.cells:
-        built = build.build(name)
+    for name in names:
+        try:
+            built = build.build(name, table)
+        except build.FAILURES as error:
+            print(f"exsyl.lef: {name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
         if built.name != name:
             print(f"exsyl.lef: building {name} gave a cell named {built.name}", file=sys.stderr)
             failed += 1

@@ -76,4 +76,13 @@ def load(path=TABLE):
     missing = [part for part in parts if part not in data]
     if missing:
         raise TableError(f"rule table {path} has no part {', '.join(missing)}")
+    for name, value in data["rules"].items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"rule table {path}: rule {name} is {value!r}, not a number in um")
+        if value < 0:
+            raise TableError(f"rule table {path}: rule {name} is {value}, below zero")
+    for part in ("spacing", "enclosure"):
+        for pair, name in data[part].items():
+            if name not in data["rules"]:
+                raise TableError(f"rule table {path}: {part} {pair!r} names rule {name}, which the rules part lacks")
     return Table(**{part: data[part] for part in parts}, path=path)

@@ -6,7 +6,7 @@ import types
 
 import pytest
 
-from exsyl import lef, tech
+from exsyl import build, lef, tech
 from exsyl.geometry import Built, Rect
 
 WIDTH = 1440
@@ -297,7 +297,9 @@ def test_klayout_reads_the_macro(table, tmp_path):
 
 def fake_builder(monkeypatch, built):
     module = types.ModuleType("exsyl.build")
-    module.build = lambda name: built
+    module.build = lambda name, table=None: built
+    module.cells = lambda: {built.name: None}
+    module.FAILURES = build.FAILURES
     monkeypatch.setitem(sys.modules, "exsyl.build", module)
 
 
@@ -328,3 +330,16 @@ def test_command_fails_without_builder(monkeypatch, tmp_path, capsys):
     monkeypatch.setitem(sys.modules, "exsyl.build", None)
     assert lef.main(["exsyl_inv_1", "--out", str(tmp_path)]) == 1
     assert "exsyl.build is missing" in capsys.readouterr().err
+
+
+def test_command_writes_every_cell_by_default(monkeypatch, table, tmp_path):
+    fake_builder(monkeypatch, inverter())
+    assert lef.main(["--out", str(tmp_path)]) == 0
+    assert [path.name for path in tmp_path.iterdir()] == ["exsyl_inv_1.lef"]
+
+
+def test_command_reports_a_failed_build_in_one_line(tmp_path, capsys):
+    assert lef.main(["nosuch_1", "exsyl_inv_1", "--out", str(tmp_path)]) == 1
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert len(errors) == 1 and errors[0].startswith("exsyl.lef: nosuch_1: no cell nosuch_1")
+    assert [path.name for path in tmp_path.iterdir()] == ["exsyl_inv_1.lef"]
