@@ -22,8 +22,7 @@ def two_stages(name, table, first, second):
 
 def buffer(drive, table):
     """Output stage of the kit's P/N ratio at drive times inverter 1, first stage about a third of it."""
-    limits = table.frame["nmos_finger_max"], table.frame["pmos_finger_max"]
-    return two_stages(f"exsyl_buf_{drive}", table, fingers(max(1, round(drive / 3)), *limits), fingers(drive, *limits))
+    return two_stages(f"exsyl_buf_{drive}", table, fingers(max(1, round(drive / 3)), table), fingers(drive, table))
 
 
 CELLS = {"exsyl_buf_6": lambda table: buffer(6, table)}

@@ -9,9 +9,18 @@ LENGTH = 0.13
 PORTS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
 
 
-def fingers(drive, nmos_limit, pmos_limit):
+def snap(width, table):
+    """A finger width in um rounded up to the drawing grid, two kit grid steps, so that both halves of a
+    finger centred on its row stay on the kit's grid."""
+    step = 2 * table.grid
+    return math.ceil(round(width * 1000, 6) / step) * step / 1000
+
+
+def fingers(drive, table):
+    """Fingers of one stage at a drive, each snapped to the drawing grid before the stick and the CDL see it."""
+    nmos_limit, pmos_limit = table.frame["nmos_finger_max"], table.frame["pmos_finger_max"]
     count = max(math.ceil(NMOS_WIDTH * drive / nmos_limit - 1e-9), math.ceil(PMOS_WIDTH * drive / pmos_limit - 1e-9))
-    return count, round(NMOS_WIDTH * drive / count, 3), round(PMOS_WIDTH * drive / count, 3)
+    return count, snap(NMOS_WIDTH * drive / count, table), snap(PMOS_WIDTH * drive / count, table)
 
 
 def frame(stick, table):
@@ -63,8 +72,7 @@ def single_stage(name, table, count, nmos_width, pmos_width):
 
 
 def inverter(drive, table):
-    limits = table.frame["nmos_finger_max"], table.frame["pmos_finger_max"]
-    return single_stage(f"exsyl_inv_{drive}", table, *fingers(drive, *limits))
+    return single_stage(f"exsyl_inv_{drive}", table, *fingers(drive, table))
 
 
 CELLS = {f"exsyl_inv_{drive}": (lambda table, drive=drive: inverter(drive, table)) for drive in (1, 3)}

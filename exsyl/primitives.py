@@ -130,7 +130,10 @@ def transistor_shapes(element, stick, table):
         raise PrimitiveError(f"{_label(element)}: a transistor needs its width and length")
     column, row = element.points[0]
     c, r = stick.column_index(column), stick.row_index(row)
-    half_width = table.snap_up(nm(element.width), 2 * table.grid) // 2
+    if nm(element.width) % (2 * table.grid):
+        raise PrimitiveError(f"{_label(element)}: a width of {element.width} um is off the drawing grid of "
+                             f"{2 * table.grid / 1000} um, so the family's sizing must snap it")
+    half_width = nm(element.width) // 2
     shapes = []
     for cls, entry in _classes(table, element.kind).items():
         across = table.size(entry["width"], **_variables(element))

@@ -148,7 +148,7 @@ def inverter(table, pmos_width):
     return inv.single_stage("exsyl_inv_wide", table, 1, inv.NMOS_WIDTH, pmos_width)
 
 
-@pytest.mark.parametrize("width", [1.6, 1.25, 1.245])
+@pytest.mark.parametrize("width", [1.6, 1.25])
 def test_finger_over_the_row_height_fails(table, width):
     with pytest.raises(compact.CompactionError) as error:
         compact.compact(inverter(table, width), table)
@@ -156,6 +156,11 @@ def test_finger_over_the_row_height_fails(table, width):
     assert "exsyl_inv_wide" in message
     assert re.search(r"\bvdd\b", message)
     assert any(re.search(rf"\b{name}\b", message) for name in table.rules)
+
+
+def test_a_finger_5_nm_past_the_largest_is_off_the_drawing_grid(table):
+    with pytest.raises(PrimitiveError, match="off the drawing grid"):
+        compact.compact(inverter(table, 1.245), table)
 
 
 def test_largest_finger_fits(table):
@@ -240,3 +245,151 @@ def test_element_missing_from_the_table_fails():
     stick.wire("ALU2", "a", ("A", "bottom"), ("A", "top"))
     with pytest.raises(PrimitiveError, match="ALU2"):
         compact.compact(stick, small_table(PAPER, {}, {}))
+
+
+# notches of one net
+
+def facing_gate(pad_side, blocker_width, bridge=None):
+    """A poly pad of net a, a gate wire of net a in the next column, and a wire of net b above the pad that
+    holds the gate wire off by Gat_b; bridge gives the width of a wire of net a from pad to gate."""
+    stick = Stick("facing_gate", {})
+    stick.column("left", fixed=0)
+    for column in (("pad", "gate") if pad_side == "left" else ("gate", "pad")):
+        stick.column(column)
+    stick.column("right")
+    for row, at in (("bottom", 0), ("middle", 0.4), ("high", 0.9), ("top", 1.4)):
+        stick.row(row, fixed=at)
+    stick.add("CONT_POLY", "a", ("pad", "middle"))
+    stick.wire("POLY", "a", ("gate", "middle"), ("gate", "top"))
+    stick.wire("POLY", "b", ("pad", "high"), ("pad", "top"), width=blocker_width)
+    if bridge:
+        stick.wire("POLY", "a", ("pad", "middle"), ("gate", "middle"), width=bridge)
+    return stick
+
+
+def pitch(axis, first, second):
+    kind, constraint = binding(axis, second)
+    assert kind == "rule"
+    assert axis.lines[constraint.source].name == first
+    return axis.at(second) - axis.at(first), constraint.kind, constraint.rule
+
+
+# the pad's GatPoly is 0.30 um wide, so the wire of net b at width w leaves a gap of w / 2 + 0.03 um
+@pytest.mark.parametrize("pad_side", ["left", "right"])
+@pytest.mark.parametrize("blocker_width, found", [
+    (0.13, (395, "notch", "Gat_b")),
+    (0.29, (395, "notch", "Gat_b")),
+    (0.30, (395, "spacing", "Gat_b")),
+    (0.31, (400, "spacing", "Gat_b")),
+])
+def test_a_notch_between_a_pad_and_a_gate_of_one_net_opens_to_gat_b(table, pad_side, blocker_width, found):
+    placement = compact.compact(facing_gate(pad_side, blocker_width), table)
+    first, second = ("pad", "gate") if pad_side == "left" else ("gate", "pad")
+    assert pitch(placement.x, first, second) == found
+
+
+@pytest.mark.parametrize("pad_side", ["left", "right"])
+@pytest.mark.parametrize("bridge, found", [
+    (0.13, (395, "notch", "Gat_b")),
+    (0.29, (395, "notch", "Gat_b")),
+    (0.30, (310, "spacing", "Gat_b")),
+])
+def test_a_bridge_narrower_than_the_pad_leaves_the_notch_to_open(table, pad_side, bridge, found):
+    placement = compact.compact(facing_gate(pad_side, 0.13, bridge), table)
+    first, second = ("pad", "gate") if pad_side == "left" else ("gate", "pad")
+    assert pitch(placement.x, first, second) == found
+
+
+def facing_row(pad_side, blocker_width):
+    """The stick of facing_gate turned on its side, with a row to move instead of a column."""
+    stick = Stick("facing_row", {})
+    for column, at in (("left", 0), ("pad", 0.4), ("wire", 0.9), ("end", 1.4)):
+        stick.column(column, fixed=at)
+    stick.column("right")
+    stick.row("bottom", fixed=0)
+    for row in (("pad_row", "gate_row") if pad_side == "below" else ("gate_row", "pad_row")):
+        stick.row(row)
+    stick.row("top")
+    stick.add("CONT_POLY", "a", ("pad", "pad_row"))
+    stick.wire("POLY", "a", ("pad", "gate_row"), ("end", "gate_row"))
+    stick.wire("POLY", "b", ("wire", "pad_row"), ("end", "pad_row"), width=blocker_width)
+    return stick
+
+
+@pytest.mark.parametrize("pad_side", ["below", "above"])
+@pytest.mark.parametrize("blocker_width, found", [
+    (0.29, (395, "notch", "Gat_b")),
+    (0.30, (395, "spacing", "Gat_b")),
+])
+def test_a_notch_across_rows_opens_to_gat_b(table, pad_side, blocker_width, found):
+    placement = compact.compact(facing_row(pad_side, blocker_width), table)
+    first, second = ("pad_row", "gate_row") if pad_side == "below" else ("gate_row", "pad_row")
+    assert pitch(placement.y, first, second) == found
+
+
+@pytest.mark.parametrize("space, fails", [(0.18, False), (0.185, True)])
+def test_a_notch_inside_one_contact_fails(space, fails):
+    cuts = small_table({"CONT_DIF_N": {"Cont:diff": {"width": "Cnt_a", "extension": "0"}}},
+                       {"Cont Cont": "Cnt_x"}, {"Cnt_a": 0.16, "Cnt_b": 0.18, "Cnt_c": 0.07, "Cnt_x": space})
+    stick = grid("two_cuts", ["source"], ["n", "top"])
+    stick.add("CONT_DIF_N", "VSS", ("source", "n"), width=0.74)
+    if fails:
+        with pytest.raises(compact.CompactionError, match="notch of Cont that no grid line can open"):
+            compact.compact(stick, cuts)
+    else:
+        compact.compact(stick, cuts)
+
+
+# gates over their own diffusion
+
+def strip(stick, contacts, gates=()):
+    """An NMOS strip of 0.74 um fingers over its contacts, given as (column, net), and its gate columns."""
+    for column, net in contacts:
+        stick.add("CONT_DIF_N", net, (column, "n"), width=0.74)
+    for column in gates:
+        stick.add("NTRANS", "A", (column, "n"), width=0.74, length=0.13)
+    ends = sorted([column for column, _ in contacts] + list(gates), key=stick.column_index)
+    stick.wire("NDIF", None, (ends[0], "n"), (ends[-1], "n"), width=0.74)
+
+
+def test_a_gate_between_its_contacts_is_pitched_by_cnt_f(table):
+    stick = grid("transistor", ["source", "gate", "drain"], ["n", "top"])
+    strip(stick, [("source", "VSS"), ("drain", "Y")], ["gate"])
+
+    placement = compact.compact(stick, table)
+
+    # Gat_d from the contacts' Activ would need 0.15 + 0.07 + 0.065 um
+    assert pitch(placement.x, "source", "gate") == (255, "spacing", "Cnt_f")
+    assert pitch(placement.x, "gate", "drain") == (255, "spacing", "Cnt_f")
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_poly_beside_a_strip_it_does_not_cross_keeps_gat_d(table, side):
+    columns = ["poly", "source", "drain"] if side == "left" else ["source", "drain", "poly"]
+    stick = grid("passing_poly", columns, ["n", "top"])
+    strip(stick, [("source", "VSS"), ("drain", "Y")])
+    stick.wire("POLY", "B", ("poly", "bottom"), ("poly", "top"))
+
+    placement = compact.compact(stick, table)
+
+    first, second = ("poly", "source") if side == "left" else ("drain", "poly")
+    assert pitch(placement.x, first, second) == (285, "spacing", "Gat_d")
+
+
+def test_contacts_of_one_strip_are_pitched_by_cnt_b(table):
+    stick = grid("one_strip", ["source", "drain"], ["n", "top"])
+    strip(stick, [("source", "VSS"), ("drain", "Y")])
+
+    placement = compact.compact(stick, table)
+
+    assert pitch(placement.x, "source", "drain") == (340, "spacing", "Cnt_b")
+
+
+def test_contacts_of_two_strips_keep_act_b(table):
+    stick = grid("two_strips", ["first_source", "first_drain", "second_drain", "second_source"], ["n", "top"])
+    strip(stick, [("first_source", "VSS"), ("first_drain", "Y")])
+    strip(stick, [("second_drain", "Z"), ("second_source", "VSS")])
+
+    placement = compact.compact(stick, table)
+
+    assert pitch(placement.x, "first_drain", "second_drain") == (510, "spacing", "Act_b")
