@@ -7,7 +7,7 @@ from exsyl import build, compact, measure, tech
 
 CDL = measure.LIBRARY / "cdl" / "sg13g2_stdcell.cdl"
 
-# the plan's Library table
+# kit cells that each exsyl cell is compared with; a drive between two kit cells is interpolated
 KIT_CELLS = {
     "exsyl_inv_1": ("sg13g2_inv_1",),
     "exsyl_inv_3": ("sg13g2_inv_2", "sg13g2_inv_4"),
@@ -168,7 +168,7 @@ def rows(pdk_root=None, cells=None):
     names = list(cells) if cells is not None else sorted(build.cells())
     missing = [name for name in names if name not in KIT_CELLS]
     if missing:
-        raise ReportError(f"no entry in the plan's Library table for {', '.join(missing)}")
+        raise ReportError(f"no kit cells are listed in exsyl.report for {', '.join(missing)}")
 
     kit = Kit(pdk_root)
     table = tech.load()

@@ -301,13 +301,18 @@ def size(plan, folder, workers=None, log=sys.stderr, limits_path=LIMITS):
 
 
 def table(history, chosen):
-    """The sweep as an reStructuredText table of widths and both mismatches at both corners."""
+    """The sweep as an reStructuredText table of widths and both mismatches at each corner of the chosen point."""
+    corners = [point.corner for point in chosen]
     header = ["round", "swept", "first P (um)", "second P (um)"]
-    for point in chosen:
-        header += [f"delay {point.corner} (%)", f"slew {point.corner} (%)"]
+    for corner in corners:
+        header += [f"delay {corner} (%)", f"slew {corner} (%)"]
     rows = []
     for round_number, swept, results in history:
         for points in results:
+            found = [point.corner for point in points]
+            if found != corners:
+                raise SizingError(f"round {round_number} of the {swept} sweep has corners {', '.join(found)}, "
+                                  f"but the chosen point has corners {', '.join(corners)}")
             _, first_p, _, second_p = points[0].design.widths()
             row = [str(round_number), swept, f"{first_p:.2f}", f"{second_p:.2f}"]
             for point in points:

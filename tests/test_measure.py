@@ -134,3 +134,18 @@ def test_command_prints_toml_in_frame_order(measured):
 def test_command_exits_1_with_the_message(capsys):
     assert m.main(["--cell", "nokit_inv_1"]) == 1
     assert "no MACRO nokit_inv_1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", sorted(m.LAYERS))
+def test_layer_present_but_empty_in_the_cell_raises(tmp_path, name):
+    root = copy_kit(tmp_path)
+    edit_gds(root, lambda layout, cell: cell.shapes(layout.find_layer(*m.LAYERS[name])).clear())
+
+    # other cells of the library keep the layer, so only the cell's own shapes are gone
+    layout = kdb.Layout()
+    layout.read(str(root / m.GDS))
+    assert layout.find_layer(*m.LAYERS[name]) is not None
+
+    layer, datatype = m.LAYERS[name]
+    with pytest.raises(m.MeasureError, match=f"sg13g2_inv_1 has no shapes on {name} {layer}/{datatype}"):
+        m.measure(root)

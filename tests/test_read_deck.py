@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -171,3 +172,60 @@ def test_lowered_m1_b_is_restored(tmp_path, capsys):
 
     assert read_deck.main(["--table", str(copy)]) == 0
     assert copy.read_bytes() == TABLE.read_bytes()
+
+
+# cited line numbers
+
+def line_of(text, start):
+    [number] = [index + 1 for index, line in enumerate(text.splitlines()) if line.startswith(start)]
+    return number
+
+
+def test_each_cited_maximal_line_holds_its_output():
+    decks = read_deck.decks_folder()
+    names = read_deck.rule_names(read_deck.split_table(committed()))
+    checks = read_deck.find_checks(decks, names, read_deck.load_rules(decks))
+    lines = (decks / read_deck.MAXIMAL_NAME).read_text(encoding="utf-8").splitlines()
+
+    cited = [(name, place) for name, places in checks.items() for place in places
+             if place.startswith(read_deck.MAXIMAL_NAME)]
+    assert {"Cnt_f", "pSD_i"} <= {name for name, _ in cited}
+    for name, place in cited:
+        line = int(place.rpartition(":")[2])
+        assert f'output("{read_deck.output_name(name)}"' in lines[line - 1], place
+
+
+def test_a_value_mismatch_cites_the_line_of_the_output(decks):
+    rewrite(decks / read_deck.JSON_NAME, '"Cnt_f": 0.11', '"Cnt_f": 0.12')
+    with pytest.raises(DeckError) as error:
+        read_deck.generate(committed(), decks)
+    line = int(re.search(r"sg13g2_maximal\.drc:(\d+) outputs Cnt\.f", str(error.value)).group(1))
+    text = (decks / read_deck.MAXIMAL_NAME).read_text(encoding="utf-8")
+    assert line == line_of(text, 'end.().output("Cnt.f"')
+
+
+@pytest.mark.parametrize("edits, expected", [
+    ([("M1_b = 0.18\n", "M1_b = 0.12\n")],
+     [("M1_b = ", "table has   M1_b = 0.12"), ("M1_b = ", "deck gives  M1_b = 0.18")]),
+    ([("M1_b = 0.18\nM1_c1 = 0.05\n", "M1_b = 0.12\nM1_c1 = 0.04\n")],
+     [("M1_b = ", "table has   M1_b = 0.12"), ("M1_c1 = ", "table has   M1_c1 = 0.04"),
+      ("M1_b = ", "deck gives  M1_b = 0.18"), ("M1_b = ", "deck gives  M1_c1 = 0.05")]),
+    ([("M1_b = 0.18\n", "M1_b = 0.18\nZq_z = 1\n")], [("Zq_z = ", "table has   Zq_z = 1")]),
+    ([("M1_c1 = 0.05\n", "")], [("M1_d = ", "deck gives  M1_c1 = 0.05")]),
+    ([(read_deck.GENERATED + "\n", "# rules\n")],
+     [("# rules", "table has   # rules"), ("# rules", f"deck gives  {read_deck.GENERATED}")]),
+    ([("Act_b = 0.21\n", "Act_b = 0.21\nZq_z = 1\n"), ("M1_b = 0.18\n", "M1_b = 0.12\n")],
+     [("Zq_z = ", "table has   Zq_z = 1"), ("M1_b = ", "table has   M1_b = 0.12"),
+      ("M1_b = ", "deck gives  M1_b = 0.18")]),
+])
+def test_check_cites_the_table_line_of_each_difference(tmp_path, capsys, edits, expected):
+    text = committed()
+    for old, new in edits:
+        text = edited(text, old, new)
+    copy = tmp_path / "sg13g2.rds.toml"
+    copy.write_text(text, encoding="utf-8")
+
+    assert read_deck.main(["--check", "--table", str(copy)]) == 1
+
+    found = capsys.readouterr().err.splitlines()[1:]
+    assert found == [f"{copy}:{line_of(text, cited)}: {words}" for cited, words in expected]

@@ -162,7 +162,7 @@ def test_built_cell_without_table_entry(monkeypatch):
     families = build.cells()
     families["exsyl_inv_2"] = families["exsyl_inv_1"]
     monkeypatch.setattr(build, "cells", lambda: families)
-    with pytest.raises(r.ReportError, match="Library table for exsyl_inv_2"):
+    with pytest.raises(r.ReportError, match="no kit cells are listed in exsyl.report for exsyl_inv_2"):
         r.rows()
 
 
@@ -185,3 +185,36 @@ def test_command(tmp_path):
 
     done = run("area", "--pdk-root", str(tmp_path))
     assert done.returncode == 1 and "is missing" in done.stderr
+
+
+# text table
+
+SMALL = {"cell": "exsyl_inv_1", "area": 5.4432, "kit_cells": ("sg13g2_inv_1",), "kit_area": 5.4432,
+         "area_ratio": 1.0, "gate_width": 1.86, "kit_gate_width": 1.86, "area_per_gate_width_ratio": 1.0}
+LARGE = {"cell": "exsyl_buf_12", "area": 1234567.891, "kit_cells": ("sg13g2_buf_8", "sg13g2_buf_16"),
+         "kit_area": 12.5, "area_ratio": 10.0, "gate_width": 22.2, "kit_gate_width": 30.32,
+         "area_per_gate_width_ratio": 0.85}
+
+# cell and kit cells are set flush left, the figures flush right, two spaces apart
+HEAD = ("cell           area (um2)  kit cells                    kit area (um2)  area ratio  gate width (um)"
+        "  kit gate width (um)  area per gate width ratio")
+SMALL_LINE = ("exsyl_inv_1         5.443  sg13g2_inv_1                          5.443       1.000"
+              "            1.860                1.860                      1.000")
+LARGE_LINE = ("exsyl_buf_12  1234567.891  sg13g2_buf_8, sg13g2_buf_16          12.500      10.000"
+              "           22.200               30.320                      0.850")
+
+
+@pytest.mark.parametrize("found, lines", [
+    ([SMALL, LARGE], [HEAD, SMALL_LINE, LARGE_LINE]),
+    ([LARGE, SMALL], [HEAD, LARGE_LINE, SMALL_LINE]),
+])
+def test_text_table_columns_line_up(found, lines):
+    assert r.text(found).splitlines() == lines + ["", r.CLAIM]
+
+
+def test_text_table_of_one_row_fits_its_heads():
+    lines = r.text([SMALL]).splitlines()
+    assert lines[0] == ("cell         area (um2)  kit cells     kit area (um2)  area ratio  gate width (um)"
+                        "  kit gate width (um)  area per gate width ratio")
+    assert lines[1] == ("exsyl_inv_1       5.443  sg13g2_inv_1           5.443       1.000            1.860"
+                        "                1.860                      1.000")

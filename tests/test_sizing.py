@@ -206,3 +206,105 @@ def test_the_schematic_has_the_chosen_fingers():
         wanted += [(output, gate, "sg13_lv_pmos", stage.pmos)] * stage.count
     assert found == sorted(wanted)
     assert {float(length) for *_, length in devices} == {s.LENGTH}
+
+
+# the sweep table
+
+TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+
+
+def sweep(corners, chosen_width=0.8):
+    """One round of two widths in each sweep, with the chosen design in both sweeps."""
+    designs = [[point(-10.25, 1.0, corner, 0.7) for corner in corners],
+               [point(2.5, -12.0, corner, 0.8) for corner in corners]]
+    history = [(1, "second", designs), (1, "first", designs)]
+    chosen = next(points for points in designs if points[0].design.first.pmos == chosen_width)
+    return history, chosen
+
+
+def cells(text):
+    """The cells of a simple reStructuredText table, cut at the spans of its rules of = signs."""
+    lines = text.splitlines()
+    rule = lines[0]
+    assert lines[2] == rule and lines[-1] == rule
+    spans = [(found.start(), found.end()) for found in re.finditer("=+", rule)]
+    rows = []
+    for line in [lines[1]] + lines[3:-1]:
+        assert len(line) <= len(rule), line
+        for (_, end), (start, _) in zip(spans, spans[1:]):
+            assert line[end:start] == " ", line
+        row = [line[start:end].rstrip() for start, end in spans]
+        assert all(cell and not cell.startswith(" ") for cell in row), line
+        rows.append(row)
+    for index, (start, end) in enumerate(spans):
+        assert end - start == max(len(row[index]) for row in rows)
+    return rows
+
+
+@pytest.mark.parametrize("corners", [[TYPICAL], [TYPICAL, SLOW], [SLOW, TYPICAL]])
+def test_the_sweep_table_has_a_column_pair_per_corner(corners):
+    history, chosen = sweep(corners)
+    rows = cells(s.table(history, chosen))
+
+    header = ["round", "swept", "first P (um)", "second P (um)"]
+    for corner in corners:
+        header += [f"delay {corner} (%)", f"slew {corner} (%)"]
+    assert rows[0] == header
+    assert rows[1] == ["1", "second", "1.40", "5.40"] + ["-10.25", "+1.00"] * len(corners)
+    assert rows[4] == ["1", "first (chosen)", "1.60", "5.40"] + ["+2.50", "-12.00"] * len(corners)
+
+
+@pytest.mark.parametrize("chosen_width, marked", [(0.7, 3), (0.8, 4)])
+def test_only_the_chosen_row_of_the_last_sweep_is_marked(chosen_width, marked):
+    history, chosen = sweep([TYPICAL, SLOW], chosen_width)
+    rows = cells(s.table(history, chosen))
+
+    assert [index for index, row in enumerate(rows) if "(chosen)" in row[1]] == [marked]
+    assert rows[marked][1] == "first (chosen)"
+    assert rows[marked][2] == f"{2 * chosen_width:.2f}"
+
+
+@pytest.mark.parametrize("rows, chosen", [
+    ([TYPICAL], [TYPICAL, SLOW]),
+    ([TYPICAL, SLOW], [TYPICAL]),
+    ([SLOW, TYPICAL], [TYPICAL, SLOW]),
+])
+def test_a_sweep_row_of_other_corners_than_the_chosen_point_stops(rows, chosen):
+    history, _ = sweep(rows)
+    _, picked = sweep(chosen)
+    with pytest.raises(s.SizingError, match="corners"):
+        s.table(history, picked)
+
+
+def test_a_one_corner_specification_sizes(tmp_path, monkeypatch):
+    text = (ROOT / "signoff" / "central.limits.toml").read_text()
+    start = text.index('[[corner]]\nname = "slow_1p08V_125C"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text[:start] + text[text.index("[[spec]]"):])
+
+    # stand-in for ngspice, with no delay mismatch at 0.80 um of first stage PMOS and no slew mismatch at 1.10 um
+    def simulate(design, corner, folder):
+        return s.Point(design, corner.name, 0.1 + 0.1 * (0.8 - design.first.pmos), 0.1,
+                       0.05 + 0.05 * (1.1 - design.second.pmos), 0.05)
+
+    monkeypatch.setattr(s, "simulate", simulate)
+    plan = s.PLANS["exsyl_clkbuf_4"]
+    chosen, history, runs = s.size(plan, tmp_path / "runs", log=open(os.devnull, "w"), limits_path=path)
+
+    assert runs == plan.rounds * (len(plan.second_pmos) + len(plan.first_pmos))
+    assert [point.corner for point in chosen] == [TYPICAL]
+    assert (chosen[0].design.first.pmos, chosen[0].design.second.pmos) == (0.8, 1.1)
+    rows = cells(s.table(history, chosen))
+    assert rows[0][4:] == [f"delay {TYPICAL} (%)", f"slew {TYPICAL} (%)"]
+    assert len(rows) == 1 + plan.rounds * (len(plan.second_pmos) + len(plan.first_pmos))
+
+
+# one ngspice thread
+
+def test_a_run_folder_sets_one_ngspice_thread(tmp_path):
+    kit = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    s.prepare(tmp_path / "run", s.committed(4), s.corners()[0])
+    written = (tmp_path / "run" / ".spiceinit").read_text()
+
+    assert written.startswith(kit)
+    assert [line.strip() for line in written[len(kit):].splitlines() if line.strip()] == ["set num_threads=1"]
