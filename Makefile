@@ -1,21 +1,27 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CELLS = $(shell $(PYTHON) -c "from exsyl import build; print(' '.join(sorted(build.cells())))")
+PYTHON = .venv/bin/python
+PACKAGES = .venv/installed
 
 .PHONY: all cells views table test signoff check clean
 
 all: cells
 
-cells:
+# a machine without .venv gets it here, so that make and make check are all the set-up it needs
+$(PACKAGES):
+	python3 -m venv .venv
+	.venv/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+cells: | $(PACKAGES)
 	$(PYTHON) -m exsyl.build
-	$(PYTHON) -m exsyl.lef --out build/lef $(CELLS)
+	$(PYTHON) -m exsyl.lef --out build/lef
 
-views:
-	$(PYTHON) -m exsyl.lef $(CELLS)
+views: | $(PACKAGES)
+	$(PYTHON) -m exsyl.lef
 
-table:
+table: | $(PACKAGES)
 	$(PYTHON) tech/read_deck.py
 
-test:
+test: | $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells

@@ -92,8 +92,8 @@ Findings of the plan's review
      - tests/test_fingers.py draws the largest fingers that fit and holds them to the kit's deck through
        ``signoff run tests/cases/fingers.toml --only drc``. tests/test_faults.py finds that M1_b sets a line of
        exsyl_inv_1 and exsyl_inv_3 only before pin alignment, which absorbs the lowered value, and sets column
-       first_diffusion_1 of exsyl_buf_6, which moves. The faulted build breaks M1.b in exsyl_buf_6, but the fault is
-       pending as ``central:faults:metal1_spacing_lowered`` until the clean drc run has no error item.
+       first_diffusion_1 of exsyl_buf_6, which moves. The faulted build breaks M1.b in exsyl_buf_6, and the faults
+       check of ``signoff run signoff/central.toml`` catches it there.
    * - R11
      - A clock buffer's area ratio against the kit's buffer also measures its larger PMOS, and would be read as
        symbolic overhead.
@@ -146,3 +146,29 @@ Findings of the project
        limits that the families use. The central cells use fingers of 0.74 and 1.12 um and are not affected.
      - tests/test_fingers.py: the plan's fingers fail exactly pSD.i and pSD.j in the kit's deck, the largest fingers
        of the table pass, and fingers 0.01 um wider do not compact.
+   * - P2
+     - A drawn width off the 0.01 um drawing grid was rounded up by the realiser, while the CDL kept the sizing's
+       1 nm value, so schematic and layout could differ by up to 0.65% and pass only inside the 1% size tolerance of
+       LVS. A drive-12 inverter had fingers of 0.807 and 1.222 um in the sizing and 0.81 and 1.23 um in the layout.
+     - medium
+     - The families snap each finger up to the drawing grid before the stick and the CDL see it, and the realiser
+       refuses a transistor width off the grid.
+     - tests/test_widths.py compares every CDL width of the built cells with the gate width in the GDS exactly, and
+       holds the fingers of every drive from 1 to 16 to the grid and the frame.
+   * - P3
+     - A Cont cut dropped from a contact that keeps a partner in parallel passes DRC and LVS. A seeded draw that
+       dropped one cut at a time passed sign-off in 7 of 8 tries.
+     - high
+     - Every build reads each GDS back and holds each contact and tie strip to the cuts that its pad allows by Cnt_a
+       and Cnt_b, one cut per site in a tie strip.
+     - tests/test_cuts.py (a pad just wide enough for one more cut and one 5 nm short, a lost cut, a lost tie cut, a
+       cut too many, a stray cut, a missing or garbled GDS), and the fault contact_cut_dropped in the faults check of
+       ``signoff run signoff/central.toml``, which ``make cells`` catches while drc and lvs pass.
+   * - P4
+     - The buffer family of cells/buf.py stops at drives 1 to 4, where the channel router's poly trunk of net1 would
+       cross the gate poly of A, and at drives 8 to 10 and 14 to 16, where the PMOS row needs 35 to 45 nm more than
+       the frame. exsyl_buf_3 of the second set is one of them.
+     - medium
+     - Not mended yet. The row ``library:family:buffer_drives`` of signoff/pending lists it.
+     - tests/test_families.py builds the inverter and buffer families at every drive from 1 to 16 and lists each
+       buffer drive that stops as a miss.

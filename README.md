@@ -3,44 +3,86 @@
 Exsyl is a library of standard cells for the IHP SG13G2 kit. Each cell family is written once in
 Python as a stick diagram on a virtual grid. The compactor places the grid lines by the kit's own
 design rules, the channel router wires the gap between the NMOS and PMOS rows, and gdstk draws the
-result on the kit's layers. The design is described in the project's plan, and the rule table in
-tech/sg13g2.rds.toml is generated from the kit's KLayout DRC deck by tech/read_deck.py.
+result on the kit's layers. The rule table in tech/sg13g2.rds.toml is generated from the kit's KLayout
+DRC deck by tech/read_deck.py. Every built cell is checked for its contact cuts, abstracted to LEF,
+and signed off with `signoff`.
+
+## Requirements
+
+A machine needs the kit under $PDK_ROOT/ihp-sg13g2, Python 3.11 as `python3`, GNU make, patch, ngspice,
+and the sign-off command `signoff`, which runs the kit's DRC and LVS decks, Magic, netgen and ngspice.
+The first `make` creates .venv and installs the packages of requirements.txt into it, so nothing else
+has to be set up. Delete .venv to install the packages again after requirements.txt changes.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make` | builds the library: GDS in build/gds and LEF in build/lef |
-| `make check` | runs the tests and `signoff run` on signoff/central.toml and signoff/exsyl.toml |
+| `make check` | builds the library, runs the tests, and runs `signoff run` on signoff/central.toml and signoff/exsyl.toml |
 | `make views` | rewrites the committed LEF views in lef/ from a fresh build |
 | `make table` | regenerates the rules part of tech/sg13g2.rds.toml from the kit's deck |
-| `python -m exsyl.compact CELL` | prints the constraint that sets each column and row of a cell |
-| `python -m exsyl.sizing exsyl_clkbuf_4` | sweeps a clock buffer's PMOS widths in ngspice and prints the chosen point |
+| `.venv/bin/python -m exsyl.compact CELL` | prints the constraint that sets each column and row of a cell |
+| `.venv/bin/python -m exsyl.report area` | prints the area report against the kit cells that each cell is compared with |
+| `.venv/bin/python -m exsyl.sizing exsyl_clkbuf_4` | sweeps a clock buffer's PMOS widths in ngspice and prints the chosen point |
 
-## Requirements
+`make` builds every cell even when one fails, prints one line for each failure with the cell and its
+cause, and then exits non-zero. A rule table with a value that is not a number, or that is below zero,
+stops the build with the table, the rule name and the value. After each cell is written, the build reads
+its GDS back and checks that every contact and tie strip holds as many Cont cuts as its pad allows by
+Cnt_a and Cnt_b, because LVS cannot see a lost cut that has a partner in parallel.
 
-The project needs the kit under $PDK_ROOT/ihp-sg13g2, Python 3.11 with the packages of
-requirements.txt, GNU make, patch, and the sign-off command `signoff`, which runs the kit's DRC and
-LVS decks, Magic, netgen and ngspice. `signoff` is the project's sign-off. Only a run whose last line
-is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in
-signoff/pending with its reason. `.ci/run` installs the packages, runs `make check` with an empty
+## Sign-off
+
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
+signoff/central.toml holds the central set of four cells and signoff/exsyl.toml all ten cells of the
+library. Both include their specification, signoff/central.limits.toml and signoff/exsyl.limits.toml,
+which are locked copies and are never edited here.
+
+Each row of signoff/pending is an item that is not met yet, with its reason. A row keyed
+NAME:CHECK:ITEM names an item of a `signoff` check, and `signoff run` still runs it and prints it. A row
+keyed library:cell:NAME, library:study:NAME, library:fault:NAME or library:view:NAME names a cell,
+study, fault or view of the library that is not built yet. While the list holds a row that covers a
+failing item, the verdict of that run is SIGNOFF OPEN, which exits 0, and no release is cut. A row under
+which nothing fails must be removed. `.ci/run` installs the packages, runs `make check` with an empty
 HOME, and prints signoff/pending.
 
 ## Cells
 
-| Cell | Function | Size (um) | Area against the kit |
-|---|---|---|---|
-| exsyl_inv_1 | Y = !A | 1.44 by 3.78 | 1.000 of sg13g2_inv_1 |
-| exsyl_inv_3 | Y = !A | 2.40 by 3.78 | 1.000 of sg13g2_inv_2 and sg13g2_inv_4, interpolated |
-| exsyl_buf_6 | X = A | 5.28 by 3.78 | 1.048 of sg13g2_buf_4 and sg13g2_buf_8, interpolated |
-| exsyl_clkbuf_4 | X = A | 4.80 by 3.78 | 1.250 of sg13g2_buf_4 |
+Drive 1 is the kit inverter's output stage, NMOS 0.74 um and PMOS 1.12 um with L = 0.13 um. Ports follow
+the kit, with A in, Y or X out, and VDD and VSS on the rails. Every device is sg13_lv_nmos or
+sg13_lv_pmos. Cells sit in rows of 3.78 um on the kit's CoreSite of 0.48 um and tie their wells and
+substrate inside.
 
-The areas are those of `python -m exsyl.report area`, which also prints the ratio of area per um of gate
-width. Each cell passes drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`.
+| Cell | Function | Size (um) | Kit cells compared | Area against the kit |
+|---|---|---|---|---|
+| exsyl_inv_1 | Y = !A | 1.44 by 3.78 | sg13g2_inv_1 | 1.000 |
+| exsyl_inv_3 | Y = !A | 2.40 by 3.78 | sg13g2_inv_2 and sg13g2_inv_4, interpolated | 1.000 |
+| exsyl_buf_6 | X = A | 5.28 by 3.78 | sg13g2_buf_4 and sg13g2_buf_8, interpolated | 1.048 |
+| exsyl_clkbuf_4 | X = A | 4.80 by 3.78 | sg13g2_buf_4 | 1.250 |
+
+The areas are those of `.venv/bin/python -m exsyl.report area`, which also prints the ratio of area per um of gate
+width. Where two kit cells bracket a drive, the kit's area is interpolated linearly in drive between
+them. Each cell passes drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`.
 exsyl_clkbuf_4 is sized for matched edges and delays as doc/clock_sizing.rst describes, and its bench
-clkbuf_4_balance holds the spec rows clkbuf_4_delay_balance and clkbuf_4_slew_balance at both corners on the
-extracted cell. The other cells of the plan are rows of signoff/pending until they are drawn.
+clkbuf_4_balance holds the rows clkbuf_4_delay_balance and clkbuf_4_slew_balance at both corners on the
+extracted cell. The other six cells of signoff/exsyl.toml are rows of signoff/pending until they are
+drawn.
 
-| Command | Prints |
-|---|---|
-| `python -m exsyl.report area` | the area report against the kit cells of the plan's Library table |
+## Adding a drive
+
+A drive of an existing family is added in five places.
+
+1. The family source. cells/inv.py and cells/buf.py list their drives in CELLS, and cells/clkbuf.py takes
+   a clock buffer's finger widths from its SIZES, which `python -m exsyl.sizing` chooses. The sizing
+   snaps each finger to the drawing grid of 0.01 um before the stick sees it.
+2. The schematic. cdl/CELL.cdl is written from the family's sizing, one device line per finger and no m=,
+   never from the layout. tests/test_widths.py holds each CDL width equal to the gate width in the
+   built GDS.
+3. The views. `make views` writes lef/CELL.lef. verilog/CELL.v is the functional model, a module with the
+   cell's signal ports and one gate primitive, in the form of the others in verilog/.
+4. The configurations. The cell goes into `cells` of signoff/exsyl.toml, and into signoff/central.toml
+   only if it belongs to the central set. A clock buffer also needs its bench,
+   benches/clkbuf_N_balance.sp, as a [[bench]] entry.
+5. The pending list. Remove the cell's library:cell row and every exsyl row that it now passes, and add
+   a row with its reason for each item that it does not pass yet.
