@@ -1,4 +1,5 @@
 from cells.buf import two_stages
+from exsyl.stick import StickError
 
 # widths per finger from python -m exsyl.sizing exsyl_clkbuf_4, see doc/clock_sizing.rst
 SIZES = {
@@ -10,7 +11,7 @@ def clock_buffer(drive, table):
     first, second = SIZES[drive]
     for count, nmos_width, pmos_width in (first, second):
         if nmos_width > table.frame["nmos_finger_max"] or pmos_width > table.frame["pmos_finger_max"]:
-            raise ValueError(f"exsyl_clkbuf_{drive}: a finger of {nmos_width}/{pmos_width} um does not fit the frame")
+            raise StickError(f"exsyl_clkbuf_{drive}: a finger of {nmos_width}/{pmos_width} um does not fit the frame")
     return two_stages(f"exsyl_clkbuf_{drive}", table, first, second)
 
 

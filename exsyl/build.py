@@ -80,7 +80,8 @@ def main(argv, out=ROOT / "build" / "gds", table_path=tech.TABLE):
         try:
             built = build(name, table, out)
         except FAILURES as error:
-            print(f"error: {name}: {error}", file=sys.stderr)
+            cause = str(error)
+            print(f"error: {cause if cause.startswith(name) else f'{name}: {cause}'}", file=sys.stderr)
             failed += 1
             continue
         path = Path(out) / f"{name}.gds"

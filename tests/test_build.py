@@ -24,7 +24,7 @@ def test_every_cell_is_built_and_each_failure_is_one_line(tmp_path, capsys, monk
     output = capsys.readouterr()
     errors = output.err.strip().splitlines()
     assert len(errors) == 3
-    assert errors[0].startswith("error: exsyl_tall_1: ") and "does not fit its frame" in errors[0]
+    assert errors[0].startswith("error: exsyl_tall_1 does not fit its frame")
     assert errors[1].startswith("error: exsyl_unrouted_1: ") and "input A drives no gate" in errors[1]
     assert errors[2] == "error: 2 of 4 cells failed"
     assert "Traceback" not in output.err
@@ -43,3 +43,12 @@ def test_an_unknown_cell_is_one_line_and_the_rest_are_built(tmp_path, capsys):
 def test_a_clean_build_exits_0(tmp_path, capsys):
     assert build.main(["exsyl_inv_1"], out=tmp_path) == 0
     assert "every pad holds its cuts" in capsys.readouterr().out
+
+
+def test_a_clock_buffer_finger_past_the_frame_is_one_line(tmp_path, capsys, monkeypatch):
+    from cells import clkbuf
+
+    monkeypatch.setitem(clkbuf.SIZES, 4, ((2, 0.37, 0.71), (5, 0.59, 1.25)))
+    assert build.main(["exsyl_clkbuf_4"], out=tmp_path) == 1
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert errors[0] == "error: exsyl_clkbuf_4: a finger of 0.59/1.25 um does not fit the frame"

@@ -274,6 +274,12 @@ def pitch(axis, first, second):
     return axis.at(second) - axis.at(first), constraint.kind, constraint.rule
 
 
+def gate_pitch(table, pad_side, blocker_width, bridge=None):
+    placement = compact.compact(facing_gate(pad_side, blocker_width, bridge), table)
+    first, second = ("pad", "gate") if pad_side == "left" else ("gate", "pad")
+    return pitch(placement.x, first, second)
+
+
 # the pad's GatPoly is 0.30 um wide, so the wire of net b at width w leaves a gap of w / 2 + 0.03 um
 @pytest.mark.parametrize("pad_side", ["left", "right"])
 @pytest.mark.parametrize("blocker_width, found", [
@@ -283,9 +289,7 @@ def pitch(axis, first, second):
     (0.31, (400, "spacing", "Gat_b")),
 ])
 def test_a_notch_between_a_pad_and_a_gate_of_one_net_opens_to_gat_b(table, pad_side, blocker_width, found):
-    placement = compact.compact(facing_gate(pad_side, blocker_width), table)
-    first, second = ("pad", "gate") if pad_side == "left" else ("gate", "pad")
-    assert pitch(placement.x, first, second) == found
+    assert gate_pitch(table, pad_side, blocker_width) == found
 
 
 @pytest.mark.parametrize("pad_side", ["left", "right"])
@@ -295,9 +299,7 @@ def test_a_notch_between_a_pad_and_a_gate_of_one_net_opens_to_gat_b(table, pad_s
     (0.30, (310, "spacing", "Gat_b")),
 ])
 def test_a_bridge_narrower_than_the_pad_leaves_the_notch_to_open(table, pad_side, bridge, found):
-    placement = compact.compact(facing_gate(pad_side, 0.13, bridge), table)
-    first, second = ("pad", "gate") if pad_side == "left" else ("gate", "pad")
-    assert pitch(placement.x, first, second) == found
+    assert gate_pitch(table, pad_side, 0.13, bridge) == found
 
 
 def facing_row(pad_side, blocker_width):
