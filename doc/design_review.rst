@@ -172,3 +172,13 @@ Findings of the project
      - Not mended yet. The row ``library:family:buffer_drives`` of signoff/pending lists it.
      - tests/test_families.py builds the inverter and buffer families at every drive from 1 to 16 and lists each
        buffer drive that stops as a miss.
+   * - P5
+     - The compactor's notch repair opens gaps between shapes of one net and layer only where they face each other
+       across x or y. Two separate Metal1 shapes of one net placed 0.14 um apart in x and 0.05 um in y are
+       0.149 um apart corner to corner, which M1.b refuses, and nothing opens them. No drawn cell has such a pair,
+       since the kit's deck passes all four.
+     - medium
+     - Not mended yet. Checking every diagonal gap stops exsyl_buf_6 and exsyl_clkbuf_4 in compaction, because the
+       pairs that other shapes of the net already join are counted too. The row ``library:compactor:diagonal_gaps``
+       of signoff/pending lists it.
+     - tests/test_compact.py lists the case of the two separate shapes as a miss.

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from cells import inv
-from exsyl import build, compact, tech
+from exsyl import build, compact, primitives, tech
 from exsyl.primitives import PrimitiveError
 from exsyl.stick import Stick
 
@@ -340,6 +340,16 @@ def test_a_notch_inside_one_contact_fails(space, fails):
             compact.compact(stick, cuts)
     else:
         compact.compact(stick, cuts)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss library:compactor:diagonal_gaps in signoff/pending")
+def test_a_diagonal_gap_of_one_net_opens_to_m1_b(table):
+    # the deck measures M1.b between the corners of two separate Metal1 shapes of one net as well, so a gap
+    # of 0.14 um across and 0.05 um up (0.149 um apart) must open, and find_notches passes over diagonal gaps
+    low = primitives.Shape("Metal1", "a", 0, 0, 0, 1, 80, 80, 0, 0, "low")
+    high = primitives.Shape("Metal1", "a", 1, 1, 2, 3, 80, 80, 0, 0, "high")
+    found = compact.find_notches([low, high], compact.Rules(table), [0, 300], [0, 500, 550, 900], table.grid)
+    assert [(axis, constraint.rule) for axis, constraint in found] == [("row", "M1_b")]
 
 
 # gates over their own diffusion
