@@ -1,7 +1,7 @@
 PYTHON = .venv/bin/python
 PACKAGES = .venv/installed
 
-.PHONY: all cells lib kitref views table test signoff check clean
+.PHONY: all cells lib kitref block views table test signoff check clean
 
 all: cells
 
@@ -25,6 +25,11 @@ kitref: | $(PACKAGES)
 	signoff extract signoff/kitref.toml
 	$(PYTHON) -m exsyl.characterize signoff/kitref.toml
 
+# the counter on exsyl clock buffers, and the same counter on kit buffers for doc/block.rst
+block: cells
+	$(PYTHON) -m exsyl.block build signoff/central.toml
+	$(PYTHON) -m exsyl.block build signoff/central.toml --clock kit
+
 views: cells
 	$(PYTHON) -m exsyl.lef
 	signoff extract signoff/central.toml
@@ -37,12 +42,12 @@ table: | $(PACKAGES)
 test: | $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells lib kitref
+signoff: cells lib kitref block
 	signoff run signoff/central.toml
 	signoff run signoff/exsyl.toml
 	signoff run signoff/kitref.toml
 
-check: cells lib kitref test signoff
+check: cells lib kitref block test signoff
 
 clean:
 	rm -rf build

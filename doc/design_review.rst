@@ -23,21 +23,25 @@ Findings of the plan's review
        reaches synthesis and exsyl_inv_1 is an undefined module.
      - high
      - The exsyl Liberty goes in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS.
-     - Not built. Pending rows ``central:routed:run`` and ``library:study:block``. The counter block will bring a test
-       that the synthesised netlist holds exsyl masters.
+     - blocks/counter/config.mk. ``test_synthesised_central_block_holds_exsyl_masters`` in tests/test_block.py reads
+       the synthesised netlist of both builds, and ``python -m exsyl.block build`` stops when a master of the set
+       is missing from it. ``test_case_netlist_masters`` holds that check to a netlist that lacks one.
    * - R2
      - The flow removes buffers it judges useless, and a keep attribute does not stop it, so exsyl_buf_6 can vanish
        from the block and clock tree synthesis uses only one or two masters.
      - high
      - One explicit instance of each cell of the set, clock buffers chained at the clock port, all set_dont_touch
        before placement.
-     - Not built. Pending rows ``central:routed:run`` and ``library:study:block``. The block will bring a test that
-       reads 6_final.odb and finds every cell of the set.
+     - blocks/counter/dont_touch.tcl, run as PRE_FLOORPLAN_TCL and PRE_GLOBAL_PLACE_TCL.
+       ``test_final_database_holds_every_central_cell`` and ``test_final_database_lacking_a_cell_fails`` in
+       tests/test_block.py, and the routed check of ``signoff run signoff/central.toml``.
    * - R3
      - A block RTL that names all ten cells cannot be built while only the central four exist.
      - high
      - The counter RTL is generated from the cell list of the configuration being signed off.
-     - Not built. Pending row ``central:routed:run``.
+     - ``test_central_rtl_names_each_cell_once``, ``test_full_rtl_chains_the_clock_buffers_by_drive`` and
+       ``test_cell_that_no_family_builds_fails`` in tests/test_block.py, and the routed check of
+       ``signoff run signoff/central.toml``.
    * - R4
      - Sizing a clock buffer for equal delays alone accepts points with unequal edges, which fail the locked slew row.
      - high
@@ -74,7 +78,8 @@ Findings of the plan's review
        and pin rows to these tracks, and one output drain column of a cell to x = 0.48 k.
      - tests/test_lef.py (a pad held exactly, 0.005 um short on each side, shifted off the crossing, a missing pin),
        tests/test_route.py (the input pad on its tracks), and ``make cells``, which refuses a cell whose pins fail.
-       The block's own MAKE_TRACKS is pending with ``library:study:block``.
+       blocks/counter/make_tracks.tcl lays Metal1 to Metal5 at 0.48 um in x and 0.42 um in y, and the counter block
+       routes with it and passes the routed check of ``signoff run signoff/central.toml``.
    * - R9
      - A generator guard that accepts only names read by a rule file rejects the seven rules that only
        sg13g2_maximal.drc checks.

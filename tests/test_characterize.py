@@ -633,6 +633,40 @@ def test_the_liberty_max_capacitance_is_the_largest_load(corner):
 
 
 @pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+def test_each_table_has_the_size_of_its_template(corner):
+    library = parse_liberty((ROOT / CENTRAL_CORNERS[corner].libs[0]).read_text())
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            templates[group.args[0]] = (len(group.get_array("index_1")[0]), len(group.get_array("index_2")[0]))
+    assert len(templates) >= 4
+    tables = 0
+    for cell in library.get_groups("cell"):
+        output, = [pin for pin in cell.get_groups("pin") if pin["direction"] == "output"]
+        for kind in ("timing", "internal_power"):
+            for group in output.get_groups(kind):
+                for table in group.groups:
+                    size = (len(table.get_array("index_1")[0]), len(table.get_array("index_2")[0]))
+                    assert templates[table.args[0]] == size, (cell.args[0], table.group_name)
+                    tables += 1
+    assert tables == 6 * len(COMMITTED[corner])
+
+
+def test_tables_of_two_sizes_get_two_templates():
+    entry = c.Edges(0.01, 0.01, 0.02, 0.02, 0.001, 0.001, 0.002, 0.002, 1e-9, 1e-9)
+    results = []
+    for loads in ((0.001, 0.3), (0.001, 0.01, 0.3)):
+        grid = {(0.0186, load): entry for load in loads}
+        results.append(c.Characterised(INVERTER, TYPICAL, (0.0186,), loads, grid, {"A": 1.0}, c.Thresholds()))
+    text = c.liberty("case", "a test", results)
+    assert text.count("lu_table_template (delay_template_1x2)") == 1
+    assert text.count("lu_table_template (delay_template_1x3)") == 1
+    assert text.count("cell_rise (delay_template_1x2)") == 1
+    assert text.count("cell_rise (delay_template_1x3)") == 1
+    assert text.count("rise_power (energy_template_1x3)") == 1
+
+
+@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
 def test_only_the_clock_buffer_is_a_clock_cell(corner):
     for name, (cell, _, _) in COMMITTED[corner].items():
         assert (str(cell.get("is_clock_cell")) == "true") == (name == "exsyl_clkbuf_4"), name

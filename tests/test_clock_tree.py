@@ -1,0 +1,275 @@
+import dataclasses
+import io
+import shutil
+from pathlib import Path
+
+import pytest
+
+from exsyl import block, characterize
+from exsyl import clock_tree as t
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SMALL = CASES / "clock_tree_small.spef"
+CONFIG = ROOT / "signoff" / "central.toml"
+CENTRAL = ROOT / "build" / "block" / "central"
+KIT = ROOT / "build" / "block" / "central_kit"
+TYPICAL = "typ_1p20V_25C"
+
+INSERTION_TOLERANCE = 0.10
+SKEW_FLOOR = 0.5e-12
+SKEW_SHARE = 0.20
+POWER_TOLERANCE = 0.10
+SUPPLY_TOLERANCE = 0.05
+
+
+def insertion_agrees(ngspice, opensta):
+    return abs(ngspice / opensta - 1) <= INSERTION_TOLERANCE
+
+
+def skew_agrees(ngspice, opensta):
+    return abs(ngspice - opensta) <= SKEW_FLOOR + SKEW_SHARE * opensta
+
+
+def power_agrees(hand, reported):
+    return abs(hand / reported - 1) <= POWER_TOLERANCE
+
+
+def supply_agrees(ngspice, reported):
+    return abs(ngspice / reported - 1) <= SUPPLY_TOLERANCE
+
+
+def capacitance_by_node(net):
+    found = {}
+    for node, farads in net.capacitors:
+        found[node] = found.get(node, 0.0) + farads
+    return found
+
+
+# spef
+
+def test_spef_reader_resolves_names_and_grounds_coupling():
+    nets = t.read_spef(SMALL)
+    assert list(nets) == ["leaf[0]"]
+    net = nets["leaf[0]"]
+    assert net.total == pytest.approx(4.5e-15)
+    assert net.connections == (t.Connection("buffer_0:X", "I", "O", "exsyl_clkbuf_4"),
+                               t.Connection("flop_0:CLK", "I", "I", "sg13g2_dfrbp_1"))
+    assert net.driver == "buffer_0:X"
+    assert [(a, b) for a, b, _ in net.resistors] == [("buffer_0:X", "leaf[0]:1"), ("leaf[0]:1", "flop_0:CLK")]
+    assert [ohms for _, _, ohms in net.resistors] == pytest.approx([40.0, 12.5])
+
+    # the coupling capacitor to other:2 lands on this net's node leaf[0]:1
+    capacitors = capacitance_by_node(net)
+    assert set(capacitors) == {"buffer_0:X", "leaf[0]:1", "flop_0:CLK"}
+    assert capacitors["leaf[0]:1"] == pytest.approx(3e-15)
+    assert capacitors["buffer_0:X"] == pytest.approx(0.5e-15)
+    assert capacitors["flop_0:CLK"] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("0.0125", "0.0l25", "'0.0l25' is not a number"),
+    ("*END\n", "", r"ends inside \*D_NET leaf\[0\]"),
+    ("3 *4:CLK 1\n", "3 *4:CLK 2\n", "capacitors add up to 0.0055 pF, but the net's total is 0.0045 pF"),
+    ("2 *2:1 *4:CLK", "2 *2:1 *9:CLK", r"\*9 is not in the \*NAME_MAP"),
+    ("*RES\n", "*RES\nloose words\n", "cannot read the resistor"),
+    ("*C_UNIT 1 FF\n", "", r"no \*C_UNIT before its first \*D_NET"),
+    ("*CAP\n", "*CAP\n*INDUC\n", r"\*INDUC is not read inside a \*D_NET"),
+])
+def test_garbled_spef_fails(tmp_path, old, new, says):
+    text = SMALL.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "garbled.spef"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(t.ClockTreeError, match=says):
+        t.read_spef(path)
+
+
+def test_missing_or_empty_spef_fails(tmp_path):
+    with pytest.raises(t.ClockTreeError, match="cannot read the SPEF .*absent.spef"):
+        t.read_spef(tmp_path / "absent.spef")
+    (tmp_path / "empty.spef").write_text("")
+    with pytest.raises(t.ClockTreeError, match=r"holds no \*D_NET"):
+        t.read_spef(tmp_path / "empty.spef")
+
+
+# build files
+
+def copied_build(folder):
+    results = block.results(folder)
+    results.mkdir(parents=True)
+    for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
+        shutil.copyfile(block.results(CENTRAL) / name, results / name)
+    shutil.copyfile(CENTRAL / "cells.mk", folder / "cells.mk")
+    return folder
+
+
+@pytest.mark.parametrize("name", ["6_final.v", "6_final.spef", "6_final.sdc", "cells.mk"])
+def test_a_missing_build_file_fails(tmp_path, name):
+    folder = copied_build(tmp_path / "central")
+    path = folder / name if name == "cells.mk" else block.results(folder) / name
+    path.unlink()
+    with pytest.raises(t.ClockTreeError, match=name):
+        t.read_build(folder)
+
+
+def test_a_missing_extracted_buffer_fails(tmp_path):
+    build = t.read_build(CENTRAL)
+    config = characterize.configuration(CONFIG)
+    corner = next(corner for corner in characterize.corners(config) if corner.name == TYPICAL)
+    libraries = t.Libraries("typ", build.exsyl_libs["typ"])
+    with pytest.raises(t.ClockTreeError, match="exsyl_clkbuf_4.spice is missing; run signoff extract"):
+        t.deck(build, corner, libraries, characterize.waveform(config), tmp_path)
+
+
+def test_the_central_clock_network_is_traced():
+    build = t.read_build(CENTRAL)
+    assert build.tree.nets[0] == "clk"
+    assert len(build.tree.nets) == 5
+    assert [buffer.name for buffer in build.tree.buffers][0] == "clock_0"
+    assert len(build.tree.buffers) == 4
+    assert [flop.name for flop in build.tree.flops] == [f"count_{bit}" for bit in range(8)]
+    assert build.period == pytest.approx(5e-9)
+    assert build.slew == pytest.approx(0.0966e-9)
+
+
+def test_a_clock_net_into_a_data_pin_fails():
+    instances = [t.Instance("clock_0", "exsyl_clkbuf_4", (("A", "clk"), ("X", "tree"))),
+                 t.Instance("count_0", block.FLIP_FLOP, (("CLK", "tree"), ("D", "tree")))]
+    with pytest.raises(t.ClockTreeError, match="clock net tree reaches count_0/D"):
+        t.trace(instances, ("exsyl_clkbuf_4",))
+
+
+# figures
+
+@pytest.mark.parametrize("delays, latest, earliest", [
+    ({"count_0": 2e-10, "count_1": 2.5e-10, "count_2": 3e-10}, "count_2", "count_0"),
+    ({"count_0": 3e-10, "count_1": 2.5e-10, "count_2": 2e-10}, "count_0", "count_2"),
+])
+def test_spread_takes_the_greatest_and_least_delay(delays, latest, earliest):
+    insertion, skew, found_latest, found_earliest = t.spread(delays)
+    assert insertion == pytest.approx(3e-10)
+    assert skew == pytest.approx(1e-10)
+    assert (found_latest, found_earliest) == (latest, earliest)
+
+
+def test_switching_power_needs_both_scenes():
+    row = "Clock                2.7636e-05 1.5789e-05 1.2892e-09 4.3426e-05  16.1%"
+    assert t.switching_power(f"scene typ\nClock clock\n{row}\nscene slow\n{row}\n") == \
+        {"typ": pytest.approx(1.5789e-05), "slow": pytest.approx(1.5789e-05)}
+    with pytest.raises(t.ClockTreeError, match="no Clock power row in scene slow"):
+        t.switching_power(f"scene typ\n{row}\n")
+    with pytest.raises(t.ClockTreeError, match="cannot read the Clock row"):
+        t.switching_power(f"scene typ\n{row}\nscene slow\n{row.replace('1.5789e-05', '-nan')}\n")
+
+
+# cross-check on the central build
+
+@pytest.fixture(scope="module")
+def central():
+    return t.read_build(CENTRAL)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    config = characterize.configuration(CONFIG)
+    return next(corner for corner in characterize.corners(config) if corner.name == TYPICAL)
+
+
+@pytest.fixture(scope="module")
+def opensta(central, tmp_path_factory):
+    return t.opensta(central, tmp_path_factory.mktemp("sta"))
+
+
+@pytest.fixture(scope="module")
+def simulated(central, typical, tmp_path_factory):
+    shape = characterize.waveform(characterize.configuration(CONFIG))
+    runs = t.simulate([central], [typical], shape, tmp_path_factory.mktemp("clock_tree") / "runs", 1, io.StringIO())
+    return runs[0]
+
+
+def test_typical_insertion_delay_matches_opensta(simulated, opensta):
+    figures, _ = opensta
+    ngspice, _, latest, _ = t.spread(simulated.rise)
+    reported = figures["typ.rise.latency_max_ns"] * 1e-9
+    print(f"\ninsertion delay at {TYPICAL}: ngspice {ngspice * 1e12:.2f} ps at {latest}, "
+          f"OpenSTA {reported * 1e12:.2f} ps, difference {(ngspice / reported - 1) * 100:+.2f}%")
+    assert insertion_agrees(ngspice, reported)
+
+
+def test_typical_skew_matches_opensta(simulated, opensta):
+    figures, _ = opensta
+    _, ngspice, latest, earliest = t.spread(simulated.rise)
+    reported = figures["typ.rise.skew_ns"] * 1e-9
+    print(f"\nskew at {TYPICAL}: ngspice {ngspice * 1e12:.2f} ps from {earliest} to {latest}, "
+          f"OpenSTA {reported * 1e12:.2f} ps")
+    assert skew_agrees(ngspice, reported)
+
+
+def test_a_doubled_or_halved_skew_is_caught(simulated, opensta):
+    figures, _ = opensta
+    _, ngspice, _, _ = t.spread(simulated.rise)
+    reported = figures["typ.rise.skew_ns"] * 1e-9
+    assert not skew_agrees(ngspice, 2 * reported)
+    assert not skew_agrees(ngspice, reported / 2)
+
+
+def test_typical_clock_cell_power_matches_the_supply(simulated, opensta):
+    figures, _ = opensta
+    reported = figures["typ.clock_power_w"]
+    print(f"\nclock cell power at {TYPICAL}: ngspice supply {simulated.power * 1e6:.3f} uW, "
+          f"OpenSTA {reported * 1e6:.3f} uW, difference {(simulated.power / reported - 1) * 100:+.2f}%")
+    assert supply_agrees(simulated.power, reported)
+    assert not supply_agrees(simulated.power, 2 * reported)
+    assert not supply_agrees(simulated.power, reported / 2)
+
+
+def test_a_swapped_edge_is_caught_on_the_kit_build(typical, tmp_path_factory):
+    kit = t.read_build(KIT)
+    shape = characterize.waveform(characterize.configuration(CONFIG))
+    run, = t.simulate([kit], [typical], shape, tmp_path_factory.mktemp("kit_tree") / "runs", 1, io.StringIO())
+    figures, _ = t.opensta(kit, tmp_path_factory.mktemp("kit_sta"))
+    reported = figures["typ.rise.latency_max_ns"] * 1e-9
+
+    # exsyl_clkbuf_4 is sized for equal edges, so only the kit tree's falling edge is far enough from its rising one
+    assert insertion_agrees(t.spread(run.rise)[0], reported)
+    assert not insertion_agrees(t.spread(run.fall)[0], reported)
+
+
+def test_typical_clock_power_matches_the_hand_figure(central, typical, opensta):
+    _, reported = opensta
+    hand = t.clock_power(central, typical, t.Libraries("typ", central.exsyl_libs["typ"]))
+    print(f"\nclock switching power at {TYPICAL}: hand {hand * 1e6:.4f} uW, OpenSTA {reported['typ'] * 1e6:.4f} uW")
+    assert power_agrees(hand, reported["typ"])
+
+
+def test_half_the_supply_in_the_hand_figure_is_caught(central, typical, opensta):
+    _, reported = opensta
+    halved = dataclasses.replace(typical, vdd=typical.vdd / 2)
+    hand = t.clock_power(central, halved, t.Libraries("typ", central.exsyl_libs["typ"]))
+    assert hand / reported["typ"] == pytest.approx(0.25, rel=1e-3)
+    assert not power_agrees(hand, reported["typ"])
+
+
+# ngspice output
+
+def ngspice_output(central, supply):
+    lines = [f"{edge}{index} = 2.7e-10" for index in range(len(central.tree.flops)) for edge in ("rise", "fall")]
+    if supply is not None:
+        lines.append(f"supply = {supply}")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_supply_measure_gives_the_clock_cell_power(central, typical):
+    run = t.measured(central, typical, ngspice_output(central, "-1.8e-13"))
+    assert run.power == pytest.approx(1.8e-13 * typical.vdd / central.period)
+
+
+@pytest.mark.parametrize("supply, says", [
+    (None, "supply"),
+    ("1.8e-13", "not a positive power"),
+    ("-1.8e-1x", "supply"),
+])
+def test_a_missing_or_wrong_supply_measure_fails(central, typical, supply, says):
+    with pytest.raises((t.ClockTreeError, characterize.CharacterizationError), match=says):
+        t.measured(central, typical, ngspice_output(central, supply))

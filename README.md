@@ -9,9 +9,11 @@ and signed off with `signoff`.
 
 ## Requirements
 
-A machine needs the kit under $PDK_ROOT/ihp-sg13g2, Python 3.11 as `python3`, GNU make, patch, ngspice,
-Icarus Verilog for one test of the Verilog models, and the sign-off command `signoff`, which runs the kit's
-DRC and LVS decks, Magic, netgen and ngspice, and extracts the netlists that the characteriser simulates.
+A machine needs the kit under $PDK_ROOT/ihp-sg13g2, Python 3.11 as `python3`, GNU make, GNU time, patch, ngspice,
+Icarus Verilog for the tests of the Verilog models and of the counter's RTL, OpenROAD flow scripts under
+$FLOW_HOME with its platform ihp-sg13g2 (and the openroad, yosys and klayout that it runs), and the sign-off
+command `signoff`, which runs the kit's DRC and LVS decks, Magic, netgen and ngspice, and extracts the
+netlists that the characteriser simulates.
 The first `make` creates .venv and installs the packages of requirements.txt into it, so nothing else
 has to be set up. Delete .venv to install the packages again after requirements.txt changes.
 
@@ -22,6 +24,7 @@ has to be set up. Delete .venv to install the packages again after requirements.
 | `make` | builds the library: GDS in build/gds and LEF in build/lef |
 | `make lib` | extracts the central cells and characterises them into build/lib, with Verilog in build/verilog |
 | `make kitref` | extracts and characterises the nine kit cells of signoff/kitref.toml into build/kitref |
+| `make block` | builds the counter block through OpenROAD flow scripts, on exsyl clock buffers in build/block/central and on kit buffers in build/block/central_kit |
 | `make check` | all of the above, the tests, and `signoff run` on signoff/central.toml, signoff/exsyl.toml and signoff/kitref.toml |
 | `make views` | rewrites the committed views in lef/, lib/ and verilog/ from a fresh build |
 | `make table` | regenerates the rules part of tech/sg13g2.rds.toml from the kit's deck |
@@ -31,6 +34,8 @@ has to be set up. Delete .venv to install the packages again after requirements.
 | `.venv/bin/python -m exsyl.characterize CONFIG` | characterises the cells of a configuration at its corners and writes each corner's Liberty |
 | `.venv/bin/python -m exsyl.edge` | compares input edge shapes by the kit cells' error against the kit's tables |
 | `.venv/bin/python -m exsyl.report characterisation` | prints the kit-reference medians and our cells beside the kit's, after `make check` |
+| `.venv/bin/python -m exsyl.block rtl CONFIG` | prints the counter's RTL for the cell set of a configuration |
+| `.venv/bin/python -m exsyl.block compare FOLDER ...` | prints area, clock and power figures of built blocks side by side |
 
 `make` builds every cell even when one fails, prints one line for each failure with the cell and its
 cause, and then exits non-zero. A rule table with a value that is not a number, or that is below zero,
@@ -78,6 +83,32 @@ clkbuf_4_balance holds the rows clkbuf_4_delay_balance and clkbuf_4_slew_balance
 extracted cell. The other six cells of signoff/exsyl.toml are rows of signoff/pending until they are
 drawn.
 
+## Using the cells in a block
+
+blocks/counter is the example of a block on exsyl cells in OpenROAD flow scripts, and doc/block.rst describes
+it. `python -m exsyl.block build signoff/central.toml` writes the counter's RTL and a cells.mk of paths into
+build/block/central, then runs the flow's steps from synth to finish with blocks/counter/config.mk as
+DESIGN_CONFIG. A step that fails stops the build and names the step and its log. A block of your own needs
+the same settings in its config.mk.
+
+| Variable | Value | Because |
+|---|---|---|
+| ADDITIONAL_TYP_LIBS | lib/exsyl_typ_1p20V_25C.lib | on ihp-sg13g2, LIB_FILES is built from TYP_LIB_FILES, and ADDITIONAL_LIBS never reaches it |
+| ADDITIONAL_SLOW_LIBS | lib/exsyl_slow_1p08V_125C.lib | the slow corner's timing |
+| ADDITIONAL_LEFS | build/lef/CELL.lef for each cell used | placement and routing |
+| ADDITIONAL_GDS | build/gds/CELL.gds for each cell used | the final GDS merge |
+| MAKE_TRACKS | blocks/counter/make_tracks.tcl | the exsyl pins sit on Metal1 and Metal2 crossings at 0.48 um in x and 0.42 um in y, and the platform's script lays 0.48 um in both |
+| CTS_BUF_LIST | exsyl_clkbuf_4 | clock tree synthesis builds the tree from exsyl clock buffers only |
+| PRE_FLOORPLAN_TCL, PRE_GLOBAL_PLACE_TCL | blocks/counter/dont_touch.tcl | the flow removes buffers before placement, and a Yosys keep attribute does not stop it |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | fill cells without decap cells |
+| DIE_AREA | 0 0 150 150 | the platform's power grid stops at PDN-0185 on a core narrower than 53.6 um |
+
+blocks/counter/dont_touch.tcl marks every instance of the masters in KEEP_CELLS set_dont_touch. It connects
+VDD and VSS first, because global_connect passes over an instance that is already marked (ODB-0383), and
+such an instance would reach LVS with floating supplies. The flow's own `make lvs` is not used, because it
+fails as installed. `signoff run signoff/central.toml` checks the block's GDS with the kit's DRC deck and
+its LVS against the database.
+
 ## Adding a drive
 
 A drive of an existing family is added in five places.
@@ -93,6 +124,7 @@ A drive of an existing family is added in five places.
    characteriser knows inverters, buffers and clock buffers by their names.
 4. The configurations. The cell goes into `cells` of signoff/exsyl.toml, and into signoff/central.toml
    only if it belongs to the central set. A clock buffer also needs its bench,
-   benches/clkbuf_N_balance.sp, as a [[bench]] entry.
+   benches/clkbuf_N_balance.sp, as a [[bench]] entry. The counter block of that configuration takes the new
+   cell from the list, a clock buffer into its clock chain and any other cell on an output bit.
 5. The pending list. Remove the cell's library:cell row and every exsyl row that it now passes, and add
    a row with its reason for each item that it does not pass yet.
