@@ -92,13 +92,13 @@ output cells stay exsyl cells, so the two builds differ in the clock tree only.
 Comparison
 ----------
 
-The figures are those that `python -m exsyl.block compare build/block/central build/block/central_kit`
-printed after `make block` on commit COMMIT_OF_RUN. It reads each 6_final.odb with the flow's 6_final.spef and
-6_final.sdc into OpenSTA with the kit's and the exsyl Liberty of each corner, and propagates the clock.
-The flow extracts one SPEF, so the slow corner uses the typical wire parasitics. Every input has the
-kit's reference slew of 0.0966 ns. Power is for a clock of 200 MHz with en toggling in 0.2 of the clock
-cycles and rst_n held high. Insertion delay is the latest arrival of the rising clock edge at a
-flip-flop's CLK pin, and skew is the latest less the earliest.
+The figures are those that `python -m exsyl.block compare build/block/central build/block/central_kit` printed
+on a clean clone of commit 8217058 after its `.ci/run` on two cores. It reads each 6_final.odb with the flow's
+6_final.spef and 6_final.sdc into OpenSTA with the kit's and the exsyl Liberty of each corner, and propagates
+the clock. The flow extracts one SPEF, so the slow corner uses the typical wire parasitics. Every input has
+the kit's reference slew of 0.0966 ns. Power is for a clock of 200 MHz with en toggling in 0.2 of the clock
+cycles and rst_n held high. Insertion delay is the latest arrival of the rising clock edge at a flip-flop's
+CLK pin, and skew is the latest less the earliest.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ its rise capacitance in the kit's Liberty. The port is driven by the characteris
 signoff/central.toml at 0.0966 ns. It also integrates the current that the clock buffers draw from VDD over
 one clock period, which is the power of OpenSTA's Clock group, and it sums C V² f over the nets that the
 clock buffers drive as a hand figure of that group's switching power. The figures below are from the same
-run as the comparison.
+clone and builds as the comparison.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,7 @@ tree, whose edges are matched within 3.1%.
 Timings of the builds
 ---------------------
 
-On two cores (`taskset -c 0,1`), each build took 45 s from synth to finish, and the figures of a build on
-two cores equal those of a build on eight. The routed check of `signoff run signoff/central.toml` takes
-16 s.
+In the `.ci/run` of commit 8217058 on two cores (`taskset -c 0,1`), the exsyl build took 40 s and the
+kit-buffer build 42 s from synth to finish, and the routed check of `signoff run signoff/central.toml` took
+27 s. Built alone on two cores, they took 45 s and 44 s, and their figures equal those of builds on eight
+cores.

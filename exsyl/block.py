@@ -223,9 +223,11 @@ def final_masters(odb, timeout=OPENROAD_TIMEOUT):
         raise BlockError(f"{odb} is missing")
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "masters.tcl"
-        script.write_text("read_db {%s}\n"
-                          "foreach inst [[ord::get_db_block] getInsts] { puts \"master [[$inst getMaster] getName]\" }\n"
-                          "puts done\n" % Path(odb).resolve())
+        script.write_text(f"read_db {{{Path(odb).resolve()}}}\n"
+                          "foreach inst [[ord::get_db_block] getInsts] {\n"
+                          "  puts \"master [[$inst getMaster] getName]\"\n"
+                          "}\n"
+                          "puts done\n")
         run = openroad(script, f"reading {odb}", timeout=timeout)
     lines = run.stdout.splitlines()
     if run.returncode != 0 or "done" not in lines:
@@ -426,7 +428,9 @@ def main(argv=None, log=sys.stderr):
     try:
         if arguments.command == "rtl":
             config = characterize.configuration(arguments.config)
-            print(counter_rtl(list(config["library"].get("cells", [])), arguments.clock), end="")
+            command = f"python -m exsyl.block rtl {arguments.config}"
+            command += " --clock kit" if arguments.clock == "kit" else ""
+            print(counter_rtl(list(config["library"].get("cells", [])), arguments.clock, command), end="")
         elif arguments.command == "build":
             name = Path(arguments.config).stem + ("_kit" if arguments.clock == "kit" else "")
             folder = Path(arguments.out) if arguments.out else ROOT / "build" / "block" / name

@@ -291,10 +291,11 @@ def trace(instances, buffers, port=PORT):
                                      f"{block.FLIP_FLOP} {FLOP_CLOCK} pin")
     if not chain or chain[0].name != CHAIN:
         raise ClockTreeError(f"port {port} does not drive the chain instance {CHAIN} first")
-    stray = [instance.name for instance in chain[1:] if not instance.name.startswith(CTS_PREFIX)]
+    stray = [instance.name for instance in chain[1:]
+             if not (re.fullmatch(r"clock_\d+", instance.name) or instance.name.startswith(CTS_PREFIX))]
     if stray:
         raise ClockTreeError(f"the clock network holds buffers {', '.join(stray)}, which are neither "
-                             f"{CHAIN} nor CTS buffers {CTS_PREFIX}*")
+                             f"chain instances clock_N nor CTS buffers {CTS_PREFIX}*")
     if len(flops) != block.WIDTH:
         raise ClockTreeError(f"the clock network reaches {len(flops)} flip-flops, not {block.WIDTH}")
     return Tree(tuple(nets), tuple(chain), tuple(sorted(flops, key=lambda flop: flop.name)))

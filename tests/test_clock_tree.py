@@ -140,6 +140,27 @@ def test_a_clock_net_into_a_data_pin_fails():
         t.trace(instances, ("exsyl_clkbuf_4",))
 
 
+def flops_on(net):
+    return [t.Instance(f"count_{bit}", block.FLIP_FLOP, (("CLK", net), ("D", f"next_{bit}"))) for bit in range(8)]
+
+
+def test_a_chain_of_three_clock_buffers_is_traced():
+    masters = ("exsyl_clkbuf_2", "exsyl_clkbuf_4", "exsyl_clkbuf_8")
+    instances = [t.Instance(f"clock_{index}", master, (("A", f"tree_{index}"), ("X", f"tree_{index + 1}")))
+                 for index, master in enumerate(masters)]
+    instances[0] = t.Instance("clock_0", masters[0], (("A", "clk"), ("X", "tree_1")))
+    tree = t.trace(instances + flops_on("tree_3"), masters)
+    assert [buffer.name for buffer in tree.buffers] == ["clock_0", "clock_1", "clock_2"]
+    assert tree.nets == ("clk", "tree_1", "tree_2", "tree_3")
+
+
+def test_a_stray_buffer_in_the_clock_network_fails():
+    instances = [t.Instance("clock_0", "exsyl_clkbuf_4", (("A", "clk"), ("X", "tree"))),
+                 t.Instance("buffer_9", "exsyl_clkbuf_4", (("A", "tree"), ("X", "leaf")))]
+    with pytest.raises(t.ClockTreeError, match="holds buffers buffer_9"):
+        t.trace(instances + flops_on("leaf"), ("exsyl_clkbuf_4",))
+
+
 # figures
 
 @pytest.mark.parametrize("delays, latest, earliest", [

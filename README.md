@@ -58,8 +58,9 @@ keyed library:cell:NAME, library:study:NAME, library:fault:NAME or library:view:
 study, fault or view of the library that is not built yet. While the list holds a row that covers a
 failing item, the verdict of that run is SIGNOFF OPEN, which exits 0, and no release is cut. A row under
 which nothing fails must be removed. `.ci/run` installs the packages, runs `make check` with an empty
-HOME, and prints signoff/pending. On two cores (`taskset -c 0,1`) the whole of `.ci/run` took 20.0 minutes on
-commit a671a47, on a clean clone.
+HOME, and prints signoff/pending. On two cores (`taskset -c 0,1`) the whole of `.ci/run` took 21.8 minutes (1306 s)
+on commit 8217058, on a clean clone. The two counter builds took 40 s and 42 s of that, and doc/block.rst
+gives their figures.
 
 ## Cells
 
