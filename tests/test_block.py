@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from exsyl import block, characterize
+from exsyl import block, characterize, clock_tree
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -288,3 +288,31 @@ def test_comparison_table():
     table = block.comparison([("central", figures), ("central_kit", figures)])
     assert "Insertion delay, typ (ps)" in table and "210.0" in table
     assert table.splitlines()[1].split() == ["Figure", "central", "central_kit"]
+
+
+# areas by hand from the DEF and the LEF sizes
+
+def lef_sizes(paths):
+    sizes = {}
+    for path in paths:
+        for name, width, height in re.findall(r"^MACRO (\w+)$.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", path.read_text(),
+                                              re.M | re.S):
+            sizes[name] = float(width) * float(height)
+    return sizes
+
+
+def test_areas_match_a_sum_over_the_def(tmp_path):
+    figures, _ = clock_tree.opensta(clock_tree.read_build(BUILD), tmp_path)
+    text = (block.results(BUILD) / "6_final.def").read_text()
+    rows = re.findall(r"^ROW \S+ CoreSite \d+ \d+ \w+ DO (\d+) BY 1 STEP 480 0 ;$", text, re.M)
+    assert len(rows) == 28
+    assert figures["core_area_um2"] == pytest.approx(sum(int(sites) * 0.48 * 3.78 for sites in rows), rel=1e-9)
+
+    sizes = lef_sizes([block.flow_home() / "platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef",
+                       *(ROOT / "build" / "lef" / f"{name}.lef" for name in CENTRAL)])
+    masters = re.findall(r"^\s+- \S+ (\w+) \+", text[text.index("COMPONENTS"):text.index("END COMPONENTS")], re.M)
+    assert len(masters) > 2000
+    cells = sum(sizes[master] for master in masters if not master.startswith("sg13g2_fill_"))
+    assert figures["cell_area_um2"] == pytest.approx(cells, rel=1e-9)
+    clock = sum(sizes[master] for master in masters if master == "exsyl_clkbuf_4")
+    assert figures["clock_cell_area_um2"] == pytest.approx(clock, rel=1e-9)
