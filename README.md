@@ -36,6 +36,7 @@ has to be set up. Delete .venv to install the packages again after requirements.
 | `.venv/bin/python -m exsyl.report characterisation` | prints the kit-reference medians and our cells beside the kit's, after `make check` |
 | `.venv/bin/python -m exsyl.block rtl CONFIG` | prints the counter's RTL for the cell set of a configuration |
 | `.venv/bin/python -m exsyl.block compare FOLDER ...` | prints area, clock and power figures of built blocks side by side |
+| `.venv/bin/python -m exsyl.clock_tree FOLDER ...` | simulates each built block's clock tree in ngspice and prints it beside OpenSTA's figures |
 
 `make` builds every cell even when one fails, prints one line for each failure with the cell and its
 cause, and then exits non-zero. A rule table with a value that is not a number, or that is below zero,
