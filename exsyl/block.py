@@ -192,17 +192,36 @@ def run_step(folder, step, cores, log=sys.stderr, timeout=FLOW_TIMEOUT):
 
 # masters in the netlists
 
-def synthesised_masters(path):
+def identifier(word):
+    return word.strip().removeprefix("\\").strip()
+
+
+def netlist_instances(path):
+    """(master, name, ((pin, net), ...)) of each cell instance in a flat gate level Verilog netlist."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise BlockError(f"cannot read the synthesised netlist {path}: {error.strerror}") from None
-    found = {}
-    for master in re.findall(r"^\s*(\w+)\s+(?:\\\S+|\w+)\s*\(", text, re.MULTILINE):
-        if master not in ("module", "input", "output", "wire", "assign"):
-            found[master] = found.get(master, 0) + 1
-    if not found:
+        raise BlockError(f"cannot read the netlist {path}: {error.strerror}") from None
+
+    # comments and yosys attributes
+    text = re.sub(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
+    instances = []
+    for statement in text.split(";"):
+        match = re.fullmatch(r"\s*(\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*", statement, re.S)
+        if not match or match.group(1) in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        pins = tuple((pin, identifier(net)) for pin, net in
+                     re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)", match.group(3)))
+        instances.append((match.group(1), identifier(match.group(2)), pins))
+    if not instances:
         raise BlockError(f"{path} holds no cell instance")
+    return instances
+
+
+def synthesised_masters(path):
+    found = {}
+    for master, _, _ in netlist_instances(path):
+        found[master] = found.get(master, 0) + 1
     return found
 
 

@@ -234,25 +234,12 @@ class Instance:
         raise ClockTreeError(f"instance {self.name} ({self.master}) has no pin {pin} connected")
 
 
-def identifier(word):
-    return word.strip().removeprefix("\\").strip()
-
-
 def read_netlist(path):
     """The instances of a flat gate level Verilog netlist."""
-    text = read_text(path, "netlist")
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    instances = []
-    for statement in text.split(";"):
-        match = re.fullmatch(r"\s*(\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*", statement, re.S)
-        if not match or match.group(1) in ("module", "input", "output", "inout", "wire", "assign"):
-            continue
-        pins = tuple((pin, identifier(net)) for pin, net in
-                     re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)", match.group(3)))
-        instances.append(Instance(identifier(match.group(2)), match.group(1), pins))
-    if not instances:
-        raise ClockTreeError(f"{path} holds no cell instance")
-    return instances
+    try:
+        return [Instance(name, master, pins) for master, name, pins in block.netlist_instances(path)]
+    except block.BlockError as error:
+        raise ClockTreeError(str(error)) from None
 
 
 @dataclass(frozen=True)

@@ -13,6 +13,8 @@ module counter (clk, en, q, rst_n);
     .D(net1),
     .RESET_B(rst_n),
     .Q(q[0]));
+ (* keep = 1 *)
+ (* src = "counter.v:30.5-30.60" *)
  exsyl_inv_1 output_0 (.A(net1),
     .Y(q[1]));
  sg13g2_buf_1 \buffer.escaped (.A(en),
