@@ -1,7 +1,7 @@
 PYTHON = .venv/bin/python
 PACKAGES = .venv/installed
 
-.PHONY: all cells lib kitref block views table test signoff check clean
+.PHONY: all cells lib kitref upset check-upset-hand block views table test signoff check clean
 
 all: cells
 
@@ -25,6 +25,16 @@ kitref: | $(PACKAGES)
 	signoff extract signoff/kitref.toml
 	$(PYTHON) -m exsyl.characterize signoff/kitref.toml
 
+# critical charge of every node of the central set and of its kit cells
+upset: cells
+	signoff extract signoff/central.toml
+	signoff extract signoff/kitref.toml
+	$(PYTHON) -m exsyl.upset signoff/central.toml
+
+# the study's figure for exsyl_inv_1 Y beside benches/upset_hand_inv_1.sp; the fault upset_pulse_constants_swapped runs it
+check-upset-hand: | $(PACKAGES)
+	$(PYTHON) -m exsyl.upset hand
+
 # the counter on exsyl clock buffers, and the same counter on kit buffers for doc/block.rst
 block: cells
 	$(PYTHON) -m exsyl.block build signoff/central.toml
@@ -42,12 +52,12 @@ table: | $(PACKAGES)
 test: | $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells lib kitref block
+signoff: cells lib kitref upset block
 	signoff run signoff/central.toml
 	signoff run signoff/exsyl.toml
 	signoff run signoff/kitref.toml
 
-check: cells lib kitref block test signoff
+check: cells lib kitref upset block test signoff
 
 clean:
 	rm -rf build

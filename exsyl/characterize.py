@@ -7,6 +7,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -541,6 +542,7 @@ class Runner:
         self.done = 0
         self.planned = 0
         self.folders = queue.Queue()
+        self.naming = threading.Lock()
 
     def prepare(self):
         init = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
@@ -548,15 +550,22 @@ class Runner:
             raise CharacterizationError(f"the kit's ngspice set-up {init} is missing")
         if self.folder.exists():
             shutil.rmtree(self.folder)
-        for number in range(self.workers):
-            path = self.folder / f"worker_{number}"
-            path.mkdir(parents=True)
+        self.init = init
+        self.made = 0
+        for _ in range(self.workers):
+            self.add_folder()
 
-            # the kit's .spiceinit alone loads the PSP OSDI, and this ngspice runs two threads unless told
-            shutil.copyfile(init, path / ".spiceinit")
-            with open(path / ".spiceinit", "a") as handle:
-                handle.write("\nset num_threads=1\n")
-            self.folders.put(path)
+    def add_folder(self):
+        with self.naming:
+            path = self.folder / f"worker_{self.made}"
+            self.made += 1
+        path.mkdir(parents=True)
+
+        # the kit's .spiceinit alone loads the PSP OSDI, and this ngspice runs two threads unless told
+        shutil.copyfile(self.init, path / ".spiceinit")
+        with open(path / ".spiceinit", "a") as handle:
+            handle.write("\nset num_threads=1\n")
+        self.folders.put(path)
 
     def ngspice(self, deck, where, read):
         """read(output, folder) of one run; a folder whose run failed leaves the pool, so that its deck and log stay.
@@ -565,6 +574,17 @@ class Runner:
         "timestep too small", which it did at a few PWL corners on one step and not on a smaller one.
         """
         folder = self.folders.get()
+        try:
+            found = self.attempt(folder, deck, where, read)
+        except BaseException:
+
+            # a fresh folder takes the failed one's place, so that a job that starts before the pool stops still finds one
+            self.add_folder()
+            raise
+        self.folders.put(folder)
+        return found
+
+    def attempt(self, folder, deck, where, read):
         environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
         for attempt in [deck] if isinstance(deck, str) else deck:
             (folder / "run.sp").write_text(attempt)
@@ -581,11 +601,9 @@ class Runner:
         if run.returncode != 0:
             raise CharacterizationError(f"{where}: ngspice exited with {run.returncode}, see {folder}/run.out")
         try:
-            found = read(run.stdout, folder)
+            return read(run.stdout, folder)
         except CharacterizationError as error:
             raise CharacterizationError(f"{error} (run in {folder})") from None
-        self.folders.put(folder)
-        return found
 
     def report(self):
         self.done += 1

@@ -55,19 +55,6 @@ def extracted(tmp_path_factory):
     return folder / "netlists"
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """Puts a shell script named ngspice first on PATH."""
-    def install(script):
-        folder = tmp_path / "bin"
-        folder.mkdir()
-        path = folder / "ngspice"
-        path.write_text("#!/bin/sh\n" + script)
-        path.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    return install
-
-
 def run_first_point(tmp_path, thresholds=None, timeout=c.TIMEOUT):
     runner = c.Runner(tmp_path / "runs", 1, io.StringIO(), timeout)
     shape = c.waveform(c.configuration(CENTRAL))

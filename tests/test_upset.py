@@ -1,0 +1,341 @@
+import io
+import re
+import shlex
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from exsyl import characterize as c
+from exsyl import upset as u
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+NETLISTS = ROOT / "build" / "extracted"
+PATCH = ROOT / "tests" / "faults" / "upset_pulse_constants_swapped.patch"
+
+TYPICAL = c.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0)
+INVERTER = c.Cell("exsyl_inv_1", ("A", "Y", "VDD", "VSS"), NETLISTS / "exsyl_inv_1.spice", "!A", 1, 5.4432, False)
+LOAD = c.Cell("sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), NETLISTS / "sg13g2_inv_1.spice", "!A", 1, 5.4432, False)
+BUFFER = c.Cell("exsyl_buf_6", ("A", "X", "VDD", "VSS"), CASES / "upset_buffer.spice", "A", 6, 19.9584, False)
+HIGH = {"node_before": 1.2, "detector_before": 0.0}
+LOW = {"node_before": 0.0, "detector_before": 1.2}
+
+
+def strike_of(cell, node, kind):
+    return next(strike for strike in u.strikes(cell) if strike.node == node and strike.kind == kind)
+
+
+def row(cell, critical, above=None, node="Y", kind="nmos"):
+    strike = u.Strike(cell, node, kind, "detector")
+    return u.Row(strike, u.Search(critical, above, 20), 0.5, None, "")
+
+
+# pulse
+
+def test_the_amplitude_is_the_charge_over_the_pulse_integral():
+
+    # Q = I0 tf^2 / (tr + tf), so 20 fC takes I0 = 20e-15 * 55e-12 / (50e-12)^2 = 0.44 mA
+    assert u.amplitude(20e-15) == pytest.approx(4.4e-4, rel=1e-12)
+
+
+def test_the_pulse_written_out_integrates_to_its_charge():
+    time = np.linspace(0, 2e-9, 400001)
+    current = u.amplitude(20e-15) * (1 - np.exp(-time / u.RISE)) * np.exp(-time / u.FALL)
+    assert np.trapezoid(current, time) == pytest.approx(20e-15, rel=1e-4)
+
+
+def test_the_injected_charge_in_ngspice_is_q_within_one_percent(tmp_path):
+    runner = c.Runner(tmp_path / "runs", 1, io.StringIO())
+    deck = "\n".join(["pulse into a resistor",
+                      "Rsink node 0 1k",
+                      u.pulse("strike", "node", "0", 20e-15),
+                      f".tran {u.STEP:.3e} {u.STOP:.3e}",
+                      f".meas tran charge integ v(node) from=0 to={u.STOP:.6g}",
+                      ".end"]) + "\n"
+    runner.prepare()
+    found = runner.ngspice(deck, "pulse", lambda text, folder: c.parse(text, ("charge",), "pulse"))
+
+    # the current leaves through Rsink, so its charge is the integral of v(node) over 1 kohm
+    assert found["charge"] / 1e3 == pytest.approx(20e-15, rel=0.01)
+
+
+def test_the_pulse_is_not_symmetric_in_its_time_constants():
+    line = u.pulse("strike", "vss", "out", 20e-15)
+    assert f"(1-exp(-(time-5e-11)/{u.RISE:.6g}))*exp(-(time-5e-11)/{u.FALL:.6g})" in line
+    assert line.startswith("Bstrike out vss I = ")
+
+
+# search
+
+def test_a_node_that_upsets_at_every_charge_stops():
+    with pytest.raises(u.UpsetError, match="upsets at every charge down to"):
+        u.search(lambda charge: True, 25e-15)
+
+
+def test_a_node_that_never_upsets_is_above_the_last_bound():
+    tried = []
+    found = u.search(lambda charge: tried.append(charge) or False, 25e-15)
+    assert found.critical is None
+    assert found.above == pytest.approx(25e-15 * 64)
+    assert found.runs == 7
+    assert tried == pytest.approx([25e-15 * 2 ** doubling for doubling in range(7)])
+
+
+@pytest.mark.parametrize("share, measured", [(1 + 1e-6, False), (1 - 1e-6, True)])
+def test_just_past_the_last_bound_is_a_miss_and_just_inside_is_a_figure(share, measured):
+    critical = 25e-15 * 64 * share
+    found = u.search(lambda charge: charge >= critical, 25e-15)
+    assert (found.critical is not None) == measured
+    if measured:
+        assert critical <= found.critical <= critical + 25e-15 * 32 / 2 ** 16
+
+
+def test_the_bisection_brackets_the_charge_in_sixteen_steps():
+    found = u.search(lambda charge: charge >= 37.3e-15, 25e-15)
+    assert 37.3e-15 <= found.critical <= 37.3e-15 + 25e-15 / 2 ** 16
+    assert found.runs == 2 + 16
+
+
+def test_a_charge_below_the_first_bound_is_bisected_from_zero():
+    found = u.search(lambda charge: charge >= 3e-15, 25e-15)
+    assert 3e-15 <= found.critical <= 3e-15 + 25e-15 / 2 ** 16
+    assert found.runs == 1 + 16
+
+
+# weakest node
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_weakest_node_is_the_least_critical_charge_in_either_order(order):
+    rows = [row(INVERTER, 21e-15, kind="nmos"), row(INVERTER, 34e-15, kind="pmos")]
+    picked = u.weakest([rows[index] for index in order])
+    assert picked is rows[0]
+
+
+def test_a_node_above_its_bound_is_never_the_weakest():
+    rows = [row(INVERTER, None, above=1.6e-12), row(INVERTER, 34e-15, kind="pmos")]
+    assert u.weakest(rows) is rows[1]
+    assert u.weakest(rows[:1]) is None
+
+
+def test_the_charge_per_area_is_the_charge_over_the_cell_area():
+
+    # 21 fC over 1.44 by 3.78 um
+    assert row(INVERTER, 21e-15).per_area == pytest.approx(21 / (1.44 * 3.78), rel=1e-4)
+
+
+# nodes and states
+
+def test_an_inverter_has_its_output_under_both_strikes():
+    found = u.strikes(INVERTER)
+    assert [(strike.node, strike.kind, strike.detector) for strike in found] == [
+        ("Y", "nmos", "detector"), ("Y", "pmos", "detector")]
+
+
+def test_a_buffer_has_its_output_and_its_inner_net_under_both_strikes():
+    found = u.strikes(BUFFER)
+    assert [(strike.node, strike.kind, strike.detector) for strike in found] == [
+        ("X", "nmos", "detector"), ("X", "pmos", "detector"), ("net1", "nmos", "out"), ("net1", "pmos", "out")]
+
+
+def test_a_cell_of_two_inner_nets_stops(tmp_path):
+    path = tmp_path / "exsyl_buf_6.spice"
+    path.write_text(BUFFER.netlist.read_text().replace("X0 X net1 VSS", "X0 X net2 net3"))
+    with pytest.raises(u.UpsetError, match="has inner nets net1, net3"):
+        u.strikes(c.Cell("exsyl_buf_6", BUFFER.ports, path, "A", 6, 1.0, False))
+
+
+def test_a_netlist_without_the_subcircuit_stops(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(u.UpsetError, match="has no .subckt exsyl_inv_1"):
+        u.devices(path, "exsyl_inv_1")
+
+
+@pytest.mark.parametrize("cell, node, kind, level", [
+    (INVERTER, "Y", "nmos", 0.0), (INVERTER, "Y", "pmos", 1.2),
+    (BUFFER, "X", "nmos", 1.2), (BUFFER, "X", "pmos", 0.0),
+    (BUFFER, "net1", "nmos", 0.0), (BUFFER, "net1", "pmos", 1.2)])
+def test_the_input_sets_the_node_to_the_state_its_strike_needs(cell, node, kind, level):
+    assert u.input_level(strike_of(cell, node, kind), 1.2) == level
+
+
+def test_an_nmos_strike_pulls_from_the_node_and_a_pmos_strike_feeds_it():
+    nmos = u.deck(strike_of(BUFFER, "net1", "nmos"), TYPICAL, LOAD, 1e-14)
+    pmos = u.deck(strike_of(BUFFER, "net1", "pmos"), TYPICAL, LOAD, 1e-14)
+    assert "\nBstrike xcell.net1 vss I = " in nmos and "detector_extreme max v(out)" in nmos
+    assert "\nBstrike vdd xcell.net1 I = " in pmos and "detector_extreme min v(out)" in pmos
+
+
+def test_the_struck_cell_drives_one_loading_inverter():
+    text = u.deck(strike_of(INVERTER, "Y", "nmos"), TYPICAL, LOAD, 1e-14)
+    assert re.findall(r"^Xload .*$", text, re.M) == ["Xload detector out vdd vss sg13g2_inv_1"]
+    assert "v(detector)" in text
+
+
+def test_a_kit_inverter_loaded_by_itself_includes_its_netlist_once():
+    text = u.deck(strike_of(LOAD, "Y", "nmos"), TYPICAL, LOAD, 1e-14)
+    assert text.count(".include ") == 1
+
+
+# upset decision
+
+@pytest.mark.parametrize("kind, extreme, upset", [
+    ("nmos", 0.601, True), ("nmos", 0.599, False), ("pmos", 0.599, True), ("pmos", 0.601, False)])
+def test_the_detector_upsets_past_half_the_supply_in_its_own_sense(kind, extreme, upset):
+    before = HIGH if kind == "nmos" else LOW
+    values = dict(before, detector_extreme=extreme)
+    assert u.upsets(strike_of(INVERTER, "Y", kind), 1.2, values, "here") == upset
+
+
+@pytest.mark.parametrize("name, value", [("node_before", 1.2 - 0.121), ("detector_before", 0.121)])
+def test_a_node_or_detector_off_its_rail_before_the_strike_stops(name, value):
+    values = dict(HIGH, detector_extreme=0.0)
+    values[name] = value
+    with pytest.raises(u.UpsetError, match=f"^here: {name.replace('_', ' ')} the strike is"):
+        u.upsets(strike_of(INVERTER, "Y", "nmos"), 1.2, values, "here")
+
+
+def test_a_node_just_inside_its_rail_passes():
+    values = dict(HIGH, node_before=1.2 - 0.119, detector_extreme=0.0)
+    assert u.upsets(strike_of(INVERTER, "Y", "nmos"), 1.2, values, "here") is False
+
+
+# runs
+
+def search_with(tmp_path):
+    runner = u.Runner(tmp_path / "runs", 1, io.StringIO())
+    runner.prepare()
+    return u.search_strike(runner, strike_of(INVERTER, "Y", "nmos"), TYPICAL, LOAD)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("node_before = 1.2\ndetector_before = 0\n", "ngspice printed no detector_extreme"),
+    ("node_before = 1.2\ndetector_before = 0\ndetector_extreme = nan\n", "measure detector_extreme printed 'nan'"),
+    ("node_before = 1.2\ndetector_before = 0\ndetector_extreme = 0.6.1\n", "measure detector_extreme printed '0.6.1'"),
+    ("", "ngspice printed no node_before"),
+    ("Error: measure  detector_extreme  max : no such vector\n", "measure detector_extreme found no crossing")])
+def test_missing_or_garbled_ngspice_output_stops(tmp_path, fake_ngspice, output, message):
+    (tmp_path / "out.txt").write_text(output)
+    fake_ngspice(f"cat {shlex.quote(str(tmp_path / 'out.txt'))}\n")
+    with pytest.raises(c.CharacterizationError, match=f"^exsyl_inv_1 Y NMOS strike, 25 fC: {message}"):
+        search_with(tmp_path)
+
+
+def test_a_failed_ngspice_run_stops_with_the_node_and_charge(tmp_path, fake_ngspice):
+    fake_ngspice("exit 4\n")
+    with pytest.raises(c.CharacterizationError, match="^exsyl_inv_1 Y NMOS strike, 25 fC: ngspice exited with 4"):
+        search_with(tmp_path)
+
+
+def test_a_run_that_never_upsets_is_reported_above_the_bound(tmp_path, fake_ngspice):
+    (tmp_path / "out.txt").write_text("node_before = 1.2\ndetector_before = 0\ndetector_extreme = 0.01\n")
+    fake_ngspice(f"cat {shlex.quote(str(tmp_path / 'out.txt'))}\n")
+    found = search_with(tmp_path)
+    assert (found.critical, found.runs) == (None, 7)
+    assert found.above == pytest.approx(1.6e-12)
+
+
+def test_each_run_folder_has_the_kit_spiceinit_with_one_thread(tmp_path):
+    runner = u.Runner(tmp_path / "runs", 2, io.StringIO())
+    runner.prepare()
+    kit = (c.kit_root() / c.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    for folder in ("worker_0", "worker_1"):
+        text = (tmp_path / "runs" / folder / ".spiceinit").read_text()
+        assert text.startswith(kit)
+        assert text.rstrip().endswith("set num_threads=1")
+
+
+def test_a_failed_run_leaves_a_fresh_folder_so_one_worker_does_not_hang(tmp_path):
+    runner = u.Runner(tmp_path / "runs", 1, io.StringIO())
+
+    def fails():
+        runner.ngspice("not a deck\n", "here", lambda text, folder: c.parse(text, ("never",), "here"))
+
+    with pytest.raises(c.CharacterizationError, match="^here: ngspice exited with 1"):
+        runner.run([(fails, ()), (lambda: None, ()), (lambda: None, ())])
+    assert runner.folders.qsize() == 1
+
+
+def test_progress_counts_nodes_and_runs(tmp_path):
+    log = io.StringIO()
+    runner = u.Runner(tmp_path / "runs", 1, log)
+    runner.run([(lambda: None, ()), (lambda: None, ())])
+    assert log.getvalue().splitlines() == ["upset: 1 of 2 nodes searched, 0 ngspice runs",
+                                           "upset: 2 of 2 nodes searched, 0 ngspice runs"]
+
+
+# hand deck
+
+@pytest.mark.parametrize("ours, passes", [(1.0301, False), (1.0299, True), (0.9699, False), (0.9701, True)])
+def test_the_study_must_lie_within_three_percent_of_the_hand_deck(ours, passes):
+    if passes:
+        assert abs(u.compare(ours * 20e-15, 20e-15)) <= 0.03
+    else:
+        with pytest.raises(u.UpsetError, match="lies outside 3% of the hand deck's"):
+            u.compare(ours * 20e-15, 20e-15)
+
+
+@pytest.mark.parametrize("theirs", [0.0, -1e-15, float("nan")])
+def test_a_hand_figure_that_is_no_positive_charge_stops(theirs):
+    with pytest.raises(u.UpsetError, match="not a positive charge"):
+        u.compare(20e-15, theirs)
+
+
+def test_the_study_agrees_with_the_hand_deck(tmp_path):
+    ours, theirs = u.hand(tmp_path, io.StringIO())
+    print(f"study {ours * 1e15:.3f} fC, hand deck {theirs * 1e15:.3f} fC")
+    assert abs(u.compare(ours, theirs)) <= 0.03
+
+
+def test_the_hand_deck_without_its_result_line_stops(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'hand_deck_error = no upset up to the last bound'\n")
+    with pytest.raises(u.UpsetError, match="ngspice printed no hand_critical_charge"):
+        u.hand_deck(tmp_path / "hand")
+
+
+def test_the_fault_patch_exchanges_the_two_constants_of_a_copy(tmp_path):
+    text = PATCH.read_text()
+    assert "deliberate test bug" in text.splitlines()[0].lower()
+    (tmp_path / "exsyl").mkdir()
+    (tmp_path / "exsyl" / "upset.py").write_text((ROOT / "exsyl" / "upset.py").read_text())
+    run = subprocess.run(["patch", "-p1", "--quiet", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    patched = (tmp_path / "exsyl" / "upset.py").read_text()
+    assert re.search(r"^RISE = 50e-12$", patched, re.M) and re.search(r"^FALL = 5e-12$", patched, re.M)
+
+
+# output
+
+def test_a_miss_is_printed_as_above_its_bound_and_never_as_a_number():
+    rows = [row(INVERTER, None, above=1.6e-12), row(INVERTER, 30e-15, kind="pmos")]
+    text = u.table(rows, "here")
+    line = next(line for line in text.splitlines() if line.startswith("exsyl_inv_1") and "NMOS" in line)
+    assert "above 1600" in line and "yes" not in line
+    assert u.misses(rows) == rows[:1]
+
+
+def test_the_table_puts_the_kit_cells_after_ours():
+    kit = c.Cell("sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), LOAD.netlist, "!A", 1, 5.4432, False)
+    rows = [row(kit, 19e-15), row(INVERTER, 20e-15)]
+    cells = [line.split()[0] for line in u.table(rows, "here").splitlines()[5:7]]
+    assert cells == ["exsyl_inv_1", "sg13g2_inv_1"]
+
+
+def test_a_cell_the_kit_table_does_not_know_stops():
+    with pytest.raises(u.UpsetError, match="names no kit cells for nokit_inv_1"):
+        u.study_cells({"library": {"cells": ["exsyl_inv_1", "nokit_inv_1"]}})
+
+
+def test_the_command_stops_on_a_missing_configuration_with_one_line():
+    log = io.StringIO()
+    assert u.main(["signoff/nokit.toml"], log) == 1
+    assert log.getvalue().startswith("upset: cannot read signoff/nokit.toml")
+    assert len(log.getvalue().splitlines()) == 1
+
+
+def test_the_command_stops_on_a_cell_outside_the_study():
+    log = io.StringIO()
+    assert u.main(["signoff/central.toml", "--cells", "nokit_inv_1"], log) == 1
+    assert "nokit_inv_1 is not a cell of signoff/central.toml" in log.getvalue()
