@@ -61,14 +61,20 @@ Findings of the plan's review
      - An upset bisection that stops at 100 fC leaves every drive of 6 and more unmeasured.
      - high
      - Upper bound of 25 fC times the drive, doubled at most six times, then 16 bisection steps.
-     - Not built. Pending row ``library:study:upset``.
+     - ``test_a_node_that_never_upsets_is_above_the_last_bound``, ``test_a_node_that_upsets_at_every_charge_stops``,
+       ``test_just_past_the_last_bound_is_a_miss_and_just_inside_is_a_figure`` and
+       ``test_the_bisection_brackets_the_charge_in_sixteen_steps`` in tests/test_upset.py. exsyl.upset searches
+       every node of the central set and of its kit cells this way in ``make check``, and doc/upset.rst gives
+       the figures. The second set's rows are pending as ``library:study:upset_CELL``.
    * - R7
      - A deck run in a fresh folder with HOME empty fails on the PSP model, which only a .spiceinit loads.
      - high
      - Every run folder of exsyl.sizing gets the kit's .spiceinit, and its runs set PDK_ROOT and PDK.
      - tests/test_sizing.py runs one deck with HOME empty, and shows that the same deck fails without the
        .spiceinit. CI runs the tests with HOME empty. exsyl.characterize gives each worker such a folder, and
-       tests/test_characterize.py runs one of its decks with HOME empty.
+       tests/test_characterize.py runs one of its decks with HOME empty. exsyl.upset uses the same pool, and
+       ``test_each_run_folder_has_the_kit_spiceinit_with_one_thread`` in tests/test_upset.py reads each
+       folder's .spiceinit.
    * - R8
      - A pin rule that asks for a Via1_XX pad rejects every 0.16 um strap, and the installed make_tracks.tcl lays
        other pitches than the pin rule names.

@@ -42,7 +42,8 @@ COLUMNS = ("cell", "compared", "node", "strike", "critical_fc", "above_fc", "are
            "drain_spacing_um", "least_net_spacing_um", "least_nets", "runs")
 
 
-class UpsetError(Exception):
+# a subclass, so that the pool keeps the run folder of a failed check and names it
+class UpsetError(CharacterizationError):
     pass
 
 
@@ -171,7 +172,7 @@ def upsets(strike, vdd, values, where):
 
 # search
 
-def search(upsets_at, start, doublings=DOUBLINGS, steps=STEPS):
+def search(upsets_at, start, where="the node", doublings=DOUBLINGS, steps=STEPS):
     """The least charge that upsets, bracketed from start by doubling and then bisected.
 
     Returns a Search with the bracket's upper end, or with the last bound where no bound upsets.
@@ -192,26 +193,17 @@ def search(upsets_at, start, doublings=DOUBLINGS, steps=STEPS):
         else:
             lower = middle
     if lower == 0:
-        raise UpsetError(f"the node upsets at every charge down to {bound * 1e15:.4g} fC, so it does not hold its state")
+        raise UpsetError(f"{where} upsets at every charge down to {bound * 1e15:.4g} fC, so the node does not hold its state")
     return Search(bound, None, runs)
 
 
 def search_strike(runner, strike, corner, load):
     def upsets_at(charge):
         where = f"{strike.where}, {charge * 1e15:.4g} fC"
-        values = runner.ngspice(deck(strike, corner, load, charge), where,
-                                lambda text, folder: characterize.parse(text, MEASURES, where))
-        try:
-            return upsets(strike, corner.vdd, values, where)
-        except UpsetError as error:
-            raise UpsetError(f"{error} (run in {runner.folder})") from None
+        return runner.ngspice(deck(strike, corner, load, charge), where,
+                              lambda text, folder: upsets(strike, corner.vdd, characterize.parse(text, MEASURES, where), where))
 
-    try:
-        return search(upsets_at, START * strike.cell.drive)
-    except UpsetError as error:
-        if str(error).startswith(strike.cell.name):
-            raise
-        raise UpsetError(f"{strike.where}: {error}") from None
+    return search(upsets_at, START * strike.cell.drive, strike.where)
 
 
 class Runner(characterize.Runner):
@@ -485,7 +477,7 @@ def main(argv=None, log=sys.stderr):
         for row in misses(rows):
             print(f"upset: miss: {row.strike.where} did not upset at {row.result.above * 1e15:.0f} fC", file=log)
         print(f"upset: wrote {out / 'upset.csv'} and {out / 'upset_table.rst'}", file=log, flush=True)
-    except (UpsetError, CharacterizationError) as error:
+    except CharacterizationError as error:
         print(f"upset: {error}", file=log)
         return 1
     return 0

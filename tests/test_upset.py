@@ -223,6 +223,13 @@ def test_missing_or_garbled_ngspice_output_stops(tmp_path, fake_ngspice, output,
         search_with(tmp_path)
 
 
+def test_a_node_off_its_rail_in_a_run_stops_with_its_run_folder(tmp_path, fake_ngspice):
+    (tmp_path / "out.txt").write_text("node_before = 0.5\ndetector_before = 0\ndetector_extreme = 0.01\n")
+    fake_ngspice(f"cat {shlex.quote(str(tmp_path / 'out.txt'))}\n")
+    with pytest.raises(c.CharacterizationError, match=r"^exsyl_inv_1 Y NMOS strike, 25 fC: node before the strike is 0.5 V.*worker_0\)$"):
+        search_with(tmp_path)
+
+
 def test_a_failed_ngspice_run_stops_with_the_node_and_charge(tmp_path, fake_ngspice):
     fake_ngspice("exit 4\n")
     with pytest.raises(c.CharacterizationError, match="^exsyl_inv_1 Y NMOS strike, 25 fC: ngspice exited with 4"):

@@ -24,6 +24,8 @@ has to be set up. Delete .venv to install the packages again after requirements.
 | `make` | builds the library: GDS in build/gds and LEF in build/lef |
 | `make lib` | extracts the central cells and characterises them into build/lib, with Verilog in build/verilog |
 | `make kitref` | extracts and characterises the nine kit cells of signoff/kitref.toml into build/kitref |
+| `make upset` | extracts the central cells and their kit cells and finds the critical charge of every node into build/upset/central |
+| `make check-upset-hand` | compares the study's figure for exsyl_inv_1 Y with the hand deck benches/upset_hand_inv_1.sp |
 | `make block` | builds the counter block through OpenROAD flow scripts, on exsyl clock buffers in build/block/central and on kit buffers in build/block/central_kit |
 | `make check` | all of the above, the tests, and `signoff run` on signoff/central.toml, signoff/exsyl.toml and signoff/kitref.toml |
 | `make views` | rewrites the committed views in lef/, lib/ and verilog/ from a fresh build |
@@ -34,6 +36,8 @@ has to be set up. Delete .venv to install the packages again after requirements.
 | `.venv/bin/python -m exsyl.characterize CONFIG` | characterises the cells of a configuration at its corners and writes each corner's Liberty |
 | `.venv/bin/python -m exsyl.edge` | compares input edge shapes by the kit cells' error against the kit's tables |
 | `.venv/bin/python -m exsyl.report characterisation` | prints the kit-reference medians and our cells beside the kit's, after `make check` |
+| `.venv/bin/python -m exsyl.upset CONFIG` | finds the critical charge of every node of a configuration's cells and their kit cells, with drain spacing, and writes build/upset/NAME |
+| `.venv/bin/python -m exsyl.drains CELL ...` | prints the drain-to-drain spacing of cells, ours and the kit's, from the GDS |
 | `.venv/bin/python -m exsyl.block rtl CONFIG` | prints the counter's RTL for the cell set of a configuration |
 | `.venv/bin/python -m exsyl.block compare FOLDER ...` | prints area, clock and power figures of built blocks side by side |
 | `.venv/bin/python -m exsyl.clock_tree FOLDER ...` | simulates each built block's clock tree in ngspice and prints it beside OpenSTA's figures |
@@ -59,9 +63,9 @@ keyed library:cell:NAME, library:study:NAME, library:fault:NAME or library:view:
 study, fault or view of the library that is not built yet. While the list holds a row that covers a
 failing item, the verdict of that run is SIGNOFF OPEN, which exits 0, and no release is cut. A row under
 which nothing fails must be removed. `.ci/run` installs the packages, runs `make check` with an empty
-HOME, and prints signoff/pending. On two cores (`taskset -c 0,1`) the whole of `.ci/run` took 21.8 minutes (1306 s)
-on commit 8217058, on a clean clone. The two counter builds took 40 s and 42 s of that, and doc/block.rst
-gives their figures.
+HOME, and prints signoff/pending. On two cores (`taskset -c 0,1`) the whole of `.ci/run` took 22.8 minutes (1370 s)
+on commit 597a78d, on a clean clone. The upset study took 80 s of that and the two counter builds 42 s each.
+doc/upset.rst and doc/block.rst give their figures, the block's from the run of commit 8217058.
 
 ## Cells
 
@@ -84,6 +88,10 @@ exsyl_clkbuf_4 is sized for matched edges and delays as doc/clock_sizing.rst des
 clkbuf_4_balance holds the rows clkbuf_4_delay_balance and clkbuf_4_slew_balance at both corners on the
 extracted cell. The other six cells of signoff/exsyl.toml are rows of signoff/pending until they are
 drawn.
+
+doc/upset.rst gives the critical charge of every node of the central cells under NMOS and PMOS drain
+strikes, and the distance between their drains, beside the same figures for the kit cells of the table
+above. `make upset` runs the study, and `make check` runs it on every build.
 
 ## Using the cells in a block
 
