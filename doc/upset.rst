@@ -57,7 +57,8 @@ Where the node does not upset there, the bound doubles, at most six times. The b
 bound that did not upset and the first that did is then halved in 16 steps, and the study reports the
 upper end of the final bracket. A node that does not upset at the last bound, 1600 fC times the drive,
 is reported as above that bound and listed as a miss, never as a figure. A node that upsets at every
-charge down to the last step stops the study. A node takes 17 to 23 transients.
+charge down to the last step stops the study. A node takes 17 transients when it upsets at the first
+bound and up to 23 when the bound must double six times.
 
 Drain spacing is measured from the GDS with KLayout by exsyl.drains. A drain is a piece of Activ outside
 the gates that touches a channel and holds a contact, and its net comes from the cell's Metal1 labels
@@ -107,7 +108,8 @@ area from its LEF.
 
 .. include:: upset_table.rst
 
-Every node of the nine cells upset below its last bound, so the study lists no miss.
+Every node of the nine cells upset at its first bound, 25 fC times the drive, so each took 17 runs and
+the study lists no miss.
 
 exsyl_inv_1 has the output devices of sg13g2_inv_1, and its critical charges lie within 1% of the kit
 cell's (20.01 against 19.81 fC under an NMOS strike, 24.61 against 24.39 fC under a PMOS strike).

@@ -533,6 +533,20 @@ def figures(cell, corner, point, values, plan, where):
 
 # runs
 
+def run_deck(deck, folder, where, timeout=TIMEOUT):
+    """One batch run of a deck file in a run folder, its output kept in run.out there."""
+    environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                             capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise CharacterizationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacterizationError(f"{where}: ngspice ran past {timeout} s in {folder}") from None
+    (folder / "run.out").write_text(run.stdout + run.stderr)
+    return run
+
+
 class Runner:
     def __init__(self, folder, workers, log=sys.stderr, timeout=TIMEOUT):
         self.folder = Path(folder)
@@ -585,17 +599,9 @@ class Runner:
         return found
 
     def attempt(self, folder, deck, where, read):
-        environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
         for attempt in [deck] if isinstance(deck, str) else deck:
             (folder / "run.sp").write_text(attempt)
-            try:
-                run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                     capture_output=True, text=True, timeout=self.timeout)
-            except FileNotFoundError:
-                raise CharacterizationError("ngspice is not on PATH") from None
-            except subprocess.TimeoutExpired:
-                raise CharacterizationError(f"{where}: ngspice ran past {self.timeout} s in {folder}") from None
-            (folder / "run.out").write_text(run.stdout + run.stderr)
+            run = run_deck(folder / "run.sp", folder, where, self.timeout)
             if "timestep too small" not in (run.stdout + run.stderr).lower():
                 break
         if run.returncode != 0:

@@ -1,8 +1,6 @@
 import argparse
 import csv
-import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -413,15 +411,7 @@ def hand_deck(folder):
     runner = characterize.Runner(folder, 1)
     runner.prepare()
     run_folder = runner.folders.get()
-    environment = dict(os.environ, PDK_ROOT=str(characterize.kit_root()), PDK=characterize.KIT, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", str(HAND_DECK)], cwd=run_folder, env=environment,
-                             capture_output=True, text=True, timeout=characterize.TIMEOUT)
-    except FileNotFoundError:
-        raise UpsetError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise UpsetError(f"the hand deck ran past {characterize.TIMEOUT} s in {run_folder}") from None
-    (run_folder / "run.out").write_text(run.stdout + run.stderr)
+    run = characterize.run_deck(HAND_DECK, run_folder, "the hand deck")
     if run.returncode != 0:
         raise UpsetError(f"the hand deck: ngspice exited with {run.returncode}, see {run_folder}/run.out")
     try:

@@ -96,6 +96,23 @@ def test_sg13g2_inv_1_against_its_shapes():
     assert result.least is None
 
 
+def test_buffer_least_distance_between_nets_against_its_gates(built):
+    path = built / "exsyl_buf_6.gds"
+    result = drains.measure(path, "exsyl_buf_6", internal="net1")
+
+    # in the NMOS row the gates run A, A, net1, net1 and so on from the left. The net1 drain between the two
+    # A gates ends at the second gate's left edge (1.115) and the first X drain starts at the third gate's
+    # right edge (2.035), across the shared VSS source, so 2.035 less 1.115 gives 0.920 um
+    cell = cell_of(path, "exsyl_buf_6")
+    nwell = min(polygon.bounding_box()[0][1] for polygon in cell.polygons if polygon.layer == 31)
+    boxes = [(polygon.layer, polygon.datatype, *polygon.bounding_box()) for polygon in cell.polygons]
+    row = [(low[1], high[1]) for layer, kind, low, high in boxes if (layer, kind) == (1, 0) and 0.3 < high[1] < nwell]
+    bottom, top = min(low for low, _ in row), max(high for _, high in row)
+    gates = sorted({(round(low[0], 3), round(high[0], 3)) for layer, kind, low, high in boxes
+                    if (layer, kind) == (5, 0) and low[1] < bottom and high[1] > top})
+    assert result.least == (round(gates[2][1] - gates[1][0], 3), "X", "net1")
+
+
 def test_buffer_names_its_internal_net(built):
     result = drains.measure(built / "exsyl_buf_6.gds", "exsyl_buf_6", internal="net1")
     assert sorted(result.nodes) == ["X", "net1"]
