@@ -271,8 +271,8 @@ class Row:
         return None if self.result.critical is None else self.result.critical * 1e15 / self.strike.cell.area
 
 
-def spacing(cell_found, gds):
-    nodes = sorted({strike.node for strike in strikes(cell_found)})
+def spacing(cell_found, gds, cell_strikes):
+    nodes = sorted({strike.node for strike in cell_strikes})
     inner = [node for node in nodes if node != cell_found.output]
     try:
         return drains.measure(drains.gds_path(cell_found.name, gds), cell_found.name,
@@ -295,8 +295,9 @@ def study(config_path, netlists, gds, folder, workers, log=sys.stderr, names=Non
     found = [cell(name, config, netlists) for name in ours + kit]
     load = cell(LOAD, config, netlists)
     runner = Runner(folder, workers, log)
-    plan = [strike for cell_found in found for strike in strikes(cell_found)]
-    measured = {cell_found.name: spacing(cell_found, gds) for cell_found in found}
+    by_cell = {cell_found.name: strikes(cell_found) for cell_found in found}
+    plan = [strike for cell_strikes in by_cell.values() for strike in cell_strikes]
+    measured = {cell_found.name: spacing(cell_found, gds, by_cell[cell_found.name]) for cell_found in found}
     started = time.monotonic()
     results = runner.run([(search_strike, (runner, strike, corner, load)) for strike in plan])
     print(f"upset: {runner.runs} ngspice runs in {time.monotonic() - started:.0f} s on {runner.workers} workers",
