@@ -11,9 +11,9 @@ $(PACKAGES):
 	.venv/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# GDS into build/gds and LEF into build/lef, which keep the views of the cells built in this run only
 cells: | $(PACKAGES)
 	$(PYTHON) -m exsyl.build
-	$(PYTHON) -m exsyl.lef --out build/lef
 
 # timing views rebuilt beside the committed ones, for the rebuilt check
 lib: cells
@@ -57,7 +57,20 @@ signoff: cells lib kitref upset block
 	signoff run signoff/exsyl.toml
 	signoff run signoff/kitref.toml
 
-check: cells lib kitref upset block test signoff
+STAGES = cells lib kitref upset block test signoff
+
+# Each stage runs in a make of its own so that its wall time can be printed. The -o of each stage
+# already run keeps a later stage from running it again as a prerequisite, so cells is built once.
+check:
+	@finished=; for stage in $(STAGES); do \
+		started=$$(date +%s); \
+		if ! $(MAKE) --no-print-directory $$finished $$stage; then \
+			echo "stage $$stage: failed after $$(( $$(date +%s) - started )) s"; \
+			exit 1; \
+		fi; \
+		echo "stage $$stage: $$(( $$(date +%s) - started )) s"; \
+		finished="$$finished -o $$stage"; \
+	done
 
 clean:
 	rm -rf build

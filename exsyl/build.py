@@ -1,8 +1,9 @@
 import importlib
+import re
 import sys
 from pathlib import Path
 
-from exsyl import compact, cuts, primitives, tech
+from exsyl import compact, cuts, lef, primitives, tech
 from exsyl.geometry import Built, Rect
 from exsyl.stick import StickError
 
@@ -28,12 +29,21 @@ def cells():
     return found
 
 
+def hint(name, step):
+    """What a user does about a missing view of a cell: run the step, unless no family draws the cell yet."""
+    if name.startswith("exsyl_"):
+        drawn = cells()
+        if name not in drawn:
+            return f"{name} is not drawn yet, the families draw {', '.join(sorted(drawn))}"
+    return f"run {step} first"
+
+
 def stick(name, table=None):
     table = table or tech.load()
     families = cells()
     if name not in families:
         raise BuildError(f"no cell {name}; the families build {', '.join(sorted(families))}")
-    return families[name](table)
+    return families[name](table).check()
 
 
 def realize(placement, stick, table):
@@ -58,35 +68,97 @@ def build(name, table=None, out=None):
     cell = stick(name, table)
     placement = compact.compact(cell, table)
     built = realize(placement, cell, table)
+    if built.name != name:
+        raise BuildError(f"{name}: its family drew a cell named {built.name}")
     if out is not None:
         path = Path(out) / f"{name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
         primitives.draw(built, table).write_gds(str(path))
+
+        # the cut check reads the GDS back, so a cell that fails it must not leave the file behind
         problems = cuts.check(cell, placement, table, path)
         if problems:
+            path.unlink()
             raise cuts.CutError("; ".join(problems))
     return built
 
 
-def main(argv, out=ROOT / "build" / "gds", table_path=tech.TABLE):
-    try:
-        table = tech.load(table_path)
-        names = argv or sorted(cells())
-    except FAILURES as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def prune(folder, suffix, kept, among=None):
+    """Remove each CELL.suffix in folder whose cell is not in kept, of the cells among when it is given."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        return
+    for path in folder.glob(f"*{suffix}"):
+        if path.stem not in kept and (among is None or path.stem in among):
+            path.unlink()
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def report(name, error):
+    """One line that names the cell, with every problem of the error."""
+    causes = [line.removeprefix(f"{name}: ") for line in str(error).splitlines()] or [type(error).__name__]
+    text = "; ".join(causes)
+    if not re.match(rf"{re.escape(name)}\b", text):
+        text = f"{name}: {text}"
+    print(f"error: {text}", file=sys.stderr)
+
+
+def views(names, table, gds_folder, lef_folder, done):
+    """Build each cell into CELL.gds and CELL.lef and add it to done; returns the count that failed."""
     failed = 0
     for name in names:
         try:
-            built = build(name, table, out)
+            built = build(name, table, gds_folder)
         except FAILURES as error:
-            cause = str(error)
-            print(f"error: {cause if cause.startswith(name) else f'{name}: {cause}'}", file=sys.stderr)
+            report(name, error)
             failed += 1
             continue
-        path = Path(out) / f"{name}.gds"
-        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-        print(f"{name}: {built.width / 1000:.3f} by {built.height / 1000:.3f} um, {shown}, every pad holds its cuts")
+
+        # pins and abstract
+        try:
+            text, pads = lef.abstract(built, table)
+        except (ValueError, *FAILURES) as error:
+            report(name, error)
+            failed += 1
+            continue
+        lef_folder.mkdir(parents=True, exist_ok=True)
+        lef_path = lef_folder / f"{name}.lef"
+        lef_path.write_text(text)
+        done.add(name)
+
+        gds_path = gds_folder / f"{name}.gds"
+        print(f"{name}: {built.width / 1000:.3f} by {built.height / 1000:.3f} um, {shown(gds_path)} and "
+              f"{shown(lef_path)}, every pad holds its cuts")
+        for line in pads:
+            print(line)
+    return failed
+
+
+def main(argv, out=ROOT / "build" / "gds", table_path=tech.TABLE, lef_out=None):
+    """Build the named cells, or every cell of the families, into CELL.gds in out and CELL.lef in lef_out,
+    by default the folder lef beside out."""
+    gds_folder = Path(out)
+    lef_folder = Path(lef_out) if lef_out is not None else gds_folder.parent / "lef"
+    done = set()
+
+    # A whole build leaves each folder with the views of the cells built in this run only, whatever stops
+    # the run. A build of named cells replaces or removes the views of those cells and keeps the others.
+    among = set(argv) if argv else None
+    try:
+        try:
+            table = tech.load(table_path)
+            names = argv or sorted(cells())
+        except FAILURES as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        failed = views(names, table, gds_folder, lef_folder, done)
+    finally:
+        prune(gds_folder, ".gds", done, among)
+        prune(lef_folder, ".lef", done, among)
+
     if failed:
         print(f"error: {failed} of {len(names)} cells failed", file=sys.stderr)
         return 1

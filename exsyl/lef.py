@@ -202,6 +202,13 @@ def check_pins(built, table):
     return found
 
 
+def abstract(built, table):
+    """Check the pins of a built cell; returns its LEF and a line for the pad found on each signal pin."""
+    pads = check_pins(built, table)
+    text = write_lef(built, table)
+    return text, [f"{built.name} {port} {via} at ({_um(x)}, {_um(y)})" for port, x, y, via in pads]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exsyl.lef",
                                      description="Build cells, check their pins and write their LEF abstracts.")
@@ -224,30 +231,33 @@ def main(argv=None):
         return 1
     arguments.out.mkdir(parents=True, exist_ok=True)
 
-    failed = 0
+    failed = []
     for name in names:
         try:
             built = build.build(name, table)
         except build.FAILURES as error:
             print(f"exsyl.lef: {name}: {error}", file=sys.stderr)
-            failed += 1
+            failed.append(name)
             continue
         if built.name != name:
             print(f"exsyl.lef: building {name} gave a cell named {built.name}", file=sys.stderr)
-            failed += 1
+            failed.append(name)
             continue
         try:
-            pads = check_pins(built, table)
-            text = write_lef(built, table)
+            text, pads = abstract(built, table)
         except ValueError as error:
             print(error, file=sys.stderr)
-            failed += 1
+            failed.append(name)
             continue
         path = arguments.out / f"{name}.lef"
         path.write_text(text)
-        for port, x, y, via in pads:
-            print(f"{name} {port} {via} at ({_um(x)}, {_um(y)})")
+        for line in pads:
+            print(line)
         print(f"wrote {path}")
+
+    # a cell that failed keeps no abstract from an earlier run
+    for name in failed:
+        (arguments.out / f"{name}.lef").unlink(missing_ok=True)
     return 1 if failed else 0
 
 

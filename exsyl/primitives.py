@@ -75,7 +75,7 @@ def wire_shapes(element, stick, table):
     shapes = []
     source = _label(element)
     for cls, entry in _classes(table, element.kind).items():
-        if element.width is not None and "w" not in entry["width"]:
+        if element.width is not None and "w" not in table.reads(entry["width"]):
             across = max(table.size(entry["width"]), table.snap_up(nm(element.width), 2 * table.grid))
         else:
             across = table.size(entry["width"], **_variables(element))

@@ -1,5 +1,8 @@
 from dataclasses import dataclass, field
 
+# elements that draw a source or drain diffusion, as against a gate or a body tie
+DIFFUSIONS = ("NDIF", "PDIF", "CONT_DIF_N", "CONT_DIF_P")
+
 
 class StickError(Exception):
     pass
@@ -43,6 +46,33 @@ class Stick:
     rows: list = field(default_factory=list)
     elements: list = field(default_factory=list)
 
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Refuse ports that differ only in case and an input net on a source or drain, then return the stick."""
+        if not isinstance(self.ports, dict):
+            raise StickError(f"{self.name}: ports are {self.ports!r}, not names with their directions")
+        seen = {}
+        for port in self.ports:
+            if not isinstance(port, str) or not port:
+                raise StickError(f"{self.name}: port name {port!r} is not a name")
+            other = seen.setdefault(port.casefold(), port)
+            if other != port:
+                raise StickError(f"{self.name}: ports {other} and {port} differ only in case")
+        for element in self.elements:
+            self._refuse_input_on_diffusion(element)
+        return self
+
+    def _refuse_input_on_diffusion(self, element):
+        # compare with case not counting, because SPICE names in the CDL and the LVS netlist do not count it
+        if element.kind not in DIFFUSIONS or element.net is None:
+            return
+        for port, direction in self.ports.items():
+            if direction == "input" and port.casefold() == element.net.casefold():
+                where = " ".join(f"{column},{row}" for column, row in element.points)
+                raise StickError(f"{self.name}: input {port} is on a source or drain ({element.kind} at {where})")
+
     def column(self, name, pin=False, fixed=None, before=None):
         return self._add(self.columns, Line(name, pin, fixed), before)
 
@@ -75,6 +105,7 @@ class Stick:
             self.column_index(column)
             self.row_index(row)
         element = Element(kind, net, tuple(points), **options)
+        self._refuse_input_on_diffusion(element)
         self.elements.append(element)
         return element
 

@@ -1,6 +1,21 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
 from cells import inv
-from exsyl import build, route, tech
+from exsyl import build, cuts, lef, route, tech
 from exsyl.stick import Stick
+
+ROOT = tech.ROOT
+STAGES = ["cells", "lib", "kitref", "upset", "block", "test", "signoff"]
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tech.load()
 
 
 def unrouted(table):
@@ -18,9 +33,34 @@ def families(table):
             "exsyl_unrouted_1": unrouted, "exsyl_inv_3": lambda table: inv.inverter(3, table)}
 
 
+def names(folder):
+    return sorted(path.name for path in folder.iterdir()) if folder.exists() else []
+
+
+def earlier_run(tmp_path, cells):
+    """Views left in tmp_path/gds and tmp_path/lef by an earlier run, each holding the word old."""
+    for cell in cells:
+        for suffix in ("gds", "lef"):
+            path = tmp_path / suffix / f"{cell}.{suffix}"
+            path.parent.mkdir(exist_ok=True)
+            path.write_text("old")
+
+
+def only(*kept):
+    """The families' cells cut down to kept, as a stand-in for build.cells."""
+    found = build.cells()
+    return lambda: {name: found[name] for name in kept}
+
+
+def views(tmp_path):
+    return names(tmp_path / "gds"), names(tmp_path / "lef")
+
+
+# one run, one set of views
+
 def test_every_cell_is_built_and_each_failure_is_one_line(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(build, "cells", lambda: families(None))
-    assert build.main([], out=tmp_path) == 1
+    assert build.main([], out=tmp_path / "gds") == 1
     output = capsys.readouterr()
     errors = output.err.strip().splitlines()
     assert len(errors) == 3
@@ -28,27 +68,190 @@ def test_every_cell_is_built_and_each_failure_is_one_line(tmp_path, capsys, monk
     assert errors[1].startswith("error: exsyl_unrouted_1: ") and "input A drives no gate" in errors[1]
     assert errors[2] == "error: 2 of 4 cells failed"
     assert "Traceback" not in output.err
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["exsyl_inv_1.gds", "exsyl_inv_3.gds"]
-    assert [line.split(":")[0] for line in output.out.splitlines()] == ["exsyl_inv_1", "exsyl_inv_3"]
+    assert views(tmp_path) == (["exsyl_inv_1.gds", "exsyl_inv_3.gds"], ["exsyl_inv_1.lef", "exsyl_inv_3.lef"])
+    built = [line.split(":")[0] for line in output.out.splitlines() if line.endswith("every pad holds its cuts")]
+    assert built == ["exsyl_inv_1", "exsyl_inv_3"]
+
+
+def test_failed_and_earlier_cells_keep_no_view(tmp_path, capsys, monkeypatch, table):
+    monkeypatch.setattr(build, "cells", lambda: families(None))
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_tall_1", "exsyl_unrouted_1", "exsyl_gone_1"])
+    assert build.main([], out=tmp_path / "gds") == 1
+    assert capsys.readouterr().err.strip().splitlines()[-1] == "error: 2 of 4 cells failed"
+    assert views(tmp_path) == (["exsyl_inv_1.gds", "exsyl_inv_3.gds"], ["exsyl_inv_1.lef", "exsyl_inv_3.lef"])
+    assert (tmp_path / "gds" / "exsyl_inv_1.gds").read_bytes() != b"old"
+    assert (tmp_path / "lef" / "exsyl_inv_1.lef").read_text() == lef.write_lef(build.build("exsyl_inv_1", table), table)
+
+
+def test_a_cell_failing_the_cut_check_keeps_no_view(tmp_path, capsys, monkeypatch):
+    def check(cell, placement, table, path):
+        assert path.is_file()
+        return ["CONT_DIF_N Y at c,n has 2 Cont cuts, but its pad allows 3"] if cell.name == "exsyl_inv_3" else []
+
+    monkeypatch.setattr(cuts, "check", check)
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_inv_3"])
+    assert build.main(["exsyl_inv_1", "exsyl_inv_3"], out=tmp_path / "gds") == 1
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert errors == ["error: exsyl_inv_3: CONT_DIF_N Y at c,n has 2 Cont cuts, but its pad allows 3",
+                      "error: 1 of 2 cells failed"]
+    assert views(tmp_path) == (["exsyl_inv_1.gds"], ["exsyl_inv_1.lef"])
+
+
+def test_a_build_of_named_cells_keeps_the_views_of_the_others(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cuts, "check", lambda cell, placement, table, path:
+                        ["a pad has 2 Cont cuts"] if cell.name == "exsyl_inv_3" else [])
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_inv_3", "exsyl_buf_6"])
+    assert build.main(["exsyl_inv_3"], out=tmp_path / "gds") == 1
+    assert views(tmp_path) == (["exsyl_buf_6.gds", "exsyl_inv_1.gds"], ["exsyl_buf_6.lef", "exsyl_inv_1.lef"])
+    assert build.main(["exsyl_inv_1"], out=tmp_path / "gds") == 0
+    assert views(tmp_path) == (["exsyl_buf_6.gds", "exsyl_inv_1.gds"], ["exsyl_buf_6.lef", "exsyl_inv_1.lef"])
+    assert (tmp_path / "gds" / "exsyl_inv_1.gds").read_bytes() != b"old"
+    assert (tmp_path / "gds" / "exsyl_buf_6.gds").read_text() == "old"
+
+
+def test_the_cut_check_removes_the_gds_it_read(tmp_path, monkeypatch, table):
+    monkeypatch.setattr(cuts, "check", lambda cell, placement, table, path: ["a pad has 2 Cont cuts"])
+    with pytest.raises(cuts.CutError, match="a pad has 2 Cont cuts"):
+        build.build("exsyl_inv_1", table, tmp_path)
+    assert names(tmp_path) == []
+
+
+def test_a_cell_failing_the_pin_rule_keeps_no_view(tmp_path, capsys, monkeypatch):
+    check_pins = lef.check_pins
+
+    def pins(built, table):
+        if built.name == "exsyl_inv_1":
+            raise lef.PinError("exsyl_inv_1: pin A has no Metal1.pin rect\nexsyl_inv_1: pin Y has no Metal1.pin rect")
+        return check_pins(built, table)
+
+    monkeypatch.setattr(lef, "check_pins", pins)
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_inv_3"])
+    assert build.main(["exsyl_inv_1", "exsyl_inv_3"], out=tmp_path / "gds") == 1
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert errors == ["error: exsyl_inv_1: pin A has no Metal1.pin rect; pin Y has no Metal1.pin rect",
+                      "error: 1 of 2 cells failed"]
+    assert views(tmp_path) == (["exsyl_inv_3.gds"], ["exsyl_inv_3.lef"])
+
+
+def test_a_family_drawing_another_name_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(build, "cells", lambda: {"exsyl_inv_2": lambda table: inv.inverter(1, table)})
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_inv_2"])
+    assert build.main([], out=tmp_path / "gds") == 1
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert errors[0] == "error: exsyl_inv_2: its family drew a cell named exsyl_inv_1"
+    assert views(tmp_path) == ([], [])
+
+
+@pytest.mark.parametrize("text", [None, "[rules\nM1_b = 0.18\n", "[rules]\nM1_b = 0.18\n"])
+def test_a_missing_or_garbled_table_leaves_no_view(tmp_path, capsys, text):
+    path = tmp_path / "table.rds.toml"
+    if text is not None:
+        path.write_text(text)
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_buf_6"])
+    assert build.main([], out=tmp_path / "gds", table_path=path) == 1
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert len(errors) == 1 and errors[0].startswith(f"error: rule table {path}")
+    assert views(tmp_path) == ([], [])
+
+
+def test_a_crash_still_removes_stale_views(tmp_path, monkeypatch):
+    abstract = lef.abstract
+
+    def crash(built, table):
+        if built.name == "exsyl_inv_3":
+            raise RuntimeError("fault in the writer")
+        return abstract(built, table)
+
+    monkeypatch.setattr(lef, "abstract", crash)
+    monkeypatch.setattr(build, "cells", only("exsyl_inv_1", "exsyl_inv_3"))
+    earlier_run(tmp_path, ["exsyl_inv_3", "exsyl_gone_1"])
+    with pytest.raises(RuntimeError, match="fault in the writer"):
+        build.main([], out=tmp_path / "gds")
+    assert views(tmp_path) == (["exsyl_inv_1.gds"], ["exsyl_inv_1.lef"])
+
+
+@pytest.mark.parametrize("message, line", [
+    ("exsyl_inv_1 does not fit its frame", "error: exsyl_inv_1 does not fit its frame"),
+    ("exsyl_inv_10 is drawn instead", "error: exsyl_inv_1: exsyl_inv_10 is drawn instead"),
+    ("exsyl_inv_1: pin A is bare\nexsyl_inv_1: pin Y is bare", "error: exsyl_inv_1: pin A is bare; pin Y is bare"),
+    ("", "error: exsyl_inv_1: BuildError"),
+])
+def test_each_failure_is_one_line_naming_the_cell(capsys, message, line):
+    build.report("exsyl_inv_1", build.BuildError(message))
+    assert capsys.readouterr().err == line + "\n"
 
 
 def test_an_unknown_cell_is_one_line_and_the_rest_are_built(tmp_path, capsys):
-    assert build.main(["nosuch_1", "exsyl_inv_1"], out=tmp_path) == 1
+    assert build.main(["nosuch_1", "exsyl_inv_1"], out=tmp_path / "gds") == 1
     errors = capsys.readouterr().err.strip().splitlines()
     assert errors[0].startswith("error: nosuch_1: no cell nosuch_1")
     assert errors[1] == "error: 1 of 2 cells failed"
-    assert (tmp_path / "exsyl_inv_1.gds").is_file()
+    assert views(tmp_path) == (["exsyl_inv_1.gds"], ["exsyl_inv_1.lef"])
 
 
-def test_a_clean_build_exits_0(tmp_path, capsys):
-    assert build.main(["exsyl_inv_1"], out=tmp_path) == 0
-    assert "every pad holds its cuts" in capsys.readouterr().out
+def test_a_clean_build_exits_0_and_keeps_only_its_cells(tmp_path, capsys, monkeypatch, table):
+    monkeypatch.setattr(build, "cells", only("exsyl_inv_1"))
+    earlier_run(tmp_path, ["exsyl_inv_1", "exsyl_inv_3"])
+    assert build.main([], out=tmp_path / "gds", lef_out=tmp_path / "lef") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("exsyl_inv_1: 1.440 by 3.780 um, ") and lines[0].endswith("every pad holds its cuts")
+    assert re.fullmatch(r"exsyl_inv_1 A Via1_(YX|XX) at \([-0-9.]+, [-0-9.]+\)", lines[1])
+    assert views(tmp_path) == (["exsyl_inv_1.gds"], ["exsyl_inv_1.lef"])
+    built = build.build("exsyl_inv_1", table)
+    assert (tmp_path / "lef" / "exsyl_inv_1.lef").read_text() == lef.write_lef(built, table)
 
 
 def test_a_clock_buffer_finger_past_the_frame_is_one_line(tmp_path, capsys, monkeypatch):
     from cells import clkbuf
 
     monkeypatch.setitem(clkbuf.SIZES, 4, ((2, 0.37, 0.71), (5, 0.59, 1.25)))
-    assert build.main(["exsyl_clkbuf_4"], out=tmp_path) == 1
+    assert build.main(["exsyl_clkbuf_4"], out=tmp_path / "gds") == 1
     errors = capsys.readouterr().err.strip().splitlines()
     assert errors[0] == "error: exsyl_clkbuf_4: a finger of 0.59/1.25 um does not fit the frame"
+
+
+# make check
+
+def check(tmp_path, fails=""):
+    """make check on a copy of the Makefile, with python and signoff replaced by scripts that log each call."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    log = tmp_path / "calls.log"
+    for name in ("python", "signoff"):
+        path = folder / name
+        path.write_text(f'#!/bin/sh\necho "{name} $*" >> "{log}"\n[ "{name} $*" != "$FAILS" ]\n')
+        path.chmod(0o755)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "installed").touch()
+
+    # the tests themselves run under make check, whose flags must not reach this make
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("MAKE") and key != "MFLAGS"}
+    environment.update(PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", FAILS=fails)
+    run = subprocess.run(["make", "-C", str(tmp_path), "check", f"PYTHON={folder / 'python'}", "PACKAGES=installed"],
+                         env=environment, capture_output=True, text=True)
+    calls = log.read_text().splitlines() if log.exists() else []
+    return run, re.findall(r"^stage (\w+): (failed after )?\d+ s$", run.stdout, re.M), calls
+
+
+def test_check_times_each_stage_and_runs_it_once(tmp_path):
+    run, stages, calls = check(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert stages == [(stage, "") for stage in STAGES]
+    assert calls[0] == "python -m exsyl.build"
+    assert calls.count("python -m exsyl.build") == 1
+    assert calls.count("python -m pytest -q tests") == 1
+    assert calls[-3:] == ["signoff run signoff/central.toml", "signoff run signoff/exsyl.toml",
+                          "signoff run signoff/kitref.toml"]
+    assert len(set(calls[-3:])) == 3 and all(calls.count(call) == 1 for call in calls[-3:])
+
+
+@pytest.mark.parametrize("fails, stage", [("python -m exsyl.build", "cells"),
+                                          ("signoff extract signoff/kitref.toml", "kitref"),
+                                          ("python -m exsyl.block build signoff/central.toml --clock kit", "block"),
+                                          ("signoff run signoff/kitref.toml", "signoff")])
+def test_check_stops_at_a_failed_stage_with_its_time(tmp_path, fails, stage):
+    run, stages, calls = check(tmp_path, fails)
+    assert run.returncode != 0
+    index = STAGES.index(stage)
+    assert stages == [(name, "") for name in STAGES[:index]] + [(stage, "failed after ")]
+    assert calls[-1] == fails

@@ -343,3 +343,33 @@ def test_command_reports_a_failed_build_in_one_line(tmp_path, capsys):
     errors = capsys.readouterr().err.strip().splitlines()
     assert len(errors) == 1 and errors[0].startswith("exsyl.lef: nosuch_1: no cell nosuch_1")
     assert [path.name for path in tmp_path.iterdir()] == ["exsyl_inv_1.lef"]
+
+
+def test_abstract_gives_the_lef_and_one_line_per_pad(table):
+    built = inverter()
+    text, pads = lef.abstract(built, table)
+    assert text == lef.write_lef(built, table)
+    assert pads == ["exsyl_inv_1 Y Via1_YX at (0.96, 1.68)", "exsyl_inv_1 A Via1_YX at (0.48, 1.68)"]
+
+
+def test_abstract_refuses_a_pin_off_its_crossing(table):
+    x0, y0, x1, y1 = centred(PADS["Via1_YX"])
+    with pytest.raises(lef.PinError, match="exsyl_test_1: pin A holds no"):
+        lef.abstract(cell({"A": [(x0 + 5, y0, x1 + 5, y1)]}), table)
+
+
+def test_command_removes_the_abstract_of_a_cell_failing_the_pin_rule(monkeypatch, tmp_path):
+    built = inverter()
+    built.rects = [rect for rect in built.rects if not (rect.layer == "Metal1.pin" and rect.net == "A")]
+    fake_builder(monkeypatch, built)
+    (tmp_path / "exsyl_inv_1.lef").write_text("old")
+    assert lef.main(["exsyl_inv_1", "--out", str(tmp_path)]) == 1
+    assert not list(tmp_path.iterdir())
+
+
+def test_command_removes_the_abstract_of_a_cell_that_does_not_build(tmp_path, table):
+    for name in ("nosuch_1", "exsyl_inv_1"):
+        (tmp_path / f"{name}.lef").write_text("old")
+    assert lef.main(["nosuch_1", "exsyl_inv_1", "--out", str(tmp_path)]) == 1
+    assert [path.name for path in tmp_path.iterdir()] == ["exsyl_inv_1.lef"]
+    assert (tmp_path / "exsyl_inv_1.lef").read_text() == lef.write_lef(build.build("exsyl_inv_1", table), table)
