@@ -83,7 +83,8 @@ the PSP models, and ``set num_threads=1``. A pool of as many workers as the proc
 of runs, one per table point and one leakage run per cell and corner, and prints its progress as runs done out
 of runs planned. The central set takes 664 runs and the kit reference 1,570. A run that fails, or a measure
 that finds no crossing, stops the build with the cell, corner and table point, and its folder keeps the deck
-and the log. ngspice stopped with "timestep too small" at a few PWL corners on a step of 2 ps and not on a
+and the log. The failure stops the whole pool at once. The runs under way are killed, no further run starts,
+and the error is printed before the command exits non-zero. ngspice stopped with "timestep too small" at a few PWL corners on a step of 2 ps and not on a
 smaller one, so such a run is repeated with 0.75 and then 0.5 of its step before it counts as failed.
 
 The input edge
@@ -96,7 +97,8 @@ driven with one fixed edge shape, scaled in time so that its 20% to 80% time is 
 waveform`` in signoff/central.toml, signoff/exsyl.toml and signoff/kitref.toml, so that the arcs check of
 ``signoff`` re-simulates with the same edge, and tests/test_characterize.py holds the three equal.
 
-The shape was chosen by ``python -m exsyl.edge``. It samples the output of the kit's sg13g2_inv_1, extracted,
+The shape was chosen by ``python -m exsyl.edge``, which reads the kit's netlists that ``make kitref``
+extracts into build/extracted, or the folder given by ``--netlists``. It samples the output of the kit's sg13g2_inv_1, extracted,
 driven by a straight ramp of 0.0966 ns into a load of 1, 4, 8, 16, 32 or 64 of its own inputs at
 typ_1p20V_25C. Each candidate then characterises sg13g2_inv_1 and sg13g2_buf_4 on the kit's 7 by 7 grid at both
 corners, and the study keeps the candidate with the least median absolute error of the four delay and

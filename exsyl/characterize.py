@@ -1,9 +1,10 @@
 import argparse
+import contextlib
 import math
 import os
-import queue
 import re
 import shutil
+import signal
 import statistics
 import subprocess
 import sys
@@ -12,6 +13,8 @@ import tomllib
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from exsyl import build
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -148,6 +151,8 @@ def corners(config, path="the configuration"):
                                 (libs,) if isinstance(libs, str) else tuple(libs)))
         except (KeyError, TypeError, ValueError):
             raise CharacterizationError(f"{path}: corner {row.get('name', '?')} needs a name, process, vdd and temp") from None
+        if not found[-1].vdd > 0 or not math.isfinite(found[-1].vdd):
+            raise CharacterizationError(f"{path}: corner {found[-1].name} has vdd {found[-1].vdd:g} V, not a supply above zero")
     if not found:
         raise CharacterizationError(f"{path} has no [[corner]]")
     return tuple(found)
@@ -287,7 +292,8 @@ def subcircuit_ports(path, name):
     try:
         text = Path(path).read_text()
     except OSError:
-        raise CharacterizationError(f"{name}: the extracted netlist {path} is missing; run signoff extract first") from None
+        step = "make kitref" if name.startswith("sg13g2_") else "make lib"
+        raise CharacterizationError(f"{name}: the extracted netlist {path} is missing; {build.hint(name, step)}") from None
     match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]+)", text, re.M | re.I)
     if not match:
         raise CharacterizationError(f"{path} has no .subckt {name}")
@@ -533,18 +539,38 @@ def figures(cell, corner, point, values, plan, where):
 
 # runs
 
-def run_deck(deck, folder, where, timeout=TIMEOUT):
-    """One batch run of a deck file in a run folder, its output kept in run.out there."""
+def run_deck(deck, folder, where, timeout=TIMEOUT, watch=None):
+    """One batch run of a deck file in a run folder, its output kept in run.out there.
+
+    watch(process) is a context manager around the run, through which a pool can kill it.
+    """
     environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
     except FileNotFoundError:
         raise CharacterizationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharacterizationError(f"{where}: ngspice ran past {timeout} s in {folder}") from None
-    (folder / "run.out").write_text(run.stdout + run.stderr)
-    return run
+    with watch(process) if watch else contextlib.nullcontext():
+        try:
+            stdout, stderr = process.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            kill(process)
+            process.communicate()
+            raise CharacterizationError(f"{where}: ngspice ran past {timeout} s in {folder}") from None
+    (folder / "run.out").write_text(stdout + stderr)
+    return subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+
+
+def kill(process):
+    # the run has a session of its own, so that a shell in place of ngspice goes with its children
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+class Stopped(Exception):
+    """A job that the pool stopped after another job had failed."""
 
 
 class Runner:
@@ -555,8 +581,11 @@ class Runner:
         self.timeout = timeout
         self.done = 0
         self.planned = 0
-        self.folders = queue.Queue()
+        self.made = 0
         self.naming = threading.Lock()
+        self.local = threading.local()
+        self.stopped = threading.Event()
+        self.processes = set()
 
     def prepare(self):
         init = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
@@ -566,8 +595,8 @@ class Runner:
             shutil.rmtree(self.folder)
         self.init = init
         self.made = 0
-        for _ in range(self.workers):
-            self.add_folder()
+        self.local = threading.local()
+        self.stopped.clear()
 
     def add_folder(self):
         with self.naming:
@@ -579,29 +608,53 @@ class Runner:
         shutil.copyfile(self.init, path / ".spiceinit")
         with open(path / ".spiceinit", "a") as handle:
             handle.write("\nset num_threads=1\n")
-        self.folders.put(path)
+        return path
+
+    def run_folder(self):
+        """The calling thread's run folder, made at its first run."""
+        path = getattr(self.local, "folder", None)
+        if path is None:
+            path = self.local.folder = self.add_folder()
+        return path
+
+    @contextlib.contextmanager
+    def watch(self, process):
+        with self.naming:
+            self.processes.add(process)
+            if self.stopped.is_set():
+                kill(process)
+        try:
+            yield
+        finally:
+            with self.naming:
+                self.processes.discard(process)
+
+    def stop(self):
+        """Stops every job: runs under way are killed, and a job that comes to ngspice later raises Stopped."""
+        with self.naming:
+            self.stopped.set()
+            for process in self.processes:
+                kill(process)
 
     def ngspice(self, deck, where, read):
-        """read(output, folder) of one run; a folder whose run failed leaves the pool, so that its deck and log stay.
+        """read(output, folder) of one run; a thread whose run failed moves to a fresh folder, so that its deck and log stay.
 
         deck may be a list of decks that differ in their step only. The next is run where ngspice stops with
         "timestep too small", which it did at a few PWL corners on one step and not on a smaller one.
         """
-        folder = self.folders.get()
+        if self.stopped.is_set():
+            raise Stopped(where)
+        folder = self.run_folder()
         try:
-            found = self.attempt(folder, deck, where, read)
+            return self.attempt(folder, deck, where, read)
         except BaseException:
-
-            # a fresh folder takes the failed one's place, so that a job that starts before the pool stops still finds one
-            self.add_folder()
+            self.local.folder = None
             raise
-        self.folders.put(folder)
-        return found
 
     def attempt(self, folder, deck, where, read):
         for attempt in [deck] if isinstance(deck, str) else deck:
             (folder / "run.sp").write_text(attempt)
-            run = run_deck(folder / "run.sp", folder, where, self.timeout)
+            run = run_deck(folder / "run.sp", folder, where, self.timeout, self.watch)
             if "timestep too small" not in (run.stdout + run.stderr).lower():
                 break
         if run.returncode != 0:
@@ -617,24 +670,46 @@ class Runner:
         if self.done == self.planned or self.done % step == 0:
             print(f"characterize: {self.done} of {self.planned} runs", file=self.log, flush=True)
 
+    def job(self, function, arguments):
+        # the failing job stops the pool itself, so that its worker takes no further job
+        if self.stopped.is_set():
+            raise Stopped(function.__name__)
+        try:
+            return function(*arguments)
+        except BaseException:
+            self.stop()
+            raise
+
     def run(self, jobs):
-        """Runs (function, arguments) jobs in the pool; the first failure stops the rest."""
+        """Runs (function, arguments) jobs in the pool and returns their results in order.
+
+        The first failure kills the runs under way and stops the rest, and its error is raised.
+        """
         self.planned = len(jobs)
         self.done = 0
         self.prepare()
         results = [None] * len(jobs)
-        with ThreadPoolExecutor(self.workers) as pool:
-            futures = {pool.submit(function, *arguments): index for index, (function, arguments) in enumerate(jobs)}
+        pool = ThreadPoolExecutor(self.workers)
+        try:
+            futures = {pool.submit(self.job, function, arguments): index for index, (function, arguments) in enumerate(jobs)}
             pending = set(futures)
             while pending:
                 finished, pending = wait(pending, return_when=FIRST_COMPLETED)
-                for future in finished:
-                    if future.exception():
-                        for other in pending:
-                            other.cancel()
-                        raise future.exception()
+                for future in sorted(finished, key=futures.get):
+                    error = future.exception()
+
+                    # a stopped job can finish before the failure that stopped it reaches this loop
+                    if isinstance(error, Stopped):
+                        continue
+                    if error is not None:
+                        raise error
                     results[futures[future]] = future.result()
                     self.report()
+        except BaseException:
+            self.stop()
+            raise
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
         return results
 
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exsyl import characterize, drains, report
+from exsyl.build import hint
 from exsyl.characterize import CharacterizationError
 
 ROOT = characterize.ROOT
@@ -33,6 +34,10 @@ HAND_DECK = ROOT / "benches" / "upset_hand_inv_1.sp"
 HAND_NETLISTS = ROOT / "build" / "extracted"
 HAND_TOLERANCE = 0.03
 HAND_NAME = "hand_critical_charge"
+
+# make upset draws our cells and extracts ours and the kit's, and make views writes the committed LEF
+VIEWS_STEP = "make upset"
+LEF_STEP = "make views"
 
 MEASURES = ("node_before", "detector_before", "detector_extreme")
 
@@ -227,10 +232,17 @@ class Runner(characterize.Runner):
 def cell(name, config, netlists):
     kind, drive = characterize.family(name)
     path = Path(netlists) / f"{name}.spice"
+    lefs = []
     try:
-        area = characterize.lef_area(characterize.lef_paths(config, name), name)
+        lefs = characterize.lef_paths(config, name)
+        area = characterize.lef_area(lefs, name)
     except CharacterizationError as error:
+        if name.startswith("exsyl_") and lefs and not any(Path(lef).is_file() for lef in lefs):
+            raise UpsetError(f"{name}: no LEF of {', '.join(map(str, lefs))} exists; "
+                             f"{hint(name, LEF_STEP)}") from None
         raise UpsetError(str(error)) from None
+    if not path.is_file():
+        raise UpsetError(f"{name}: the extracted netlist {path} is missing; {hint(name, VIEWS_STEP)}")
     return characterize.Cell(name, characterize.subcircuit_ports(path, name), path, characterize.FUNCTIONS[kind],
                              drive, area, kind == "clkbuf")
 
@@ -275,8 +287,10 @@ def spacing(cell_found, gds, cell_strikes):
     nodes = sorted({strike.node for strike in cell_strikes})
     inner = [node for node in nodes if node != cell_found.output]
     try:
-        return drains.measure(drains.gds_path(cell_found.name, gds), cell_found.name,
-                              internal=inner[0] if inner else None, nets=nodes)
+        path = drains.gds_path(cell_found.name, gds)
+        if cell_found.name.startswith("exsyl_") and not path.is_file():
+            raise UpsetError(f"{cell_found.name}: GDS file {path} is missing; {hint(cell_found.name, VIEWS_STEP)}")
+        return drains.measure(path, cell_found.name, internal=inner[0] if inner else None, nets=nodes)
     except drains.DrainError as error:
         raise UpsetError(str(error)) from None
 
@@ -411,7 +425,7 @@ def hand(folder, log=sys.stderr):
 def hand_deck(folder):
     runner = characterize.Runner(folder, 1)
     runner.prepare()
-    run_folder = runner.folders.get()
+    run_folder = runner.run_folder()
     run = characterize.run_deck(HAND_DECK, run_folder, "the hand deck")
     if run.returncode != 0:
         raise UpsetError(f"the hand deck: ngspice exited with {run.returncode}, see {run_folder}/run.out")

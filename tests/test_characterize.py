@@ -270,6 +270,76 @@ def test_the_first_failure_stops_the_pool(tmp_path):
     assert "9 of 9" not in log.getvalue()
 
 
+@pytest.fixture
+def pool(tmp_path, fake_ngspice):
+    """A stand-in ngspice that counts its starts and ends: a deck that says fail exits 3, one that says hold waits
+    for a kill, and a fail waits until as many runs have started as the deck names, so that the order is fixed."""
+    starts, ends = tmp_path / "starts", tmp_path / "ends"
+    starts.touch()
+    ends.touch()
+    fake_ngspice(f"""echo "$2" >> {starts}
+deck=$(cat "$2")
+case "$deck" in
+  fail*) while [ "$(wc -l < {starts})" -lt "${{deck#fail }}" ]; do sleep 0.01; done; echo "no figures"; exit 3 ;;
+  hold*) sleep 600 ;;
+esac
+echo "value = 1"
+echo "$2" >> {ends}
+""")
+
+    def run(workers, decks):
+        runner = c.Runner(tmp_path / "runs", workers, io.StringIO())
+
+        def one(deck):
+            return runner.ngspice(deck, f"deck {deck}", lambda text, folder: text.strip())
+
+        try:
+            return runner.run([(one, (deck,)) for deck in decks])
+        finally:
+            run.starts = len(starts.read_text().splitlines())
+            run.ends = len(ends.read_text().splitlines())
+
+    return run
+
+
+def test_one_worker_stops_at_its_failed_run(pool):
+    with pytest.raises(c.CharacterizationError, match="^deck fail 2: ngspice exited with 3, see .*worker_0/run.out"):
+        pool(1, ["pass", "fail 2", "pass", "pass"])
+    assert (pool.starts, pool.ends) == (2, 1)
+
+
+def test_the_failed_run_keeps_its_deck_and_log(pool, tmp_path):
+    with pytest.raises(c.CharacterizationError, match="see (.*)/run.out") as caught:
+        pool(1, ["pass", "fail 2", "pass"])
+    folder = Path(re.search(r"see (.*)/run.out", str(caught.value)).group(1))
+    assert (folder / "run.sp").read_text() == "fail 2"
+    assert "no figures" in (folder / "run.out").read_text()
+
+
+def test_two_workers_with_two_failures_stop_at_the_first(pool):
+    with pytest.raises(c.CharacterizationError, match="^deck fail [12]: ngspice exited with 3"):
+        pool(2, ["fail 1", "fail 2"] + ["pass"] * 6)
+    assert 1 <= pool.starts <= 2 and pool.ends == 0
+
+
+def test_four_workers_with_more_failures_than_workers_stop(pool):
+    with pytest.raises(c.CharacterizationError, match="^deck fail [1-4]: ngspice exited with 3"):
+        pool(4, ["fail 1", "fail 2", "fail 3", "fail 4", "fail 5", "fail 6"] + ["pass"] * 6)
+    assert 1 <= pool.starts <= 4 and pool.ends == 0
+
+
+def test_a_failure_kills_the_runs_under_way(pool):
+    with pytest.raises(c.CharacterizationError, match="^deck fail 2: ngspice exited with 3"):
+        pool(2, ["hold", "fail 2"] + ["pass"] * 4)
+    assert (pool.starts, pool.ends) == (2, 0)
+
+
+def test_a_runner_runs_again_after_a_failure(pool, tmp_path):
+    with pytest.raises(c.CharacterizationError):
+        pool(2, ["fail 1", "pass"])
+    assert pool(2, ["pass"] * 3) == ["value = 1"] * 3
+
+
 def test_progress_counts_up_to_every_run(tmp_path):
     log = io.StringIO()
     runner = c.Runner(tmp_path / "runs", 2, log)
@@ -335,6 +405,15 @@ def test_a_corner_lib_given_as_one_string_is_one_lib():
     assert c.corners(config)[0].libs == ("lib/exsyl_typ_1p20V_25C.lib",)
 
 
+@pytest.mark.parametrize("name, hint", [("exsyl_inv_1", "run make lib first"),
+                                        ("sg13g2_inv_1", "run make kitref first"),
+                                        ("exsyl_inv_6", "exsyl_inv_6 is not drawn yet, the families draw exsyl_buf_6, ")])
+def test_a_missing_netlist_names_the_step_that_makes_it(tmp_path, name, hint):
+    path = tmp_path / f"{name}.spice"
+    with pytest.raises(c.CharacterizationError, match=f"^{name}: the extracted netlist {re.escape(str(path))} is missing; {hint}"):
+        c.subcircuit_ports(path, name)
+
+
 def test_a_missing_configuration_stops():
     with pytest.raises(c.CharacterizationError, match="cannot read .*characterize_absent.toml"):
         c.configuration(CASES / "characterize_absent.toml")
@@ -351,6 +430,18 @@ def test_a_corner_without_its_values_stops(missing):
     del row[missing]
     with pytest.raises(c.CharacterizationError, match="corner typ_1p20V_25C needs a name, process, vdd and temp"):
         c.corners({"corner": [row]})
+
+
+@pytest.mark.parametrize("vdd", [0, -1.2, float("nan")])
+def test_a_supply_not_above_zero_stops(vdd):
+    row = {"name": "typ_1p20V_25C", "process": "tt", "vdd": vdd, "temp": 25}
+    with pytest.raises(c.CharacterizationError, match="corner typ_1p20V_25C has vdd .* V, not a supply above zero"):
+        c.corners({"corner": [row]})
+
+
+def test_a_small_supply_above_zero_is_taken():
+    row = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 0.001, "temp": 25}
+    assert c.corners({"corner": [row]})[0].vdd == 0.001
 
 
 def test_no_corner_stops():

@@ -2,11 +2,13 @@ import io
 import re
 import shlex
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from exsyl import build
 from exsyl import characterize as c
 from exsyl import upset as u
 
@@ -247,22 +249,29 @@ def test_a_run_that_never_upsets_is_reported_above_the_bound(tmp_path, fake_ngsp
 def test_each_run_folder_has_the_kit_spiceinit_with_one_thread(tmp_path):
     runner = u.Runner(tmp_path / "runs", 2, io.StringIO())
     runner.prepare()
+    folders = [runner.run_folder()]
+    worker = threading.Thread(target=lambda: folders.append(runner.run_folder()))
+    worker.start()
+    worker.join()
+    assert [folder.name for folder in folders] == ["worker_0", "worker_1"]
     kit = (c.kit_root() / c.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    for folder in ("worker_0", "worker_1"):
-        text = (tmp_path / "runs" / folder / ".spiceinit").read_text()
+    for folder in folders:
+        text = (folder / ".spiceinit").read_text()
         assert text.startswith(kit)
         assert text.rstrip().endswith("set num_threads=1")
 
 
-def test_a_failed_run_leaves_a_fresh_folder_so_one_worker_does_not_hang(tmp_path):
+def test_a_failed_run_stops_one_worker_at_once(tmp_path):
     runner = u.Runner(tmp_path / "runs", 1, io.StringIO())
+    after = []
 
     def fails():
         runner.ngspice("not a deck\n", "here", lambda text, folder: c.parse(text, ("never",), "here"))
 
     with pytest.raises(c.CharacterizationError, match="^here: ngspice exited with 1"):
-        runner.run([(fails, ()), (lambda: None, ()), (lambda: None, ())])
-    assert runner.folders.qsize() == 1
+        runner.run([(fails, ()), (after.append, (1,)), (after.append, (2,))])
+    assert after == []
+    assert (tmp_path / "runs" / "worker_0" / "run.sp").read_text() == "not a deck\n"
 
 
 def test_progress_counts_nodes_and_runs(tmp_path):
@@ -346,3 +355,61 @@ def test_the_command_stops_on_a_cell_outside_the_study():
     log = io.StringIO()
     assert u.main(["signoff/central.toml", "--cells", "nokit_inv_1"], log) == 1
     assert "nokit_inv_1 is not a cell of signoff/central.toml" in log.getvalue()
+
+
+# missing views
+
+def drawn():
+    return ", ".join(sorted(build.cells()))
+
+
+def central():
+    return c.configuration(ROOT / "signoff" / "central.toml")
+
+
+@pytest.mark.parametrize("name", ["exsyl_inv_1", "sg13g2_inv_1"])
+def test_a_missing_netlist_names_make_upset(tmp_path, name):
+    with pytest.raises(u.UpsetError) as error:
+        u.cell(name, central(), tmp_path)
+    path = tmp_path / f"{name}.spice"
+    assert str(error.value) == f"{name}: the extracted netlist {path} is missing; run make upset first"
+
+
+def test_a_missing_lef_of_a_drawn_cell_names_make_views(tmp_path):
+    config = dict(central(), library={"cells": ["exsyl_inv_1"], "lef": [str(tmp_path / "{cell}.lef")]})
+    with pytest.raises(u.UpsetError) as error:
+        u.cell("exsyl_inv_1", config, NETLISTS)
+    assert str(error.value) == f"exsyl_inv_1: no LEF of {tmp_path / 'exsyl_inv_1.lef'} exists; run make views first"
+
+
+def test_a_lef_without_the_cell_keeps_its_own_cause(tmp_path):
+    (tmp_path / "exsyl_inv_1.lef").write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    config = dict(central(), library={"cells": ["exsyl_inv_1"], "lef": [str(tmp_path / "{cell}.lef")]})
+    with pytest.raises(u.UpsetError, match=r"^exsyl_inv_1: no LEF of .* gives its SIZE$"):
+        u.cell("exsyl_inv_1", config, NETLISTS)
+
+
+def test_a_missing_gds_names_make_upset(tmp_path):
+    with pytest.raises(u.UpsetError) as error:
+        u.spacing(INVERTER, tmp_path, u.strikes(INVERTER))
+    assert str(error.value) == f"exsyl_inv_1: GDS file {tmp_path / 'exsyl_inv_1.gds'} is missing; run make upset first"
+
+
+def test_a_missing_gds_of_a_cell_not_drawn_says_so(tmp_path):
+    assert "exsyl_inv_6" not in build.cells()
+    undrawn = c.Cell("exsyl_inv_6", INVERTER.ports, INVERTER.netlist, "!A", 6, 1.0, False)
+    with pytest.raises(u.UpsetError) as error:
+        u.spacing(undrawn, tmp_path, u.strikes(INVERTER))
+    assert str(error.value) == (f"exsyl_inv_6: GDS file {tmp_path / 'exsyl_inv_6.gds'} is missing; "
+                                f"exsyl_inv_6 is not drawn yet, the families draw {drawn()}")
+
+
+def test_a_configuration_cell_not_drawn_stops_the_command_with_one_line(tmp_path):
+    assert "exsyl_inv_6" not in build.cells()
+    config = tmp_path / "undrawn.toml"
+    config.write_text('include = "signoff/central.toml"\n\n[library]\ncells = ["exsyl_inv_6"]\n')
+    log = io.StringIO()
+    assert u.main([str(config), "--out", str(tmp_path / "out")], log) == 1
+    assert log.getvalue() == (f"upset: exsyl_inv_6: no LEF of {ROOT / 'lef' / 'exsyl_inv_6.lef'} exists; "
+                              f"exsyl_inv_6 is not drawn yet, the families draw {drawn()}\n")
+    assert not (tmp_path / "out").exists()
