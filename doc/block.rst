@@ -65,7 +65,9 @@ Flow
 
 `python -m exsyl.block build CONFIG` writes counter.v and cells.mk into build/block/NAME and runs the steps
 synth, floorplan, place, cts, route and finish of OpenROAD flow scripts on ihp-sg13g2, with
-blocks/counter/config.mk as DESIGN_CONFIG. It prints each step as it starts. A step that fails stops the
+blocks/counter/config.mk as DESIGN_CONFIG. Before the first step it checks that every cell of the set has
+a MACRO in its LEF, a structure in its GDS and a cell group in the Liberty of each corner, and a missing view
+stops the build with the cell, the view and the file. It prints each step as it starts. A step that fails stops the
 build with the step's name, the last lines of its output and the folder of its logs. After synthesis the
 build stops unless the netlist holds every master of the set, and after the finish step unless
 6_final.odb holds one. `make block` builds the central set twice, into build/block/central and, with

@@ -8,7 +8,10 @@ import tempfile
 import time
 from pathlib import Path
 
-from exsyl import characterize
+import klayout.db as kdb
+
+from exsyl import characterize, verilog
+from exsyl.build import hint
 
 ROOT = characterize.ROOT
 COUNTER = ROOT / "blocks" / "counter"
@@ -112,31 +115,84 @@ def corner_kind(name):
     raise BlockError(f"corner {name} is neither a typ_ nor a slow_ corner, which the platform reads")
 
 
-def view_paths(config, cells, root=ROOT):
+def read_lef(name, path):
+    if not path.is_file():
+        raise BlockError(f"{name} has no LEF because {path} is missing, {hint(name, 'make cells')}")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"{name}: cannot read the LEF {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise BlockError(f"{name}: the LEF {path} is not text") from None
+    if not re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$", text, re.M):
+        raise BlockError(f"{name} has no MACRO {name} in its LEF {path}, {hint(name, 'make cells')}")
+    if not re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$.*?^\s*END\s+{re.escape(name)}\s*$", text, re.M | re.S):
+        raise BlockError(f"{name}: MACRO {name} of the LEF {path} has no END {name}")
+
+
+def read_gds(name, path):
+    if not path.is_file():
+        raise BlockError(f"{name} has no GDS because {path} is missing, {hint(name, 'make cells')}")
+
+    # klayout reads other formats too, so the stream must open with the GDSII HEADER record
+    with open(path, "rb") as handle:
+        if handle.read(4) != b"\x00\x06\x00\x02":
+            raise BlockError(f"{name}: {path} is no GDSII stream")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        cause = " ".join(str(error).split()).removesuffix(" in Layout.read")
+        raise BlockError(f"{name}: cannot read the GDS {path}: {cause}") from None
+    if not layout.has_cell(name):
+        raise BlockError(f"{name} has no structure {name} in its GDS {path}, {hint(name, 'make cells')}")
+
+
+def liberty_cells(path, kind, step):
+    if not path.is_file():
+        raise BlockError(f"the {kind} Liberty {path} is missing, run {step} first")
+    try:
+        library = verilog.read_library(path)
+    except verilog.VerilogError as error:
+        raise BlockError(f"{kind} Liberty: {error}") from None
+    names = set()
+    for group in library.get_groups("cell"):
+        if group.args:
+            names.add(str(getattr(group.args[0], "value", group.args[0])).strip())
+    return names
+
+
+def view_paths(config, cells, root=ROOT, source=None):
+    """The LEF, GDS and Liberty files handed to the flow, each checked to hold every cell of the set."""
     library = config["library"]
-    missing = []
-
-    def existing(path):
-        if not path.is_file():
-            missing.append(str(path))
-        return path
-
-    lefs = [existing(root / "build" / "lef" / f"{name}.lef") for name in cells]
-    gds = [existing(root / library["layout"].format(cell=name)) for name in cells]
+    lefs = [root / "build" / "lef" / f"{name}.lef" for name in cells]
+    gds = [root / library["layout"].format(cell=name) for name in cells]
     libs = {"typ": [], "slow": []}
     for corner in characterize.corners(config):
-        libs[corner_kind(corner.name)] += [existing(root / path) for path in corner.libs]
+        libs[corner_kind(corner.name)] += [root / path for path in corner.libs]
     for kind, paths in libs.items():
         if not paths:
             raise BlockError(f"the configuration has no {kind} corner with a Liberty file")
-    if missing:
-        raise BlockError("views missing, run make cells first: " + ", ".join(missing))
+
+    # cell views
+    for name, lef, layout in zip(cells, lefs, gds):
+        read_lef(name, lef)
+        read_gds(name, layout)
+
+    # timing views
+    step = "python -m exsyl.characterize" + (f" {source}" if source else "")
+    for kind, paths in libs.items():
+        for path in paths:
+            held = liberty_cells(path, kind, step)
+            for name in cells:
+                if name not in held:
+                    raise BlockError(f"{name} has no cell group in the {kind} Liberty {path}, {hint(name, step)}")
     return lefs, gds, libs
 
 
-def cells_mk(config, cells, clock="exsyl", root=ROOT, command="python -m exsyl.block"):
+def cells_mk(config, cells, clock="exsyl", root=ROOT, command="python -m exsyl.block", source=None):
     chain, outputs = plan(cells, clock)
-    lefs, gds, libs = view_paths(config, cells, root)
+    lefs, gds, libs = view_paths(config, cells, root, source)
 
     def joined(paths):
         return " ".join(str(path) for path in paths)
@@ -277,13 +333,13 @@ def check_final(odb, cells):
 
 # build
 
-def build(config_path, folder, clock="exsyl", cores=1, log=sys.stderr, steps=STEPS):
+def build(config_path, folder, clock="exsyl", cores=1, log=sys.stderr, steps=STEPS, root=ROOT):
     config = characterize.configuration(config_path)
     cells = list(config["library"].get("cells", []))
     folder = Path(folder)
     command = f"python -m exsyl.block build {config_path}" + (" --clock kit" if clock == "kit" else "")
     rtl = counter_rtl(cells, clock, command)
-    views = cells_mk(config, cells, clock, command=command)
+    views = cells_mk(config, cells, clock, root, command, config_path)
     flow_home()
     if folder.exists():
         shutil.rmtree(folder)

@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 
@@ -402,16 +403,27 @@ def report(placement):
     return "\n".join(lines)
 
 
+def cause(name, error):
+    """The error on one line, starting with the cell's name."""
+    text = " ".join(str(error).splitlines())
+    return text if re.match(rf"{re.escape(name)}\b", text) else f"{name}: {text}"
+
+
 def main(argv):
     from exsyl import build, tech
     if len(argv) != 1:
         print("usage: python -m exsyl.compact CELL", file=sys.stderr)
         return 2
+    name = argv[0]
     try:
-        stick = build.stick(argv[0])
-        print(report(compact(stick, tech.load())))
-    except (KeyError, CompactionError, build.BuildError) as error:
+        table = tech.load()
+    except build.FAILURES as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    try:
+        print(report(compact(build.stick(name, table), table)))
+    except build.FAILURES as error:
+        print(f"error: {cause(name, error)}", file=sys.stderr)
         return 1
     return 0
 

@@ -166,30 +166,48 @@ def gate_width(stick):
     return sum(widths)
 
 
-def rows(pdk_root=None, cells=None):
-    names = list(cells) if cells is not None else sorted(build.cells())
+def listed(names):
     missing = [name for name in names if name not in KIT_CELLS]
     if missing:
         raise ReportError(f"no kit cells are listed in exsyl.report for {', '.join(missing)}")
+    return list(names)
 
+
+def row(kit, table, name):
+    built = build.build(name, table)
+    area = built.width * built.height / measure.NM**2
+    width = gate_width(build.stick(name, table))
+    kit_area, kit_width = kit.figures(KIT_CELLS[name], drive(name))
+    return {
+        "cell": name,
+        "area": area,
+        "kit_cells": KIT_CELLS[name],
+        "kit_area": kit_area,
+        "area_ratio": area / kit_area,
+        "gate_width": width,
+        "kit_gate_width": kit_width,
+        "area_per_gate_width_ratio": (area / width) / (kit_area / kit_width),
+    }
+
+
+def survey(pdk_root=None, cells=None):
+    """Rows of the cells that build, and for each cell that does not, one line with its name and cause."""
+    names = listed(cells if cells is not None else sorted(build.cells()))
     kit = Kit(pdk_root)
     table = tech.load()
-    found = []
+    found, failed = [], []
     for name in names:
-        built = build.build(name, table)
-        area = built.width * built.height / measure.NM**2
-        width = gate_width(build.stick(name, table))
-        kit_area, kit_width = kit.figures(KIT_CELLS[name], drive(name))
-        found.append({
-            "cell": name,
-            "area": area,
-            "kit_cells": KIT_CELLS[name],
-            "kit_area": kit_area,
-            "area_ratio": area / kit_area,
-            "gate_width": width,
-            "kit_gate_width": kit_width,
-            "area_per_gate_width_ratio": (area / width) / (kit_area / kit_width),
-        })
+        try:
+            found.append(row(kit, table, name))
+        except (ReportError, *build.FAILURES) as error:
+            failed.append(compact.cause(name, error))
+    return found, failed
+
+
+def rows(pdk_root=None, cells=None):
+    found, failed = survey(pdk_root, cells)
+    if failed:
+        raise ReportError("; ".join(failed))
     return found
 
 
@@ -283,14 +301,18 @@ def kit_at(figures_of, kit_cells, cell_drive):
 
 def comparison(corner, cells=None):
     """Rows of our cells beside the kit's at the same slew and load."""
-    ours_text = liberty_text(Path(str(LIBERTY).format(corner=corner)))
-    kit_text = liberty_text(Path(str(KIT_LIBERTY).format(corner=corner)))
+    path = Path(str(LIBERTY).format(corner=corner))
+    kit_path = Path(str(KIT_LIBERTY).format(corner=corner))
+    ours_text, kit_text = liberty_text(path), liberty_text(kit_path)
     names = cells or re.findall(r"^\s*cell\s*\(\s*(exsyl_\w+)\s*\)", ours_text, re.M)
+    if not names:
+        raise ReportError(f"{path} holds no exsyl cells")
+    listed(names)
     found = []
     for name in names:
         load = round(LOAD_PER_DRIVE * drive(name), 6)
-        ours = liberty_figures(ours_text, name, load, corner)
-        kit = kit_at(lambda kit_cell: liberty_figures(kit_text, kit_cell, load, corner), KIT_CELLS[name], drive(name))
+        ours = liberty_figures(ours_text, name, load, path)
+        kit = kit_at(lambda kit_cell: liberty_figures(kit_text, kit_cell, load, kit_path), KIT_CELLS[name], drive(name))
         found.append((name, load, ours, " and ".join(KIT_CELLS[name]), kit))
     return found
 
@@ -361,11 +383,18 @@ def main(argv=None):
         if arguments.report == "characterisation":
             print(characterisation_text())
             return 0
-        found = rows(arguments.pdk_root)
-    except (ReportError, build.BuildError, compact.CompactionError, tech.TableError) as error:
+        found, failed = survey(arguments.pdk_root)
+    except (ReportError, *build.FAILURES) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # the cells that build are reported even when others fail
     print(text(found))
+    for line in failed:
+        print(f"error: {line}", file=sys.stderr)
+    if failed:
+        print(f"error: {len(failed)} of {len(found) + len(failed)} cells failed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,8 +1,11 @@
+import io
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from exsyl import block, characterize, clock_tree
@@ -14,6 +17,8 @@ FULL = characterize.configuration(ROOT / "signoff" / "exsyl.toml")["library"]["c
 BUILD = ROOT / "build" / "block" / "central"
 KIT_BUILD = ROOT / "build" / "block" / "central_kit"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CENTRAL_CONFIG = ROOT / "signoff" / "central.toml"
+LIBS = {"typ": "lib/exsyl_typ_1p20V_25C.lib", "slow": "lib/exsyl_slow_1p08V_125C.lib"}
 
 
 def instances(rtl):
@@ -112,10 +117,190 @@ def test_cells_mk_names_the_views():
     assert "CLOCK_BUFFERS = sg13g2_buf_4\n" in kit
 
 
-def test_missing_view_fails(tmp_path):
-    config = characterize.configuration(ROOT / "signoff" / "central.toml")
-    with pytest.raises(block.BlockError, match="views missing.*exsyl_inv_1.lef"):
-        block.cells_mk(config, CENTRAL, root=tmp_path)
+def write_gds(path, structure):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(structure)
+    cell.shapes(layout.layer(189, 4)).insert(kdb.Box(0, 0, 1440, 3780))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+@pytest.fixture
+def views(tmp_path):
+    """A root holding the central set's LEF, GDS and Liberty files where the flow looks for them."""
+    root = tmp_path / "views"
+    (root / "build" / "lef").mkdir(parents=True)
+    (root / "lib").mkdir()
+    for name in CENTRAL:
+        shutil.copy(ROOT / "lef" / f"{name}.lef", root / "build" / "lef")
+        write_gds(root / "build" / "gds" / f"{name}.gds", name)
+    for path in LIBS.values():
+        shutil.copy(ROOT / path, root / path)
+    return root
+
+
+def central_views(root, cells=CENTRAL):
+    return block.cells_mk(characterize.configuration(CENTRAL_CONFIG), cells, root=root)
+
+
+def test_complete_views_pass(views):
+    text = central_views(views)
+    assert f"EXSYL_TYP_LIBS = {views / LIBS['typ']}\n" in text
+    assert f"EXSYL_GDS = {' '.join(str(views / 'build' / 'gds' / f'{name}.gds') for name in CENTRAL)}\n" in text
+
+
+@pytest.mark.parametrize("kind", ["typ", "slow"])
+def test_cell_absent_from_a_liberty_fails(views, kind):
+    shutil.copy(CASES / "block_without_buf_6.lib", views / LIBS[kind])
+    message = (rf"^exsyl_buf_6 has no cell group in the {kind} Liberty {re.escape(str(views / LIBS[kind]))}, "
+               r"run python -m exsyl.characterize first$")
+    with pytest.raises(block.BlockError, match=message):
+        central_views(views)
+
+
+def test_build_names_the_configuration_to_characterize(monkeypatch, views, tmp_path):
+    fake_flow(monkeypatch)
+    shutil.copy(CASES / "block_without_buf_6.lib", views / LIBS["slow"])
+    with pytest.raises(block.BlockError, match=rf"run python -m exsyl.characterize {re.escape(str(CENTRAL_CONFIG))} "
+                                               r"first$"):
+        block.build(CENTRAL_CONFIG, tmp_path / "central", log=open(os.devnull, "w"), root=views)
+
+
+def test_lef_of_another_macro_fails(views):
+    shutil.copy(ROOT / "lef" / "exsyl_inv_3.lef", views / "build" / "lef" / "exsyl_inv_1.lef")
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_1 has no MACRO exsyl_inv_1 in its LEF .*/exsyl_inv_1\.lef, "
+                                               r"run make cells first$"):
+        central_views(views)
+
+
+def test_gds_without_the_structure_fails(views):
+    write_gds(views / "build" / "gds" / "exsyl_clkbuf_4.gds", "exsyl_clkbuf_8")
+    with pytest.raises(block.BlockError, match=r"^exsyl_clkbuf_4 has no structure exsyl_clkbuf_4 in its GDS "
+                                               r".*/exsyl_clkbuf_4\.gds, run make cells first$"):
+        central_views(views)
+
+
+@pytest.mark.parametrize("path, message", [
+    ("build/lef/exsyl_inv_3.lef", r"^exsyl_inv_3 has no LEF because .*/build/lef/exsyl_inv_3\.lef is missing, "
+                                  r"run make cells first$"),
+    ("build/gds/exsyl_buf_6.gds", r"^exsyl_buf_6 has no GDS because .*/build/gds/exsyl_buf_6\.gds is missing, "
+                                  r"run make cells first$"),
+    (LIBS["typ"], r"^the typ Liberty .*/lib/exsyl_typ_1p20V_25C\.lib is missing, run python -m exsyl.characterize "
+                  r"first$"),
+    (LIBS["slow"], r"^the slow Liberty .*/lib/exsyl_slow_1p08V_125C\.lib is missing"),
+])
+def test_missing_view_file_fails(views, path, message):
+    (views / path).unlink()
+    with pytest.raises(block.BlockError, match=message):
+        central_views(views)
+
+
+def test_missing_build_folder_fails(tmp_path):
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_1 has no LEF because .*exsyl_inv_1\.lef is missing"):
+        central_views(tmp_path)
+
+
+def test_cell_not_drawn_is_named(views):
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_6 has no LEF because .*/exsyl_inv_6\.lef is missing, "
+                                               r"exsyl_inv_6 is not drawn yet, the families draw .*exsyl_inv_1"):
+        central_views(views, CENTRAL + ["exsyl_inv_6"])
+
+
+@pytest.mark.parametrize("kind", ["typ", "slow"])
+def test_garbled_liberty_fails(views, kind):
+    shutil.copy(CASES / "block_garbled.lib", views / LIBS[kind])
+    with pytest.raises(block.BlockError, match=rf"^{kind} Liberty: .*{LIBS[kind]} does not parse as Liberty: line "):
+        central_views(views)
+
+
+def test_liberty_of_two_libraries_fails(views):
+    text = (views / LIBS["typ"]).read_text()
+    (views / LIBS["typ"]).write_text(text + text)
+    with pytest.raises(block.BlockError, match=r"^typ Liberty: .* holds the top-level groups library, library"):
+        central_views(views)
+
+
+def test_garbled_gds_fails(views):
+    path = views / "build" / "gds" / "exsyl_inv_3.gds"
+    whole = path.read_bytes()
+    path.write_bytes(whole[:len(whole) // 2])
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_3: cannot read the GDS .*/exsyl_inv_3\.gds: "
+                                               r"Unexpected end-of-file"):
+        central_views(views)
+    path.write_text("exsyl_inv_3\n")
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_3: .*/exsyl_inv_3\.gds is no GDSII stream$"):
+        central_views(views)
+    path.write_bytes(b"")
+    with pytest.raises(block.BlockError, match="is no GDSII stream"):
+        central_views(views)
+
+
+def test_garbled_lef_fails(views):
+    path = views / "build" / "lef" / "exsyl_inv_1.lef"
+    shutil.copy(CASES / "block_macro_without_end.lef", path)
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_1: MACRO exsyl_inv_1 of the LEF .* has no END exsyl_inv_1$"):
+        central_views(views)
+    shutil.copy(views / "build" / "gds" / "exsyl_inv_1.gds", path)
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_1: the LEF .*/exsyl_inv_1\.lef is not text$"):
+        central_views(views)
+
+
+class Flow:
+    """A stand-in for subprocess in exsyl.block that records each command and its time limit."""
+
+    STDOUT = subprocess.STDOUT
+    TimeoutExpired = subprocess.TimeoutExpired
+
+    def __init__(self, answer=None):
+        self.calls = []
+        self.answer = answer or (lambda command: subprocess.CompletedProcess(command, 0, "", ""))
+
+    def run(self, command, **options):
+        self.calls.append((command, options.get("timeout")))
+        return self.answer(command)
+
+
+def test_flow_never_starts_when_a_view_is_missing(monkeypatch, views, tmp_path):
+    fake_flow(monkeypatch)
+    flow = Flow(lambda command: subprocess.run(command, capture_output=True, text=True))
+    monkeypatch.setattr(block, "subprocess", flow)
+    folder = tmp_path / "central"
+    shutil.copy(CASES / "block_without_buf_6.lib", views / LIBS["typ"])
+    with pytest.raises(block.BlockError, match="exsyl_buf_6 has no cell group in the typ Liberty"):
+        block.build(CENTRAL_CONFIG, folder, log=open(os.devnull, "w"), root=views)
+    assert flow.calls == []
+    assert not folder.exists()
+
+    # the same build with its views whole does start the stand-in
+    shutil.copy(ROOT / LIBS["typ"], views / LIBS["typ"])
+    block.build(CENTRAL_CONFIG, folder, log=open(os.devnull, "w"), root=views, steps=("floorplan",))
+    assert [command[-1] for command, _ in flow.calls] == ["floorplan"]
+    assert (folder / "floorplan.out").is_file()
+
+
+def test_existing_build_folder_survives_a_missing_view(monkeypatch, views, tmp_path):
+    fake_flow(monkeypatch)
+    folder = tmp_path / "central"
+    folder.mkdir()
+    (folder / "floorplan.out").write_text("an earlier build\n")
+    (views / "build" / "gds" / "exsyl_inv_1.gds").unlink()
+    with pytest.raises(block.BlockError, match="exsyl_inv_1 has no GDS"):
+        block.build(CENTRAL_CONFIG, folder, log=open(os.devnull, "w"), root=views)
+    assert (folder / "floorplan.out").read_text() == "an earlier build\n"
+
+
+def test_main_reports_a_missing_view_in_one_line(monkeypatch, tmp_path):
+    fake_flow(monkeypatch)
+    flow = Flow()
+    monkeypatch.setattr(block, "subprocess", flow)
+    log = io.StringIO()
+    assert block.main(["build", str(CASES / "block_not_drawn.toml"), "--out", str(tmp_path / "block")], log=log) == 1
+    lines = log.getvalue().splitlines()
+    assert len(lines) == 1
+    assert re.fullmatch(r"block: exsyl_inv_6 has no LEF because .*/build/lef/exsyl_inv_6\.lef is missing, "
+                        r"exsyl_inv_6 is not drawn yet, the families draw .*", lines[0])
+    assert flow.calls == []
 
 
 def test_corner_names():
@@ -288,6 +473,72 @@ def test_comparison_table():
     table = block.comparison([("central", figures), ("central_kit", figures)])
     assert "Insertion delay, typ (ps)" in table and "210.0" in table
     assert table.splitlines()[1].split() == ["Figure", "central", "central_kit"]
+
+
+# every row of the comparison against tests/cases/block_report.out, worked out by hand
+SAMPLE_ROWS = [
+    ("Core area (um2)", "1234.6"),
+    ("Cell area, fill cells excluded (um2)", "456.8"),
+    ("Clock cells", "7"),
+    ("Clock cell area (um2)", "23.4"),
+    ("Insertion delay, typ (ps)", "241.5"),
+    ("Skew, typ (ps)", "28.1"),
+    ("Insertion delay, slow (ps)", "374.5"),
+    ("Skew, slow (ps)", "43.3"),
+    ("Clock power, typ (uW)", "34.07"),
+    ("Total power, typ (uW)", "277.32"),
+    ("Clock power, slow (uW)", "30.80"),
+    ("Total power, slow (uW)", "247.43"),
+    ("Worst setup slack (ns)", "7.814"),
+    ("Worst hold slack (ns)", "0.149"),
+]
+
+
+def built_folder(folder):
+    block.results(folder).mkdir(parents=True)
+    for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
+        (block.results(folder) / name).write_text("")
+    (folder / "cells.mk").write_text("EXSYL_TYP_LIBS = a.lib\nEXSYL_SLOW_LIBS = b.lib\n")
+    return folder
+
+
+def test_compare_rows_match_the_sample_report(monkeypatch, tmp_path, capsys):
+    fake_flow(monkeypatch)
+    report = (CASES / "block_report.out").read_text()
+    flow = Flow(lambda command: subprocess.CompletedProcess(command, 0, report, ""))
+    monkeypatch.setattr(block, "subprocess", flow)
+    folder = built_folder(tmp_path / "central")
+    assert block.main(["compare", str(folder)], log=io.StringIO()) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["Figure", "central"]
+    rows = [tuple(line.rsplit(None, 1)) for line in lines[3:-1]]
+    assert rows == SAMPLE_ROWS
+    assert flow.calls == [(["openroad", "-no_init", "-no_splash", "-exit", str(block.COUNTER / "report.tcl")],
+                           block.OPENROAD_TIMEOUT)]
+
+
+def test_flow_steps_get_the_module_time_limit(monkeypatch, views, tmp_path):
+    fake_flow(monkeypatch)
+    folder = tmp_path / "central"
+
+    def answer(command):
+        if command[0] == "openroad":
+            masters = "".join(f"master {name}\n" for name in CENTRAL + ["sg13g2_dfrbp_1"])
+            return subprocess.CompletedProcess(command, 0, masters + "done\n", "")
+        if command[-1] == "synth":
+            block.results(folder).mkdir(parents=True)
+            shutil.copy(CASES / "block_central_synth.v", block.results(folder) / "1_2_yosys.v")
+        if command[-1] == "finish":
+            (block.results(folder) / "6_final.odb").write_text("")
+        return subprocess.CompletedProcess(command, 0)
+
+    flow = Flow(answer)
+    monkeypatch.setattr(block, "subprocess", flow)
+    block.build(CENTRAL_CONFIG, folder, log=io.StringIO(), root=views)
+    steps = [(command[-1], timeout) for command, timeout in flow.calls if command[0] == "make"]
+    assert steps == [(step, block.FLOW_TIMEOUT) for step in block.STEPS]
+    assert [timeout for command, timeout in flow.calls if command[0] == "openroad"] == [block.OPENROAD_TIMEOUT]
+    assert len(flow.calls) == len(block.STEPS) + 1
 
 
 # areas by hand from the DEF and the LEF sizes

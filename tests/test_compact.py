@@ -1,9 +1,11 @@
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from cells import inv
+from cells import buf, inv
 from exsyl import build, compact, primitives, tech
 from exsyl.primitives import PrimitiveError
 from exsyl.stick import Stick
@@ -405,3 +407,76 @@ def test_contacts_of_two_strips_keep_act_b(table):
     placement = compact.compact(stick, table)
 
     assert pitch(placement.x, "first_drain", "second_drain") == (510, "spacing", "Act_b")
+
+
+# command
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def command(monkeypatch, capsys, name, family=None):
+    """Runs python -m exsyl.compact in this process, with family standing in for the cell if given."""
+    if family is not None:
+        families = build.cells()
+        families[name] = family
+        monkeypatch.setattr(build, "cells", lambda: families)
+    code = compact.main([name])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_command_prints_the_binding_of_each_line(monkeypatch, capsys):
+    code, out, err = command(monkeypatch, capsys, "exsyl_inv_1")
+    assert (code, err) == (0, "")
+    assert out.splitlines()[0].startswith("exsyl_inv_1: width ")
+    assert any(line.startswith("column stage_diffusion_0 ") for line in out.splitlines())
+
+
+def shorted(table):
+    stick = grid("exsyl_short_1", ["strap"], ["middle", "top"])
+    stick.wire("ALU1", "a", ("strap", "bottom"), ("strap", "middle"))
+    stick.wire("ALU1", "b", ("strap", "middle"), ("strap", "top"))
+    return stick
+
+
+# exsyl_buf_3 fails in the router and exsyl_buf_8 in the compactor, both listed misses in signoff/pending;
+# exsyl_short_1 keeps failing once the buffer family builds them
+@pytest.mark.parametrize("name, family, line", [
+    ("exsyl_buf_3", lambda table: buf.buffer(3, table),
+     "error: exsyl_buf_3: the poly trunk of net1 crosses the poly of A at column first_gate_0"),
+    ("exsyl_buf_8", lambda table: buf.buffer(8, table),
+     "error: exsyl_buf_8 does not fit its frame: row line vdd is fixed at 3.780 um"),
+    ("exsyl_short_1", shorted, "error: exsyl_short_1: ALU1 a at strap,bottom strap,middle and ALU1 b at"),
+])
+def test_a_cell_that_does_not_build_is_one_line(monkeypatch, capsys, name, family, line):
+    code, out, err = command(monkeypatch, capsys, name, family)
+    assert code == 1
+    assert out == ""
+    assert len(err.splitlines()) == 1
+    assert err.startswith(line)
+
+
+def test_an_unknown_cell_is_one_line():
+    done = subprocess.run([sys.executable, "-m", "exsyl.compact", "exsyl_nokit_1"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1
+    assert done.stderr.startswith("error: exsyl_nokit_1: no cell exsyl_nokit_1; the families build exsyl_")
+
+
+def test_command_without_one_cell_prints_its_usage(capsys):
+    assert compact.main([]) == 2
+    assert compact.main(["exsyl_inv_1", "exsyl_inv_3"]) == 2
+    assert capsys.readouterr().err.splitlines() == ["usage: python -m exsyl.compact CELL"] * 2
+
+
+@pytest.mark.parametrize("error, line", [
+    ("exsyl_inv_1: too wide", "exsyl_inv_1: too wide"),
+    ("exsyl_inv_1 does not fit", "exsyl_inv_1 does not fit"),
+    ("exsyl_inv_12: too wide", "exsyl_inv_1: exsyl_inv_12: too wide"),
+    ("no cell exsyl_inv_1", "exsyl_inv_1: no cell exsyl_inv_1"),
+    ("first\nsecond", "exsyl_inv_1: first second"),
+])
+def test_cause_names_the_cell_once_on_one_line(error, line):
+    assert compact.cause("exsyl_inv_1", Exception(error)) == line

@@ -1,4 +1,7 @@
+import contextlib
+import io
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -6,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from cells import buf
 from exsyl import build, measure
 from exsyl import report as r
+from exsyl.stick import Stick
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -187,6 +192,61 @@ def test_command(tmp_path):
     assert done.returncode == 1 and "is missing" in done.stderr
 
 
+def with_family(monkeypatch, name, family):
+    families = build.cells()
+    families[name] = family
+    monkeypatch.setattr(build, "cells", lambda: families)
+    return families
+
+
+def shorted(table):
+    stick = Stick("exsyl_short_1", {})
+    for column, fixed in (("left", 0), ("strap", None), ("right", None)):
+        stick.column(column, fixed=fixed)
+    for row, fixed in (("bottom", 0), ("middle", None), ("top", None)):
+        stick.row(row, fixed=fixed)
+    stick.wire("ALU1", "a", ("strap", "bottom"), ("strap", "middle"))
+    stick.wire("ALU1", "b", ("strap", "middle"), ("strap", "top"))
+    return stick
+
+
+# exsyl_buf_3 fails in the router and exsyl_buf_8 in the compactor, both listed misses in signoff/pending;
+# exsyl_short_1 keeps failing once the buffer family builds them, and sorts after the cells that build
+@pytest.mark.parametrize("name, family, kit_cells, line", [
+    ("exsyl_buf_3", lambda table: buf.buffer(3, table), ("sg13g2_buf_2", "sg13g2_buf_4"),
+     "error: exsyl_buf_3: the poly trunk of net1 crosses the poly of A at column first_gate_0"),
+    ("exsyl_buf_8", lambda table: buf.buffer(8, table), ("sg13g2_buf_8",),
+     "error: exsyl_buf_8 does not fit its frame: row line vdd is fixed at 3.780 um"),
+    ("exsyl_short_1", shorted, ("sg13g2_inv_1",),
+     "error: exsyl_short_1: ALU1 a at strap,bottom strap,middle and ALU1 b at strap,middle strap,top share"),
+])
+def test_area_report_of_a_cell_that_does_not_build(monkeypatch, capsys, name, family, kit_cells, line):
+    monkeypatch.setitem(r.KIT_CELLS, name, kit_cells)
+    built = sorted(build.cells())
+    families = with_family(monkeypatch, name, family)
+
+    assert r.main(["area"]) == 1
+    out, err = capsys.readouterr()
+
+    lines = out.splitlines()
+    assert lines[0].split()[:2] == ["cell", "area"]
+    assert [text.split()[0] for text in lines if text.startswith("exsyl_")] == built
+    assert lines[-1] == r.CLAIM
+    errors = err.splitlines()
+    assert len(errors) == 2
+    assert errors[0].startswith(line)
+    assert errors[1] == f"error: 1 of {len(families)} cells failed"
+
+
+def test_rows_name_the_cell_that_does_not_build(monkeypatch):
+    with_family(monkeypatch, "exsyl_buf_3", lambda table: buf.buffer(3, table))
+    with pytest.raises(r.ReportError, match="^exsyl_buf_3: the poly trunk of net1"):
+        r.rows(cells=["exsyl_inv_1", "exsyl_buf_3"])
+    found, failed = r.survey(cells=["exsyl_buf_3", "exsyl_inv_1"])
+    assert [row["cell"] for row in found] == ["exsyl_inv_1"]
+    assert len(failed) == 1 and failed[0].startswith("exsyl_buf_3: ")
+
+
 # text table
 
 SMALL = {"cell": "exsyl_inv_1", "area": 5.4432, "kit_cells": ("sg13g2_inv_1",), "kit_area": 5.4432,
@@ -278,3 +338,178 @@ def test_a_garbled_reference_file_fails(tmp_path, monkeypatch, text):
     reference(tmp_path, monkeypatch, text)
     with pytest.raises(r.ReportError):
         r.medians("typ_1p20V_25C")
+
+
+# characterisation at the report's own slew and load, read back from the committed Liberty
+
+CASES = ROOT / "tests" / "cases"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+
+def braced(text, start):
+    """The text between the brace that opens at or after start and the brace that closes it."""
+    opening = text.index("{", start)
+    depth = 0
+    for at in range(opening, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[opening + 1:at]
+    raise AssertionError(f"the brace at {opening} is not closed")
+
+
+def groups(text, kind):
+    """(name, body) of each group of one kind, such as cell or pin, at any depth in text."""
+    return [(match.group(1).strip().strip('"'), braced(text, match.start()))
+            for match in re.finditer(rf"\b{kind}\s*\(([^)]*)\)\s*{{", text)]
+
+
+def only(text, kind):
+    (found,) = groups(text, kind)
+    return found[1]
+
+
+def attribute(body, name):
+    """A simple attribute of the group itself, not of the groups inside it."""
+    depth, own = 0, []
+    for character in body:
+        depth += {"{": 1, "}": -1}.get(character, 0)
+        if depth == 0 and character != "}":
+            own.append(character)
+    (value,) = re.findall(rf"^\s*{name}\s*:\s*([^;]+);", "".join(own), re.M)
+    return value.strip().strip('"')
+
+
+def numbers(text):
+    return [float(word) for word in re.split(r"[\s,\"\\]+", text) if word]
+
+
+def table_at(body, slew, load):
+    """The table's value at one of its index points; a point off the index fails."""
+    (first,) = re.findall(r"index_1\s*\(([^)]*)\)", body)
+    (second,) = re.findall(r"index_2\s*\(([^)]*)\)", body)
+    (values,) = re.findall(r"values\s*\(([^)]*)\)", body)
+    slews, loads, values = numbers(first), numbers(second), numbers(values)
+    assert len(values) == len(slews) * len(loads)
+    rows = [index for index, value in enumerate(slews) if abs(value - slew) < 1e-9]
+    columns = [index for index, value in enumerate(loads) if abs(value - load) < 1e-9]
+    assert len(rows) == 1, f"slew {slew} ns is not one of the index {slews}"
+    assert len(columns) == 1, f"load {load} pF is not one of the index {loads}"
+    return values[rows[0] * len(loads) + columns[0]]
+
+
+def committed(corner, cell, slew, load):
+    """Our cell's figures in the units of the report, read from the committed Liberty."""
+    text = (ROOT / "lib" / f"exsyl_{corner}.lib").read_text()
+    (body,) = [body for name, body in groups(text, "cell") if name == cell]
+    pins = [body for _, body in groups(body, "pin")]
+    (input_pin,) = [pin for pin in pins if attribute(pin, "direction") == "input"]
+    (output_pin,) = [pin for pin in pins if attribute(pin, "direction") == "output"]
+    timing, power = only(output_pin, "timing"), only(output_pin, "internal_power")
+    tables = {name: table_at(only(timing, name), slew, load)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    energy = sum(table_at(only(power, name), slew, load) for name in ("rise_power", "fall_power"))
+    return {
+        "rise (ps)": tables["cell_rise"] * 1e3,
+        "fall (ps)": tables["cell_fall"] * 1e3,
+        "rise slew (ps)": tables["rise_transition"] * 1e3,
+        "fall slew (ps)": tables["fall_transition"] * 1e3,
+        "energy (fJ)": energy * 1e3,
+        "leakage (pW)": float(attribute(body, "cell_leakage_power")),
+        "pin (fF)": float(attribute(input_pin, "capacitance")) * 1e3,
+        "area (um2)": float(attribute(body, "area")),
+    }
+
+
+def printed(text, corner):
+    """The slew and {cell: {column: figure}} of our cells in the report's table for one corner."""
+    head = re.search(rf"^{corner}, input slew ([\d.]+) ns$", text, re.M)
+    assert head, f"the report has no table for {corner}"
+    lines = text[head.end():].strip().split("\n\n")[0].splitlines()
+    assert lines[0] == lines[2] == lines[-1] and set(lines[0]) == {"=", " "}
+    heads = re.split(r"\s{2,}", lines[1])
+    found = {}
+    for line in lines[3:-1]:
+        words = re.split(r"\s{2,}", line)
+        assert len(words) == len(heads), line
+        if words[0].startswith("exsyl_"):
+            found[words[0]] = {head: float(word) for head, word in zip(heads[1:], words[1:])}
+    return float(head.group(1)), found
+
+
+@pytest.fixture(scope="module")
+def characterisation():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(r, "KIT_LIBERTY", kit_root() / KIT_LIBERTY)
+        patch.setattr(r, "REFERENCE", CASES / "report_reference.{corner}.csv")
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            assert r.main(["characterisation"]) == 0
+    return out.getvalue()
+
+
+# half a unit of the last printed digit of each column
+PRINTED = {"rise (ps)": 0.05, "fall (ps)": 0.05, "rise slew (ps)": 0.05, "fall slew (ps)": 0.05,
+           "energy (fJ)": 0.005, "leakage (pW)": 0.5, "pin (fF)": 0.005, "area (um2)": 0.005}
+
+
+@pytest.mark.parametrize("corner", r.CORNERS)
+def test_characterisation_figures_equal_the_committed_liberty(characterisation, corner):
+    slew, found = printed(characterisation, corner)
+    cells = [name for name, _ in groups((ROOT / "lib" / f"exsyl_{corner}.lib").read_text(), "cell")]
+    assert "exsyl_inv_1" in cells
+    assert sorted(found) == sorted(cells)
+    for cell in cells:
+        load = found[cell]["load (fF)"] / 1e3
+        expected = committed(corner, cell, slew, load)
+        assert set(found[cell]) == {"load (fF)", *PRINTED}
+        for column, half in PRINTED.items():
+            assert abs(found[cell][column] - expected[column]) <= half + 1e-9, (cell, column)
+
+
+def test_characterisation_reads_the_medians_of_the_reference(characterisation):
+    # cell_rise 105 ps against 100 and cell_fall 90 against 100, in both corners
+    for corner in r.CORNERS:
+        assert re.search(rf"^{corner}\s+all\s+2\s+-2\.50\s+7\.50$", characterisation, re.M)
+        assert re.search(rf"^{corner}\s+cell_fall\s+1\s+-10\.00\s+10\.00$", characterisation, re.M)
+
+
+def characterisation_inputs(tmp_path, monkeypatch, change=None):
+    """Our committed Liberty for both corners, with change applied to its text, beside the kit's Liberty."""
+    for corner in r.CORNERS:
+        text = (ROOT / "lib" / f"exsyl_{corner}.lib").read_text()
+        (tmp_path / f"exsyl_{corner}.lib").write_text(change(text) if change else text)
+    monkeypatch.setattr(r, "LIBERTY", tmp_path / "exsyl_{corner}.lib")
+    monkeypatch.setattr(r, "KIT_LIBERTY", kit_root() / KIT_LIBERTY)
+    monkeypatch.setattr(r, "REFERENCE", CASES / "report_reference.{corner}.csv")
+
+
+def characterisation_error(capsys):
+    assert r.main(["characterisation"]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    (line,) = err.splitlines()
+    return line
+
+
+def test_characterisation_without_the_kit_liberty_is_one_line(tmp_path, monkeypatch, capsys):
+    characterisation_inputs(tmp_path, monkeypatch)
+    monkeypatch.setattr(r, "KIT_LIBERTY", tmp_path / "kitref_{corner}.lib")
+    assert characterisation_error(capsys) == f"error: {tmp_path}/kitref_typ_1p20V_25C.lib is missing; make check writes it"
+
+
+def test_characterisation_of_a_liberty_without_our_cells_fails(tmp_path, monkeypatch, capsys):
+    characterisation_inputs(tmp_path, monkeypatch, lambda text: text.replace("cell (exsyl_", "cell (other_"))
+    assert characterisation_error(capsys) == f"error: {tmp_path}/exsyl_typ_1p20V_25C.lib holds no exsyl cells"
+
+
+def test_characterisation_of_a_cell_without_kit_cells_fails(tmp_path, monkeypatch, capsys):
+    characterisation_inputs(tmp_path, monkeypatch, lambda text: text.replace("cell (exsyl_inv_3)", "cell (exsyl_inv_2)"))
+    assert characterisation_error(capsys) == "error: no kit cells are listed in exsyl.report for exsyl_inv_2"
+
+
+def test_characterisation_of_a_short_table_row_fails(tmp_path, monkeypatch, capsys):
+    row = '"0.0218884, 0.0280872, 0.0437227, 0.0859699, 0.129013, 0.200091, 0.319029, 0.517208, 0.847475"'
+    characterisation_inputs(tmp_path, monkeypatch, lambda text: text.replace(row, row.replace(", 0.847475", ""), 1))
+    line = characterisation_error(capsys)
+    assert line.startswith(f"error: {tmp_path}/exsyl_typ_1p20V_25C.lib: ")
+    assert line.endswith("cell_rise table for exsyl_inv_1 is not 8 by 9")

@@ -1,0 +1,14 @@
+/* the central set without exsyl_buf_6, for tests/test_block.py */
+library (block_without_buf_6) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  cell (exsyl_inv_1) {
+    area : 5.4432;
+  }
+  cell (exsyl_inv_3) {
+    area : 7.2576;
+  }
+  cell (exsyl_clkbuf_4) {
+    area : 10.8864;
+  }
+}
