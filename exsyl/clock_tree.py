@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exsyl import block, characterize
+from exsyl.build import hint
 
 ROOT = characterize.ROOT
 PORT = "clk"
@@ -23,6 +24,11 @@ STEP = 1e-12
 
 # quiet time before the rising edge begins
 LEAD = 0.1e-9
+
+# the steps that write a clock buffer's extracted netlist and an exsyl cell's Liberty
+OUR_EXTRACT = "signoff extract signoff/central.toml"
+KIT_EXTRACT = "signoff extract signoff/kitref.toml"
+LIBERTY_STEP = "make views"
 
 UNITS = {"F": 1e-15, "P": 1e-12, "N": 1e-9, "U": 1e-6, "M": 1e-3, "": 1.0, "K": 1e3, "MEG": 1e6}
 SPEF_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -385,7 +391,10 @@ class Libraries:
         for path, text in self.texts:
             if re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text):
                 return pin_capacitance(text, cell, pin, str(path))
-        raise ClockTreeError(f"no Liberty of {', '.join(str(path) for path, _ in self.texts)} has cell {cell}")
+        missing = f"no Liberty of {', '.join(str(path) for path, _ in self.texts)} has cell {cell}"
+        if cell.startswith("exsyl_"):
+            missing += f"; {hint(cell, LIBERTY_STEP)}"
+        raise ClockTreeError(missing)
 
     def thresholds(self):
         try:
@@ -451,11 +460,14 @@ def deck(build, corner, libraries, shape, netlists=NETLISTS):
     masters = sorted({buffer.master for buffer in build.tree.buffers})
     ports = {}
     for master in masters:
+        path = Path(netlists) / f"{master}.spice"
+        if not path.is_file():
+            step = KIT_EXTRACT if master.startswith("sg13g2_") else OUR_EXTRACT
+            raise ClockTreeError(f"{master}: the extracted netlist {path} is missing; {hint(master, step)}")
         try:
-            ports[master] = characterize.subcircuit_ports(Path(netlists) / f"{master}.spice", master)
+            ports[master] = characterize.subcircuit_ports(path, master)
         except characterize.CharacterizationError as error:
-            raise ClockTreeError(f"{error}, such as signoff extract signoff/central.toml or "
-                                 f"signoff extract signoff/kitref.toml") from None
+            raise ClockTreeError(str(error)) from None
     middle = corner.vdd * thresholds.delay
     pwl = characterize.source(shape, build.slew, thresholds, plan.rise_at, plan.fall_at, corner.vdd)
     lines = [f"clock tree of counter in {build.name} at {corner.name}",

@@ -5,10 +5,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from exsyl import characterize
+from exsyl import build, characterize
 from exsyl.characterize import CharacterizationError, Point
 
 ROOT = characterize.ROOT
+NETLISTS = ROOT / "build" / "extracted"
 DRIVER = "sg13g2_inv_1"
 CELLS = ("sg13g2_inv_1", "sg13g2_buf_4")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -27,6 +28,8 @@ class Candidate:
 
 def sampled(times, volts, vdd, rising):
     """[time, share] at each level, time in units of the 20% to 80% span and 0 at the first level."""
+    if not volts:
+        raise CharacterizationError("the driver's output has no samples in its window")
     shares = [volts_at / vdd if rising else 1 - volts_at / vdd for volts_at in volts]
     start = min(range(len(shares)), key=shares.__getitem__)
     crossings = []
@@ -44,15 +47,53 @@ def sampled(times, volts, vdd, rising):
     return tuple(tuple(point) for point in points)
 
 
-def driver_edge(runner, corner, load_pf, rising, thresholds):
+def kit_cells(config, names, netlists=NETLISTS):
+    """The named kit cells of the configuration, read from the extracted netlists that make kitref writes."""
+    found = []
+    for name in names:
+        try:
+            found += characterize.cells(config, netlists, [name])
+        except CharacterizationError:
+            path = Path(netlists) / f"{name}.spice"
+            if path.is_file() or name not in config["library"].get("cells", []):
+                raise
+            raise CharacterizationError(f"{name}: the kit's extracted netlist {path} is missing; "
+                                        f"{build.hint(name, 'make kitref')}") from None
+    return found
+
+
+def recorded(path, where):
+    """(times, volts) of the output that the deck's wrdata line writes, one time and one voltage a line."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise CharacterizationError(f"{where}: ngspice wrote no {Path(path).name}") from None
+    times, volts = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            times.append(float(words[0]))
+            volts.append(float(words[1]))
+        except ValueError:
+            raise CharacterizationError(f"{where}: line {number} of {Path(path).name} is not a time and a voltage: "
+                                        f"{line.strip()!r}") from None
+    if not times:
+        raise CharacterizationError(f"{where}: {Path(path).name} holds no samples")
+    return times, volts
+
+
+def driver_edge(runner, corner, load_pf, rising, thresholds, netlists=NETLISTS):
     """The output edge of the kit inverter, driven by a straight ramp, into a capacitor."""
-    cell = characterize.cells({"library": {"cells": [DRIVER], "lef": []}}, ROOT / "build" / "extracted")[0]
+    cell, = kit_cells({"library": {"cells": [DRIVER], "lef": []}}, [DRIVER], netlists)
     ramp = (0.0, 1.0), (0.0, 1.0)
     deck, plan = characterize.transient_deck(cell, corner, Point(DRIVER, corner.name, DRIVER_SLEW, load_pf),
                                              ramp, thresholds, step=1e-13, record="edge.txt")
-    text = runner.ngspice(deck, f"{DRIVER} edge into {load_pf:g} pF", lambda output, folder: (folder / "edge.txt").read_text())
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    times, volts = [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+    where = f"{DRIVER} edge into {load_pf:g} pF"
+    times, volts = runner.ngspice(deck, where, lambda output, folder: recorded(folder / "edge.txt", where))
 
     # the input rises first, so the inverter's output falls in the first window and rises in the second
     middle = (plan.rise_at + plan.fall_at) / 2
@@ -60,7 +101,7 @@ def driver_edge(runner, corner, load_pf, rising, thresholds):
     return sampled([times[index] for index in keep], [volts[index] for index in keep], corner.vdd, rising)
 
 
-def candidates(corner, folder):
+def candidates(corner, folder, netlists=NETLISTS):
     text = characterize.kit_liberty(corner.name)
     thresholds = characterize.kit_thresholds(text)
     found_pin = re.search(r"pin\s*\(\s*A\s*\)\s*{[^}]*?\bcapacitance\s*:\s*([\d.eE+-]+)",
@@ -73,9 +114,9 @@ def candidates(corner, folder):
     found = [Candidate("straight ramp", ((0, 0), (1, 1)))]
     for fanout in FANOUTS:
         found.append(Candidate(f"{DRIVER} rising output, fanout {fanout}",
-                               driver_edge(runner, corner, fanout * pin, True, thresholds)))
+                               driver_edge(runner, corner, fanout * pin, True, thresholds, netlists)))
     found.append(Candidate(f"{DRIVER} falling output, fanout 4",
-                           driver_edge(runner, corner, 4 * pin, False, thresholds)))
+                           driver_edge(runner, corner, 4 * pin, False, thresholds, netlists)))
     return found
 
 
@@ -97,11 +138,11 @@ def errors(results):
     return found
 
 
-def study(config_path, folder, workers, log=sys.stderr):
+def study(config_path, folder, workers, log=sys.stderr, netlists=NETLISTS):
     config = characterize.configuration(config_path)
     corner_list = characterize.corners(config, config_path)
-    cells_found = [cell for cell in characterize.cells(config, ROOT / "build" / "extracted") if cell.name in CELLS]
-    shapes = candidates(corner_list[0], Path(folder) / "driver")
+    cells_found = kit_cells(config, CELLS, netlists)
+    shapes = candidates(corner_list[0], Path(folder) / "driver", netlists)
     rows = []
     for number, candidate in enumerate(shapes):
         shape = tuple(point[0] for point in candidate.points), tuple(point[1] for point in candidate.points)
@@ -128,10 +169,11 @@ def main(argv=None, out=sys.stdout, log=sys.stderr):
     parser.add_argument("config", nargs="?", default="signoff/kitref.toml")
     parser.add_argument("--folder", default=str(ROOT / "build" / "edge"))
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the kit's CELL.spice from make kitref")
     arguments = parser.parse_args(argv)
     try:
-        corner_list, rows = study(arguments.config, arguments.folder,
-                                  arguments.workers or characterize.workers_available(), log)
+        workers = arguments.workers or characterize.workers_available()
+        corner_list, rows = study(arguments.config, arguments.folder, workers, log, Path(arguments.netlists))
     except CharacterizationError as error:
         print(f"edge: {error}", file=log)
         return 1

@@ -1,5 +1,6 @@
 import dataclasses
 import io
+import re
 import shutil
 from pathlib import Path
 
@@ -118,7 +119,8 @@ def test_a_missing_extracted_buffer_fails(tmp_path):
     config = characterize.configuration(CONFIG)
     corner = next(corner for corner in characterize.corners(config) if corner.name == TYPICAL)
     libraries = t.Libraries("typ", build.exsyl_libs["typ"])
-    with pytest.raises(t.ClockTreeError, match="exsyl_clkbuf_4.spice is missing; run signoff extract"):
+    with pytest.raises(t.ClockTreeError,
+                       match="exsyl_clkbuf_4.spice is missing; run signoff extract signoff/central.toml first$"):
         t.deck(build, corner, libraries, characterize.waveform(config), tmp_path)
 
 
@@ -294,3 +296,82 @@ def test_the_supply_measure_gives_the_clock_cell_power(central, typical):
 def test_a_missing_or_wrong_supply_measure_fails(central, typical, supply, says):
     with pytest.raises((t.ClockTreeError, characterize.CharacterizationError), match=says):
         t.measured(central, typical, ngspice_output(central, supply))
+
+
+# a one-buffer chain built by hand
+
+CHAIN = CASES / "clock_tree_chain.spef"
+CORNER = characterize.Corner(TYPICAL, "mos_tt", 1.2, 25.0)
+STRAIGHT = ((0.0, 1.0), (0.0, 1.0))
+
+
+def chain_build(period, name="chain", master="exsyl_clkbuf_4"):
+    buffer = t.Instance("clock_0", master, (("A", "clk"), ("X", "leaf")))
+    flop = t.Instance("count_0", block.FLIP_FLOP, (("CLK", "leaf"),))
+    tree = t.Tree(("clk", "leaf"), (buffer,), (flop,))
+    return t.Build(name, CASES, tree, t.read_spef(CHAIN), period, 0.0966e-9, {"typ": [], "slow": []})
+
+
+def port_crossings(text, vdd):
+    """Times at which the deck's clock source crosses half the supply."""
+    words = re.search(rf"^Vclock {t.PORT} 0 pwl\((.*)\)$", text, re.M)[1].split()
+    points = [(float(time), float(volts)) for time, volts in zip(words[::2], words[1::2])]
+    return [t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0) for (t0, v0), (t1, v1) in zip(points, points[1:])
+            if v0 < vdd / 2 <= v1 or v0 > vdd / 2 >= v1]
+
+
+@pytest.mark.parametrize("shape", [STRAIGHT, characterize.waveform(characterize.configuration(CONFIG))])
+def test_the_falling_clock_edge_lies_half_a_period_after_the_rising_one(shape):
+    text = t.deck(chain_build(2e-9), CORNER, t.Libraries("typ", []), shape)
+    rise, fall = port_crossings(text, CORNER.vdd)
+    assert fall - rise == pytest.approx(1e-9, rel=1e-6)
+    stop = float(re.search(r"^\.tran \S+ (\S+) ", text, re.M)[1])
+    assert stop == pytest.approx(rise + 2e-9, rel=1e-6)
+
+
+def test_a_period_whose_half_lets_the_tree_settle_gives_the_figures_of_a_long_one(tmp_path):
+
+    # the leaf's 1 kohm and 100 fF settle within 1 ns but not within 0.5 ns. At 2 ns, a falling edge a quarter
+    # period after the rising one would start before the leaf settles, and the run at 1 ns shows by how much.
+    builds = [chain_build(5e-9, "long"), chain_build(2e-9, "short"), chain_build(1e-9, "quarter")]
+    long, short, quarter = t.simulate(builds, [CORNER], STRAIGHT, tmp_path / "runs", 1, io.StringIO())
+    assert short.rise["count_0"] == pytest.approx(long.rise["count_0"], abs=0.1e-12)
+    assert short.fall["count_0"] == pytest.approx(long.fall["count_0"], abs=0.1e-12)
+    assert short.power * 2e-9 == pytest.approx(long.power * 5e-9, rel=1e-3)
+    assert abs(quarter.fall["count_0"] - long.fall["count_0"]) > 0.5e-12
+    assert abs(quarter.power * 1e-9 / (long.power * 5e-9) - 1) > 3e-3
+
+
+# missing views
+
+@pytest.mark.parametrize("master, says", [
+    ("exsyl_clkbuf_4", "run signoff extract signoff/central.toml first"),
+    ("sg13g2_buf_4", "run signoff extract signoff/kitref.toml first"),
+    ("exsyl_clkbuf_8", "exsyl_clkbuf_8 is not drawn yet, the families draw exsyl_buf_6, exsyl_clkbuf_4, exsyl_inv_1, "
+                       "exsyl_inv_3"),
+])
+def test_a_missing_buffer_netlist_names_the_step_that_writes_it(tmp_path, master, says):
+    with pytest.raises(t.ClockTreeError) as error:
+        t.deck(chain_build(2e-9, master=master), CORNER, t.Libraries("typ", []), STRAIGHT, tmp_path)
+    assert str(error.value) == f"{master}: the extracted netlist {tmp_path / f'{master}.spice'} is missing; {says}"
+
+
+def test_a_garbled_buffer_netlist_keeps_its_own_cause(tmp_path):
+    (tmp_path / "exsyl_clkbuf_4.spice").write_text("* no subcircuit\n")
+    with pytest.raises(t.ClockTreeError, match=r"exsyl_clkbuf_4.spice has no \.subckt exsyl_clkbuf_4$"):
+        t.deck(chain_build(2e-9), CORNER, t.Libraries("typ", []), STRAIGHT, tmp_path)
+
+
+@pytest.mark.parametrize("cell, says", [
+    ("exsyl_buf_6", "; run make views first"),
+    ("exsyl_clkbuf_8", "; exsyl_clkbuf_8 is not drawn yet, the families draw exsyl_buf_6, exsyl_clkbuf_4, "
+                       "exsyl_inv_1, exsyl_inv_3"),
+    ("sg13g2_nobuf_4", ""),
+])
+def test_a_cell_missing_from_the_liberty_names_the_step_that_writes_it(cell, says):
+    libraries = t.Libraries("typ", [CASES / "verilog_small.lib"])
+    assert libraries.capacitance("exsyl_clkbuf_4", "A") == pytest.approx((4.12e-15, 3.94e-15))
+    with pytest.raises(t.ClockTreeError) as error:
+        libraries.capacitance(cell, "A")
+    assert str(error.value) == (f"no Liberty of {block.kit_liberty('typ')}, {CASES / 'verilog_small.lib'} "
+                                f"has cell {cell}{says}")

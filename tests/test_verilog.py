@@ -284,3 +284,45 @@ def test_committed_models_match_typical_liberty():
     assert set(views) == set(expected)
     for cell, arcs in expected.items():
         assert specify_delays(views[cell]) == six_digits(arcs), cell
+
+
+# index count of a table
+
+TWO_INDEX_1 = ROOT / "tests" / "cases" / "verilog_two_index_1.lib"
+NO_INDEX_1 = ROOT / "tests" / "cases" / "verilog_no_index_1.lib"
+INDEX_1 = '          index_1 ("0.0186, 0.0966, 0.2526");\n'
+
+
+@pytest.mark.parametrize("case, says", [
+    (TWO_INDEX_1, "exsyl_inv_1: cell_fall of A to Y has 2 index_1"),
+    (NO_INDEX_1, "exsyl_inv_1: cell_rise of A to Y has no index_1"),
+])
+def test_a_table_with_two_index_1_or_none_stops_with_one_line(capsys, tmp_path, case, says):
+    code, err = run(capsys, case, tmp_path / "out")
+    assert (code, err) == (1, f"verilog: {says}\n")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case, old, new", [
+    (TWO_INDEX_1, INDEX_1 * 2, INDEX_1),
+    (NO_INDEX_1, "        cell_rise (delay_template) {\n", "        cell_rise (delay_template) {\n" + INDEX_1),
+])
+def test_the_index_cases_pass_with_one_index_1(capsys, tmp_path, case, old, new):
+    text = case.read_text()
+    assert text.count(old) == 1
+    library = tmp_path / "one.lib"
+    library.write_text(text.replace(old, new))
+    code, err = run(capsys, library, tmp_path / "out")
+    assert code == 0, err
+    assert specify_delays((tmp_path / "out" / "exsyl_inv_1.v").read_text()) == {("A", "Y"): (0.07296, 0.05464)}
+
+
+def test_a_table_without_index_1_takes_its_template_index(capsys, tmp_path):
+    template = '    index_2 ("0.00818, 0.0234, 0.0669");\n  }\n'
+    text = NO_INDEX_1.read_text()
+    assert text.count(template) == 1
+    library = tmp_path / "template.lib"
+    library.write_text(text.replace(template, '    index_1 ("0.0186, 0.0966, 0.2526");\n' + template))
+    code, err = run(capsys, library, tmp_path / "out")
+    assert code == 0, err
+    assert specify_delays((tmp_path / "out" / "exsyl_inv_1.v").read_text()) == {("A", "Y"): (0.07296, 0.05464)}
