@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
-# elements that draw a source or drain diffusion, as against a gate or a body tie
+# elements that draw a source or drain diffusion, and the body ties, which no input net may reach either
 DIFFUSIONS = ("NDIF", "PDIF", "CONT_DIF_N", "CONT_DIF_P")
+TIES = ("NTIE", "PTIE", "CONT_BODY_N", "CONT_BODY_P")
 
 
 class StickError(Exception):
@@ -50,7 +51,7 @@ class Stick:
         self.check()
 
     def check(self):
-        """Refuse ports that differ only in case and an input net on a source or drain, then return the stick."""
+        """Refuse ports that differ only in case and an input net on a source, drain or tie, then return the stick."""
         if not isinstance(self.ports, dict):
             raise StickError(f"{self.name}: ports are {self.ports!r}, not names with their directions")
         seen = {}
@@ -66,12 +67,13 @@ class Stick:
 
     def _refuse_input_on_diffusion(self, element):
         # compare with case not counting, because SPICE names in the CDL and the LVS netlist do not count it
-        if element.kind not in DIFFUSIONS or element.net is None:
+        if element.kind not in DIFFUSIONS + TIES or element.net is None:
             return
         for port, direction in self.ports.items():
             if direction == "input" and port.casefold() == element.net.casefold():
                 where = " ".join(f"{column},{row}" for column, row in element.points)
-                raise StickError(f"{self.name}: input {port} is on a source or drain ({element.kind} at {where})")
+                place = "a source or drain" if element.kind in DIFFUSIONS else "a body tie"
+                raise StickError(f"{self.name}: input {port} is on {place} ({element.kind} at {where})")
 
     def column(self, name, pin=False, fixed=None, before=None):
         return self._add(self.columns, Line(name, pin, fixed), before)

@@ -2,7 +2,7 @@ import pytest
 
 from cells import inv
 from exsyl import build, tech
-from exsyl.stick import DIFFUSIONS, Stick, StickError
+from exsyl.stick import DIFFUSIONS, TIES, Stick, StickError
 
 COMMITTED = ["exsyl_buf_6", "exsyl_clkbuf_4", "exsyl_inv_1", "exsyl_inv_3"]
 
@@ -53,7 +53,7 @@ def test_a_port_renamed_after_drawing_is_refused_by_check():
         stick.check()
 
 
-# input nets on a source or drain
+# input nets on a source, drain or tie
 
 @pytest.mark.parametrize("kind", DIFFUSIONS)
 @pytest.mark.parametrize("net", ["A", "a"])
@@ -66,6 +66,17 @@ def test_an_input_on_a_drain_is_refused(kind, net):
             stick.wire(kind, net, ("left", "n"), ("drain", "n"), width=0.74)
     assert str(caught.value).startswith(f"exsyl_case_1: input A is on a source or drain ({kind} at ")
     assert stick.elements == []
+
+
+@pytest.mark.parametrize("kind", TIES)
+def test_an_input_on_a_body_tie_is_refused(kind):
+    stick = small({"A": "input", "Y": "output"})
+    with pytest.raises(StickError) as caught:
+        if kind.startswith("CONT_"):
+            stick.add(kind, "A", ("drain", "n"))
+        else:
+            stick.wire(kind, "A", ("left", "n"), ("drain", "n"))
+    assert str(caught.value).startswith(f"exsyl_case_1: input A is on a body tie ({kind} at ")
 
 
 def test_an_input_on_a_gate_and_an_output_on_a_drain_are_accepted():
