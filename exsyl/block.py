@@ -117,7 +117,7 @@ def corner_kind(name):
 
 def read_lef(name, path):
     if not path.is_file():
-        raise BlockError(f"{name} has no LEF because {path} is missing, {hint(name, 'make cells')}")
+        raise BlockError(f"{name} has no LEF because {path} is missing; {hint(name, 'make cells')}")
     try:
         text = path.read_text()
     except OSError as error:
@@ -125,14 +125,14 @@ def read_lef(name, path):
     except UnicodeDecodeError:
         raise BlockError(f"{name}: the LEF {path} is not text") from None
     if not re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$", text, re.M):
-        raise BlockError(f"{name} has no MACRO {name} in its LEF {path}, {hint(name, 'make cells')}")
+        raise BlockError(f"{name} has no MACRO {name} in its LEF {path}; {hint(name, 'make cells')}")
     if not re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$.*?^\s*END\s+{re.escape(name)}\s*$", text, re.M | re.S):
         raise BlockError(f"{name}: MACRO {name} of the LEF {path} has no END {name}")
 
 
 def read_gds(name, path):
     if not path.is_file():
-        raise BlockError(f"{name} has no GDS because {path} is missing, {hint(name, 'make cells')}")
+        raise BlockError(f"{name} has no GDS because {path} is missing; {hint(name, 'make cells')}")
 
     # klayout reads other formats too, so the stream must open with the GDSII HEADER record
     with open(path, "rb") as handle:
@@ -145,12 +145,12 @@ def read_gds(name, path):
         cause = " ".join(str(error).split()).removesuffix(" in Layout.read")
         raise BlockError(f"{name}: cannot read the GDS {path}: {cause}") from None
     if not layout.has_cell(name):
-        raise BlockError(f"{name} has no structure {name} in its GDS {path}, {hint(name, 'make cells')}")
+        raise BlockError(f"{name} has no structure {name} in its GDS {path}; {hint(name, 'make cells')}")
 
 
 def liberty_cells(path, kind, step):
     if not path.is_file():
-        raise BlockError(f"the {kind} Liberty {path} is missing, run {step} first")
+        raise BlockError(f"the {kind} Liberty {path} is missing; run {step} first")
     try:
         library = verilog.read_library(path)
     except verilog.VerilogError as error:
@@ -186,7 +186,7 @@ def view_paths(config, cells, root=ROOT, source=None):
             held = liberty_cells(path, kind, step)
             for name in cells:
                 if name not in held:
-                    raise BlockError(f"{name} has no cell group in the {kind} Liberty {path}, {hint(name, step)}")
+                    raise BlockError(f"{name} has no cell group in the {kind} Liberty {path}; {hint(name, step)}")
     return lefs, gds, libs
 
 

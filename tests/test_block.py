@@ -153,7 +153,7 @@ def test_complete_views_pass(views):
 @pytest.mark.parametrize("kind", ["typ", "slow"])
 def test_cell_absent_from_a_liberty_fails(views, kind):
     shutil.copy(CASES / "block_without_buf_6.lib", views / LIBS[kind])
-    message = (rf"^exsyl_buf_6 has no cell group in the {kind} Liberty {re.escape(str(views / LIBS[kind]))}, "
+    message = (rf"^exsyl_buf_6 has no cell group in the {kind} Liberty {re.escape(str(views / LIBS[kind]))}; "
                r"run python -m exsyl.characterize first$")
     with pytest.raises(block.BlockError, match=message):
         central_views(views)
@@ -169,7 +169,7 @@ def test_build_names_the_configuration_to_characterize(monkeypatch, views, tmp_p
 
 def test_lef_of_another_macro_fails(views):
     shutil.copy(ROOT / "lef" / "exsyl_inv_3.lef", views / "build" / "lef" / "exsyl_inv_1.lef")
-    with pytest.raises(block.BlockError, match=r"^exsyl_inv_1 has no MACRO exsyl_inv_1 in its LEF .*/exsyl_inv_1\.lef, "
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_1 has no MACRO exsyl_inv_1 in its LEF .*/exsyl_inv_1\.lef; "
                                                r"run make cells first$"):
         central_views(views)
 
@@ -177,16 +177,16 @@ def test_lef_of_another_macro_fails(views):
 def test_gds_without_the_structure_fails(views):
     write_gds(views / "build" / "gds" / "exsyl_clkbuf_4.gds", "exsyl_clkbuf_8")
     with pytest.raises(block.BlockError, match=r"^exsyl_clkbuf_4 has no structure exsyl_clkbuf_4 in its GDS "
-                                               r".*/exsyl_clkbuf_4\.gds, run make cells first$"):
+                                               r".*/exsyl_clkbuf_4\.gds; run make cells first$"):
         central_views(views)
 
 
 @pytest.mark.parametrize("path, message", [
-    ("build/lef/exsyl_inv_3.lef", r"^exsyl_inv_3 has no LEF because .*/build/lef/exsyl_inv_3\.lef is missing, "
+    ("build/lef/exsyl_inv_3.lef", r"^exsyl_inv_3 has no LEF because .*/build/lef/exsyl_inv_3\.lef is missing; "
                                   r"run make cells first$"),
-    ("build/gds/exsyl_buf_6.gds", r"^exsyl_buf_6 has no GDS because .*/build/gds/exsyl_buf_6\.gds is missing, "
+    ("build/gds/exsyl_buf_6.gds", r"^exsyl_buf_6 has no GDS because .*/build/gds/exsyl_buf_6\.gds is missing; "
                                   r"run make cells first$"),
-    (LIBS["typ"], r"^the typ Liberty .*/lib/exsyl_typ_1p20V_25C\.lib is missing, run python -m exsyl.characterize "
+    (LIBS["typ"], r"^the typ Liberty .*/lib/exsyl_typ_1p20V_25C\.lib is missing; run python -m exsyl.characterize "
                   r"first$"),
     (LIBS["slow"], r"^the slow Liberty .*/lib/exsyl_slow_1p08V_125C\.lib is missing"),
 ])
@@ -202,7 +202,7 @@ def test_missing_build_folder_fails(tmp_path):
 
 
 def test_cell_not_drawn_is_named(views):
-    with pytest.raises(block.BlockError, match=r"^exsyl_inv_6 has no LEF because .*/exsyl_inv_6\.lef is missing, "
+    with pytest.raises(block.BlockError, match=r"^exsyl_inv_6 has no LEF because .*/exsyl_inv_6\.lef is missing; "
                                                r"exsyl_inv_6 is not drawn yet, the families draw .*exsyl_inv_1"):
         central_views(views, CENTRAL + ["exsyl_inv_6"])
 
@@ -298,7 +298,7 @@ def test_main_reports_a_missing_view_in_one_line(monkeypatch, tmp_path):
     assert block.main(["build", str(CASES / "block_not_drawn.toml"), "--out", str(tmp_path / "block")], log=log) == 1
     lines = log.getvalue().splitlines()
     assert len(lines) == 1
-    assert re.fullmatch(r"block: exsyl_inv_6 has no LEF because .*/build/lef/exsyl_inv_6\.lef is missing, "
+    assert re.fullmatch(r"block: exsyl_inv_6 has no LEF because .*/build/lef/exsyl_inv_6\.lef is missing; "
                         r"exsyl_inv_6 is not drawn yet, the families draw .*", lines[0])
     assert flow.calls == []
 
