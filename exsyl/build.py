@@ -42,7 +42,7 @@ def stick(name, table=None):
     table = table or tech.load()
     families = cells()
     if name not in families:
-        raise BuildError(f"no cell {name}; the families build {', '.join(sorted(families))}")
+        raise BuildError(f"{name} is drawn by no family; the families build {', '.join(sorted(families))}")
     return families[name](table).check()
 
 
@@ -97,13 +97,15 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def report(name, error):
-    """One line that names the cell, with every problem of the error."""
+def cause(name, error):
+    """One line that names the cell once, with every problem of the error."""
     causes = [line.removeprefix(f"{name}: ") for line in str(error).splitlines()] or [type(error).__name__]
     text = "; ".join(causes)
-    if not re.match(rf"{re.escape(name)}\b", text):
-        text = f"{name}: {text}"
-    print(f"error: {text}", file=sys.stderr)
+    return text if re.match(rf"{re.escape(name)}\b", text) else f"{name}: {text}"
+
+
+def report(name, error):
+    print(f"error: {cause(name, error)}", file=sys.stderr)
 
 
 def views(names, table, gds_folder, lef_folder, done):

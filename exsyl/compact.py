@@ -1,6 +1,5 @@
 import itertools
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 
@@ -403,12 +402,6 @@ def report(placement):
     return "\n".join(lines)
 
 
-def cause(name, error):
-    """The error on one line, starting with the cell's name."""
-    text = " ".join(str(error).splitlines())
-    return text if re.match(rf"{re.escape(name)}\b", text) else f"{name}: {text}"
-
-
 def main(argv):
     from exsyl import build, tech
     if len(argv) != 1:
@@ -423,7 +416,7 @@ def main(argv):
     try:
         print(report(compact(build.stick(name, table), table)))
     except build.FAILURES as error:
-        print(f"error: {cause(name, error)}", file=sys.stderr)
+        build.report(name, error)
         return 1
     return 0
 

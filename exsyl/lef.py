@@ -236,7 +236,7 @@ def main(argv=None):
         try:
             built = build.build(name, table)
         except build.FAILURES as error:
-            print(f"exsyl.lef: {name}: {error}", file=sys.stderr)
+            print(f"exsyl.lef: {build.cause(name, error)}", file=sys.stderr)
             failed.append(name)
             continue
         if built.name != name:

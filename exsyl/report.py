@@ -200,7 +200,7 @@ def survey(pdk_root=None, cells=None):
         try:
             found.append(row(kit, table, name))
         except (ReportError, *build.FAILURES) as error:
-            failed.append(compact.cause(name, error))
+            failed.append(build.cause(name, error))
     return found, failed
 
 

@@ -184,7 +184,7 @@ def test_each_failure_is_one_line_naming_the_cell(capsys, message, line):
 def test_an_unknown_cell_is_one_line_and_the_rest_are_built(tmp_path, capsys):
     assert build.main(["nosuch_1", "exsyl_inv_1"], out=tmp_path / "gds") == 1
     errors = capsys.readouterr().err.strip().splitlines()
-    assert errors[0].startswith("error: nosuch_1: no cell nosuch_1")
+    assert errors[0].startswith("error: nosuch_1 is drawn by no family; the families build ")
     assert errors[1] == "error: 1 of 2 cells failed"
     assert views(tmp_path) == (["exsyl_inv_1.gds"], ["exsyl_inv_1.lef"])
 
@@ -255,3 +255,15 @@ def test_check_stops_at_a_failed_stage_with_its_time(tmp_path, fails, stage):
     index = STAGES.index(stage)
     assert stages == [(name, "") for name in STAGES[:index]] + [(stage, "failed after ")]
     assert calls[-1] == fails
+
+
+@pytest.mark.parametrize("error, line", [
+    ("exsyl_inv_1: too wide", "exsyl_inv_1: too wide"),
+    ("exsyl_inv_1 does not fit", "exsyl_inv_1 does not fit"),
+    ("exsyl_inv_12: too wide", "exsyl_inv_1: exsyl_inv_12: too wide"),
+    ("no pad for exsyl_inv_1", "exsyl_inv_1: no pad for exsyl_inv_1"),
+    ("exsyl_inv_1: first\nexsyl_inv_1: second", "exsyl_inv_1: first; second"),
+    ("", "exsyl_inv_1: Exception"),
+])
+def test_cause_names_the_cell_once_on_one_line(error, line):
+    assert build.cause("exsyl_inv_1", Exception(error)) == line

@@ -462,21 +462,10 @@ def test_an_unknown_cell_is_one_line():
     assert done.returncode == 1
     assert done.stdout == ""
     assert len(done.stderr.splitlines()) == 1
-    assert done.stderr.startswith("error: exsyl_nokit_1: no cell exsyl_nokit_1; the families build exsyl_")
+    assert done.stderr.startswith("error: exsyl_nokit_1 is drawn by no family; the families build exsyl_")
 
 
 def test_command_without_one_cell_prints_its_usage(capsys):
     assert compact.main([]) == 2
     assert compact.main(["exsyl_inv_1", "exsyl_inv_3"]) == 2
     assert capsys.readouterr().err.splitlines() == ["usage: python -m exsyl.compact CELL"] * 2
-
-
-@pytest.mark.parametrize("error, line", [
-    ("exsyl_inv_1: too wide", "exsyl_inv_1: too wide"),
-    ("exsyl_inv_1 does not fit", "exsyl_inv_1 does not fit"),
-    ("exsyl_inv_12: too wide", "exsyl_inv_1: exsyl_inv_12: too wide"),
-    ("no cell exsyl_inv_1", "exsyl_inv_1: no cell exsyl_inv_1"),
-    ("first\nsecond", "exsyl_inv_1: first second"),
-])
-def test_cause_names_the_cell_once_on_one_line(error, line):
-    assert compact.cause("exsyl_inv_1", Exception(error)) == line

@@ -341,7 +341,7 @@ def test_command_writes_every_cell_by_default(monkeypatch, table, tmp_path):
 def test_command_reports_a_failed_build_in_one_line(tmp_path, capsys):
     assert lef.main(["nosuch_1", "exsyl_inv_1", "--out", str(tmp_path)]) == 1
     errors = capsys.readouterr().err.strip().splitlines()
-    assert len(errors) == 1 and errors[0].startswith("exsyl.lef: nosuch_1: no cell nosuch_1")
+    assert len(errors) == 1 and errors[0].startswith("exsyl.lef: nosuch_1 is drawn by no family")
     assert [path.name for path in tmp_path.iterdir()] == ["exsyl_inv_1.lef"]
 
 
