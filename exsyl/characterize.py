@@ -630,11 +630,16 @@ class Runner:
                 self.processes.discard(process)
 
     def stop(self):
-        """Stops every job: runs under way are killed, and a job that comes to ngspice later raises Stopped."""
+        """Stops every job: runs under way are killed, and a job that comes to ngspice later raises Stopped.
+
+        Returns True for the call that stopped the pool, and False once it had stopped.
+        """
         with self.naming:
+            first = not self.stopped.is_set()
             self.stopped.set()
             for process in self.processes:
                 kill(process)
+        return first
 
     def ngspice(self, deck, where, read):
         """read(output, folder) of one run; a thread whose run failed moves to a fresh folder, so that its deck and log stay.
@@ -671,13 +676,15 @@ class Runner:
             print(f"characterize: {self.done} of {self.planned} runs", file=self.log, flush=True)
 
     def job(self, function, arguments):
-        # the failing job stops the pool itself, so that its worker takes no further job
+        # The failing job stops the pool itself, so that its worker takes no further job. A job that fails
+        # after the pool stopped, such as a run that was killed, is only stopped, so that the first cause is told.
         if self.stopped.is_set():
             raise Stopped(function.__name__)
         try:
             return function(*arguments)
         except BaseException:
-            self.stop()
+            if not self.stop():
+                raise Stopped(function.__name__) from None
             raise
 
     def run(self, jobs):
