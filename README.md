@@ -79,8 +79,19 @@ keyed library:cell:NAME, library:study:NAME, library:fault:NAME or library:view:
 study, fault or view of the library that is not built yet. While the list holds a row that covers a
 failing item, the verdict of that run is SIGNOFF OPEN, which exits 0, and no release is cut. A row under
 which nothing fails must be removed. `.ci/run` installs the packages, runs `make check` with an empty
-HOME, and prints signoff/pending. On two cores (`taskset -c 0,1`) the whole of `.ci/run` took 22.8 minutes (1370 s)
-on commit 597a78d, on a clean clone. The upset study took 80 s of that and the two counter builds 42 s each.
+HOME, and prints signoff/pending. On two cores (`taskset -c 0,1`) the whole of `.ci/run` took 24.3 minutes (1460 s)
+on commit 8a00c4a, on a clean clone, and `make check` printed the stage times below.
+
+| Stage | Wall time on two cores (s) |
+|---|---|
+| cells, with the packages of .venv | 19 |
+| lib | 248 |
+| kitref | 802 |
+| upset | 93 |
+| block | 85 |
+| test | 129 |
+| signoff | 82 |
+
 doc/upset.rst and doc/block.rst give their figures, the block's from the run of commit 8217058.
 
 ## Cells
