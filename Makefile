@@ -41,7 +41,7 @@ block: cells
 	$(PYTHON) -m exsyl.block build signoff/central.toml --clock kit
 
 views: cells
-	$(PYTHON) -m exsyl.lef
+	cp build/lef/*.lef lef/
 	signoff extract signoff/central.toml
 	$(PYTHON) -m exsyl.characterize signoff/central.toml
 	$(PYTHON) -m exsyl.verilog

@@ -193,7 +193,7 @@ buffer drive above as a strict expected failure under the row library:family:buf
    ng=1 and no m=, and never from the layout. No command writes it. tests/test_widths.py builds every cell of
    the families and holds each CDL width equal to the gate width in its GDS, so a new drive without its CDL
    fails there.
-3. The views. `make views` builds the cells, rewrites lef/CELL.lef for every cell of the families, extracts
+3. The views. `make views` builds the cells, copies the LEF of every cell of the families from build/lef into lef/, extracts
    and characterises the cells of signoff/central.toml into the Liberty files of lib/ at both corners, and
    writes verilog/CELL.v for each cell of the typical Liberty, with the functional model and specify delays.
    A drive outside the central set therefore gets its LEF but no Liberty and no Verilog model from
