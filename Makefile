@@ -1,12 +1,13 @@
 PYTHON = .venv/bin/python
 PACKAGES = .venv/installed
 
-.PHONY: all cells lib kitref upset check-upset-hand block views table test signoff check clean
+.PHONY: all cells lib kitref upset check-upset-hand block datasheets docs views table test signoff check release clean
 
 all: cells
 
-# a machine without .venv gets it here, so that make and make check are all the set-up it needs
-$(PACKAGES):
+# a machine without .venv gets it here, and a changed requirements.txt installs again, so that make and
+# make check are all the set-up it needs
+$(PACKAGES): requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -40,6 +41,20 @@ block: cells
 	$(PYTHON) -m exsyl.block build signoff/central.toml
 	$(PYTHON) -m exsyl.block build signoff/central.toml --clock kit
 
+# the bench rows of each clock buffer from signoff sim, then one datasheet a cell beside the committed ones
+BENCHES = clkbuf_4_balance
+
+datasheets: lib upset
+	for bench in $(BENCHES); do signoff sim signoff/central.toml $$bench || exit 1; done
+	$(PYTHON) -m exsyl.datasheet signoff/central.toml --out build/datasheets
+
+docs: | $(PACKAGES)
+	$(PYTHON) -m sphinx -W --keep-going -q -b html doc build/doc
+
+# refuses while signoff/pending holds a row, since signoff reads only the rows of its own configuration
+release: | $(PACKAGES)
+	$(PYTHON) -m exsyl.release
+
 views: cells
 	cp build/lef/*.lef lef/
 	signoff extract signoff/central.toml
@@ -52,12 +67,12 @@ table: | $(PACKAGES)
 test: | $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells lib kitref upset block
+signoff: cells lib kitref upset block datasheets
 	signoff run signoff/central.toml
 	signoff run signoff/exsyl.toml
 	signoff run signoff/kitref.toml
 
-STAGES = cells lib kitref upset block test signoff
+STAGES = cells lib kitref upset block datasheets docs test signoff
 
 # Each stage runs in a make of its own so that its wall time can be printed. The -o of each stage
 # already run keeps a later stage from running it again as a prerequisite, so cells is built once.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-This table carries the findings of the plan's design review (R1 to R11) and of its second review (R12 to R15,
-and case 1) into the project. For each it gives the failing case, its severity, what the project does about it, and the test or
+This table carries the findings of the plan's design review (R1 to R11), of its second review (R12 to R15,
+and case 1) and of its third review (R16 to R20) into the project. For each it gives the failing case, its severity, what the project does about it, and the test or
 run that covers it. Where the part is not built yet, the row names its line in signoff/pending and the work
 that will bring it. Commands are run from the repository root.
 
@@ -169,6 +169,66 @@ Cases of the second review
        points. The first load point is 0.001 pF at every drive, in our cells too.
      - The reference check of ``signoff run signoff/kitref.toml`` (median error 2.94% at typ_1p20V_25C and 2.29%
        at slow_1p08V_125C), and tests/test_characterize.py, which holds 0.001 pF first in each committed index.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R16
+     - A datasheet that reads ``build/signoff/*/report.json`` cannot exist when ``signoff run`` starts, because every
+       run empties its folder first and its rebuilt item compares the committed datasheet with the rebuilt one.
+       report.json also holds only the worse corner of each spec row.
+     - high
+     - exsyl.datasheet reads only build/lib, build/lef, build/gds, cdl/, the kit's files, the upset study's
+       upset.csv and the values.csv that ``signoff sim`` leaves for each bench, one value per corner. A table
+       longer than its box on the page stops the generator.
+     - ``test_datasheets_build_before_any_signoff_run`` in tests/test_datasheet.py builds the four datasheets in a
+       folder that holds only those sources and records every file that the generator opens.
+       ``test_a_table_one_row_longer_than_its_box_stops`` and ``test_each_pdf_is_one_a4_page`` cover the page.
+       The rebuilt item of ``signoff run signoff/central.toml`` holds ``doc/datasheets/*.rst`` to the copies that
+       ``make datasheets`` writes before the run.
+   * - R17
+     - signoff/central.toml and signoff/exsyl.toml name the same Liberty, so a second-set cell in it fails
+       central's liberty check.
+     - high
+     - One Liberty per configuration from the same runs, build/lib/central for the central set and build/lib for
+       the library.
+     - Not built. lib/ holds the central cells only, so both configurations pass today. The part is the pending
+       row ``library:view:central_liberty``, and it comes with the plain cells of the second set.
+   * - R18
+     - The clock-region sweep on the schematic misjudges the binding point, by 1.6 to 2.9 points of delay
+       mismatch at the first load.
+     - medium
+     - A grid of at least 5 by 5 extracted candidates around the schematic's best point is simulated and chosen
+       on, and a best point on a grid edge is reported.
+     - Not built. The pending row ``library:study:clock_sizing`` holds it. The datasheet of exsyl_clkbuf_4 gives
+       its worst mismatch over the clock region from the Liberty today (6.89% in delay and 8.33% in slew at
+       typ_1p20V_25C), which ``test_balance_matches_the_bench_and_the_region`` recomputes.
+   * - R19
+     - The router rule alone does not build exsyl_buf_1 to exsyl_buf_4, and a narrow one-finger first stage stops
+       on a zero-length poly trunk.
+     - medium
+     - A trunk whose ends meet is dropped, the finger step stops at the 0.30 um floor, and drives 1 to 4 settle on
+       two first-stage fingers.
+     - Not built. The pending rows ``library:family:buffer_drives`` and ``library:compactor:diagonal_gaps`` hold
+       it, and tests/test_families.py lists each drive that does not build as a miss.
+   * - R20
+     - ``signoff`` reads only the pending rows under its own configuration's name, so rows keyed ``library:*`` are
+       read by nothing and ``signoff run --release`` passes with them standing.
+     - medium
+     - ``make release`` runs ``python -m exsyl.release``, which refuses while signoff/pending holds any row and
+       otherwise runs ``signoff run --release`` on each configuration.
+     - tests/test_release.py holds the gate to a list with one row of each kind, to each row alone, to an empty
+       list, where it runs every configuration in order, and to sign-off runs that end in anything but SIGNOFF
+       PASS.
 
 Findings of the project
 -----------------------

@@ -79,18 +79,20 @@ def multiplier(word, where):
     return int(value)
 
 
-class Kit:
-    """The kit's cell LEF for areas and its CDL for gate widths."""
+class Cdl:
+    """Subcircuits of a CDL file, with their gate width."""
 
-    def __init__(self, pdk_root=None):
+    def __init__(self, text, name):
+        self.name = name
+        self.lines = self.joined(text)
+
+    @classmethod
+    def open(cls, path, what="CDL file"):
         with reading():
-            root = measure.pdk(pdk_root)
-            self.lef = measure.Lef.open(root / measure.CELL_LEF, "LEF file")
-            self.cdl_name = CDL.name
-            self.cdl = self.lines(measure.read_text(root / CDL, "CDL file"))
+            return cls(measure.read_text(path, what), Path(path).name)
 
     @staticmethod
-    def lines(text):
+    def joined(text):
         # continuation lines start with + and belong to the line above
         joined = []
         for line in text.splitlines():
@@ -100,29 +102,24 @@ class Kit:
                 joined.append(line)
         return joined
 
-    def area(self, name):
-        with reading():
-            width, height = self.lef.block("MACRO", name).size()
-        return width * height / measure.NM**2
-
     def subcircuit(self, name):
-        heads = [index for index, line in enumerate(self.cdl)
+        heads = [index for index, line in enumerate(self.lines)
                  if line.split()[:1] in ([".SUBCKT"], [".subckt"]) and line.split()[1:2] == [name]]
         if not heads:
-            raise ReportError(f"{self.cdl_name} has no subcircuit {name}")
+            raise ReportError(f"{self.name} has no subcircuit {name}")
         if len(heads) > 1:
-            raise ReportError(f"{self.cdl_name} has {len(heads)} subcircuits {name}, expected one")
-        for index in range(heads[0] + 1, len(self.cdl)):
-            words = self.cdl[index].split()
+            raise ReportError(f"{self.name} has {len(heads)} subcircuits {name}, expected one")
+        for index in range(heads[0] + 1, len(self.lines)):
+            words = self.lines[index].split()
             if words and words[0].upper() == ".ENDS":
-                return self.cdl[heads[0] + 1:index]
+                return self.lines[heads[0] + 1:index]
             if words and words[0].upper() == ".SUBCKT":
                 break
-        raise ReportError(f"{self.cdl_name}: subcircuit {name} has no .ENDS")
+        raise ReportError(f"{self.name}: subcircuit {name} has no .ENDS")
 
     def gate_width(self, name):
         """Sum of w times m over the subcircuit's MOS devices, in um; w already covers all fingers."""
-        where = f"{self.cdl_name} subcircuit {name}"
+        where = f"{self.name} subcircuit {name}"
         total = 0.0
         for line in self.subcircuit(name):
             words = line.split()
@@ -141,6 +138,24 @@ class Kit:
         if total <= 0:
             raise ReportError(f"{where} has no MOS devices")
         return total
+
+
+class Kit:
+    """The kit's cell LEF for areas and its CDL for gate widths."""
+
+    def __init__(self, pdk_root=None):
+        with reading():
+            root = measure.pdk(pdk_root)
+            self.lef = measure.Lef.open(root / measure.CELL_LEF, "LEF file")
+        self.cdl = Cdl.open(root / CDL)
+
+    def area(self, name):
+        with reading():
+            width, height = self.lef.block("MACRO", name).size()
+        return width * height / measure.NM**2
+
+    def gate_width(self, name):
+        return self.cdl.gate_width(name)
 
     def figures(self, kit_cells, cell_drive):
         """Kit area and gate width at cell_drive, interpolated linearly in drive between two kit cells."""

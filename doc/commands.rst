@@ -1,0 +1,385 @@
+Commands
+========
+
+Every command is run from the repository root. ``make`` creates .venv from requirements.txt when it is
+missing, and the Python commands are run with its interpreter as ``.venv/bin/python -m exsyl.NAME``.
+Commands that run ngspice start one process per worker, each with one thread.
+
+Make targets
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Target
+     - Does
+   * - ``make``, ``make cells``
+     - builds the library with exsyl.build, GDS into build/gds and LEF into build/lef, for the cells that
+       build in that run only
+   * - ``make lib``
+     - extracts the central cells with ``signoff extract signoff/central.toml``, characterises them into
+       build/lib and writes their Verilog models into build/verilog
+   * - ``make kitref``
+     - extracts and characterises the nine kit cells of signoff/kitref.toml into build/kitref
+   * - ``make upset``
+     - extracts the central cells and their kit cells and finds the critical charge of every node into
+       build/upset/central
+   * - ``make check-upset-hand``
+     - compares the study's figure for exsyl_inv_1 Y with the hand deck benches/upset_hand_inv_1.sp
+   * - ``make block``
+     - builds the counter block through OpenROAD flow scripts, on exsyl clock buffers in build/block/central
+       and on kit buffers in build/block/central_kit
+   * - ``make datasheets``
+     - after lib and upset, runs ``signoff sim signoff/central.toml`` on each bench of BENCHES, today
+       clkbuf_4_balance, and then ``python -m exsyl.datasheet signoff/central.toml --out build/datasheets``
+   * - ``make docs``
+     - builds this manual into build/doc with ``.venv/bin/python -m sphinx -W --keep-going -q -b html doc
+       build/doc``, so that a warning fails the build
+   * - ``make test``
+     - runs the tests with ``pytest -q tests``
+   * - ``make signoff``
+     - runs ``signoff run`` on signoff/central.toml, signoff/exsyl.toml and signoff/kitref.toml, after cells,
+       lib, kitref, upset, block and datasheets
+   * - ``make check``
+     - runs the stages below in order and prints the wall time of each
+   * - ``make views``
+     - rewrites the committed views in lef/, lib/ and verilog/ from a fresh build
+   * - ``make table``
+     - regenerates the rules part of tech/sg13g2.rds.toml from the kit's deck
+   * - ``make release``
+     - runs ``python -m exsyl.release``, which refuses while signoff/pending holds any row
+   * - ``make clean``
+     - removes build/
+
+``make views`` builds the cells, copies the LEF of every cell of the families from build/lef into lef/,
+extracts and characterises the cells of signoff/central.toml into the Liberty files of lib/ at both
+corners, and writes verilog/CELL.v for each cell of the typical Liberty. A drive outside the central set
+therefore gets its LEF but no Liberty and no Verilog model from ``make views``.
+
+make check
+~~~~~~~~~~
+
+``make check`` runs the stages cells, lib, kitref, upset, block, datasheets, docs, test and signoff in that
+order, each once and each in a make of its own, and prints ``stage NAME: SECONDS s`` after each, so that the
+CI time can be followed stage by stage. cells is built once, although lib, upset, block, datasheets and
+signoff depend on it, because each stage already run is passed to the next make with ``-o``. The first stage that fails
+stops the run with ``stage NAME: failed after SECONDS s`` and a non-zero exit. Because the stages run one
+after another, ``make -j`` does not overlap them, and ``make -k`` does not go on past a failed stage.
+
+Building the cells
+------------------
+
+``.venv/bin/python -m exsyl.build [CELL ...]``
+
+Without arguments, exsyl.build builds every cell that the families of cells/ draw. For each cell it
+compacts the stick, draws the GDS, reads the GDS back to check its cuts, checks the pins and writes the LEF.
+
+============== ===================================================================================
+Argument       Meaning
+============== ===================================================================================
+CELL ...       cells to build, every cell of the families by default
+============== ===================================================================================
+
+The build goes on when a cell fails. It prints one line for each failure with the cell and its cause, and
+then exits non-zero. The rule table stops the build in one line, with the table, the entry and the name,
+when a rule is not a number above zero, when an expression names something that is neither a rule, a
+frame entry nor an element variable, or when an expression is more than rule arithmetic. A family whose
+stick has two ports that differ only in case, or an input net on a source or drain, stops its cell in the
+same way.
+
+After each cell is written, the build reads its GDS back and checks that every contact and tie strip holds
+as many Cont cuts as its pad allows by Cnt_a and Cnt_b, because LVS cannot see a lost cut that has a
+partner in parallel. The same run then checks the cell's pins and writes its LEF.
+
+When the build ends, build/gds and build/lef hold the GDS and LEF of the cells that built in that run and
+nothing else. A cell that failed keeps neither view, and neither does a cell of an earlier run that the
+families no longer draw, so that no later stage reads a stale view. This holds even when the build stops
+on a fault of its own. A build of named cells replaces the views of those cells, or removes those of a
+named cell that fails, and leaves the views of every other cell as they were.
+
+The build takes no options, and ``--help`` is read as the name of a cell.
+
+Layout commands
+---------------
+
+python -m exsyl.compact
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.compact CELL`` compacts one cell and prints its width, then one line for each
+column and row with its position and the constraint that set it. :doc:`compaction` explains the lines.
+
+========= =============================================================
+Argument  Meaning
+========= =============================================================
+CELL      the cell, which a family of cells/ must draw
+========= =============================================================
+
+Any other count of arguments prints the usage and exits with 2.
+
+python -m exsyl.lef
+~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.lef [CELL ...] [--out FOLDER]`` builds cells in memory, checks their pins and
+writes their LEF. A cell that fails keeps no LEF from an earlier run.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+CELL ...        cells to write                                               every cell of the families
+``--out``       folder for CELL.lef                                          lef/
+=============== ============================================================ =================================
+
+python -m exsyl.measure
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.measure [--cell CELL] [--pdk-root ROOT]`` measures the row frame from a kit cell
+and prints it as TOML lines under the keys of the rule table's frame part.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+``--cell``      kit cell to measure                                          sg13g2_inv_1
+``--pdk-root``  kit root                                                     $PDK_ROOT
+=============== ============================================================ =================================
+
+python tech/read_deck.py
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python tech/read_deck.py [--decks FOLDER] [--table FILE] [--check]`` writes the rules part of the
+rule table from the kit's DRC deck, as :doc:`rules` describes. ``make table`` runs it without options.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+``--decks``     the kit's rule_decks folder                                  the folder under $PDK_ROOT
+``--table``     rule table to write or check                                 tech/sg13g2.rds.toml
+``--check``     compare with the table instead of writing it, and print      off
+                each differing line
+=============== ============================================================ =================================
+
+python -m exsyl.report
+~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.report {area,characterisation} [--pdk-root ROOT]`` prints a report.
+
+==================== =============================================================================
+Report               Content
+==================== =============================================================================
+``area``             the area of each cell against the kit cells that it is compared with, and the
+                     ratio of area per um of gate width, with one line for each cell that does not
+                     build
+``characterisation`` the kit-reference medians and our cells beside the kit's at both corners, after
+                     ``make check``, from lib/, build/kitref and build/signoff/kitref
+==================== =============================================================================
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+``--pdk-root``  kit root                                                     $PDK_ROOT
+=============== ============================================================ =================================
+
+python -m exsyl.drains
+~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.drains CELL ... [--gds FOLDER] [--internal NET]`` prints the drain-to-drain
+spacing of cells, ours and the kit's, from the GDS, in um.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+CELL ...        kit cells (sg13g2\_) or exsyl cells (exsyl\_)                 none, at least one is needed
+``--gds``       folder of the exsyl cells' GDS files                         build/gds
+``--internal``  name given to the one unlabelled signal drain net            net1
+=============== ============================================================ =================================
+
+Timing commands
+---------------
+
+python -m exsyl.characterize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.characterize CONFIG [options]`` characterises the cells of a configuration at its
+corners and writes one Liberty file per corner. :doc:`characterisation` describes the method.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+CONFIG          a signoff configuration, such as signoff/central.toml        none
+``--out``       folder for the Liberty files                                 the path of each corner's ``lib``
+``--netlists``  folder of CELL.spice from ``signoff extract``                build/extracted
+``--folder``    run folders                                                  build/characterize/NAME
+``--workers``   ngspice processes at once                                    the cores this process may use
+=============== ============================================================ =================================
+
+python -m exsyl.verilog
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.verilog [--lib FILE] [--out FOLDER]`` writes the Verilog model of each cell of a
+typical Liberty file. Every model is rendered before the first is written, so a failure leaves no mixed
+set behind.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+``--lib``       Liberty to read                                              lib/exsyl_typ_1p20V_25C.lib
+``--out``       folder for CELL.v                                            verilog/
+=============== ============================================================ =================================
+
+python -m exsyl.edge
+~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.edge [CONFIG] [options]`` compares input edge shapes by the kit cells' error
+against the kit's tables, and prints the shape with the least median error as a ``waveform`` line.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+CONFIG          configuration of the kit cells and corners                   signoff/kitref.toml
+``--netlists``  folder of the kit's CELL.spice from ``make kitref``          build/extracted
+``--folder``    run folders                                                  build/edge
+``--workers``   ngspice processes at once                                    the cores this process may use
+=============== ============================================================ =================================
+
+python -m exsyl.sizing
+~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.sizing CELL [--folder FOLDER] [--workers N]`` sweeps a clock buffer's PMOS widths
+in ngspice at both corners and prints the sweep and the chosen point. :doc:`clock_sizing` describes the
+method.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+CELL            a clock buffer with a plan in PLANS, today exsyl_clkbuf_4    none
+``--folder``    run folders, emptied before the sweep                        build/sizing/CELL
+``--workers``   ngspice processes at once                                    the machine's core count
+=============== ============================================================ =================================
+
+Note that the default of ``--workers`` is the machine's core count, not the cores that the process may
+use, so a sweep on a shared machine names its count, for example ``--workers 2``.
+
+Block commands
+--------------
+
+python -m exsyl.block
+~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.block {rtl,build,compare} ...`` works on the counter block of a configuration's
+cell set. :doc:`block` describes the block.
+
+=============================== ===========================================================================
+Command                         Does
+=============================== ===========================================================================
+``rtl CONFIG``                  prints the counter's RTL for the cell set of a configuration
+``build CONFIG``                writes counter.v and cells.mk and runs the flow from synth to finish
+``compare FOLDER ...``          prints area, clock and power figures of built blocks side by side
+=============================== ===========================================================================
+
+=============== ===================== ===================================================== ===================================
+Option          Command               Meaning                                               Default
+=============== ===================== ===================================================== ===================================
+``--clock``     rtl, build            ``exsyl``, or ``kit`` to put sg13g2_buf_N in place     exsyl
+                                      of each exsyl_clkbuf_N
+``--out``       build                 build folder                                          build/block/NAME, or NAME_kit
+``--cores``     build                 cores for the flow                                    the cores this process may use
+=============== ===================== ===================================================== ===================================
+
+python -m exsyl.clock_tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.clock_tree FOLDER ... [options]`` simulates the clock tree of each built block in
+ngspice and prints it beside OpenSTA's insertion delay, skew and clock power.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+FOLDER ...      build folders, such as build/block/central                   none, at least one is needed
+``--config``    configuration that gives the corners and the waveform        signoff/central.toml
+``--straight``  drive the clock port with a straight ramp, not the           off
+                configuration's waveform
+``--workers``   ngspice processes at once                                    the cores this process may use
+=============== ============================================================ =================================
+
+Upset command
+-------------
+
+``.venv/bin/python -m exsyl.upset CONFIG [options]`` finds the critical charge of every node of a
+configuration's cells and their kit cells, with their drain spacing, and writes upset.csv and
+upset_table.rst. ``.venv/bin/python -m exsyl.upset hand`` compares the study's figure for exsyl_inv_1 Y
+with the hand deck instead, and fails when they differ by more than 3%. :doc:`upset` describes the study.
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+CONFIG          a signoff configuration, or ``hand``                         none
+``--cells``     only these cells of the configuration or its kit cells       every cell
+``--netlists``  folder of CELL.spice from ``signoff extract``                build/extracted
+``--gds``       folder of our CELL.gds                                       build/gds
+``--out``       folder for upset.csv and upset_table.rst                     build/upset/NAME
+``--folder``    run folders                                                  OUT/runs, or build/upset/hand
+``--workers``   ngspice processes at once                                    the cores this process may use
+=============== ============================================================ =================================
+
+The hand comparison reads build/extracted, which the hand deck includes, and refuses ``--netlists``.
+
+Datasheet and release commands
+------------------------------
+
+python -m exsyl.datasheet
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.datasheet CONFIG [options]`` writes the datasheet of each drawn cell of a
+configuration, doc/datasheets/CELL.rst with the tables and build/datasheets/CELL.pdf, one A4 page with the
+tables and the plots. It reads only build/lib, build/lef, build/gds, cdl/, the kit's LEF, CDL and Liberty,
+the upset study's build/upset/NAME/upset.csv and the values.csv that ``signoff sim CONFIG clkbuf_N_balance``
+leaves in build/signoff/NAME.sim.clkbuf_N_balance/spec/. It never reads build/signoff/\*/report.json
+(finding R16).
+
+=============== ============================================================ ====================================
+Option          Meaning                                                      Default
+=============== ============================================================ ====================================
+CONFIG          a signoff configuration                                      none
+``--cells``     only these cells of the configuration                        every drawn cell
+``--out``       folder for both CELL.rst and CELL.pdf                        doc/datasheets and build/datasheets
+``--lib``       folder of the Liberty files                                  build/lib
+``--lef``       folder of CELL.lef                                           build/lef
+``--gds``       folder of CELL.gds                                           build/gds
+``--upset``     the upset study's upset.csv                                  build/upset/NAME/upset.csv
+``--sim``       folder of the NAME.sim.BENCH folders of ``signoff sim``      build/signoff
+=============== ============================================================ ====================================
+
+``make datasheets`` writes both into build/datasheets, and the ``[[rebuilt]]`` entry of
+signoff/central.toml holds doc/datasheets/\*.rst equal to build/datasheets/\*.rst. To refresh the committed
+pages, run the command without ``--out``.
+
+python -m exsyl.release
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.release [--pending FILE] [--configs CONFIG ...]`` refuses while the pending list
+holds any row, and prints the rows grouped by the first part of their key. Otherwise it runs
+``signoff run --release`` on each configuration in turn and stops at the first whose last line is not
+SIGNOFF PASS (finding R20).
+
+=============== ============================================================ =================================
+Option          Meaning                                                      Default
+=============== ============================================================ =================================
+``--pending``   list of open items                                           signoff/pending
+``--configs``   configurations in their order                                every signoff/\*.toml but the
+                                                                             limits files, central.toml first
+=============== ============================================================ =================================
+
+Sign-off commands
+-----------------
+
+``signoff`` is the machine's sign-off command, and ``signoff help`` describes it. The project runs these
+of its commands.
+
+============================================== ==================================================================
+Command                                        Does
+============================================== ==================================================================
+``signoff extract CONFIG``                     extracts the cells of a configuration into build/extracted
+``signoff run CONFIG``                         runs every check of a configuration and ends with its verdict
+``signoff sim CONFIG BENCH``                   runs a bench of the configuration on the extracted cells
+``signoff run --release CONFIG``               the release run, which ``make release`` starts
+============================================== ==================================================================

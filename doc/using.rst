@@ -1,0 +1,97 @@
+Using the cells in a block
+==========================
+
+A block uses the exsyl cells beside the kit's sg13g2_stdcell cells, in the same rows. blocks/counter is
+the example of a block on exsyl cells in OpenROAD flow scripts on the ihp-sg13g2 platform, and
+:doc:`block` describes its design and results. This chapter gives the views and the flow settings that a
+block of your own needs.
+
+Views
+-----
+
+================================ ================================================== ==========================
+View                             File                                               Made by
+================================ ================================================== ==========================
+Liberty, typical corner          lib/exsyl_typ_1p20V_25C.lib                        ``make views``
+Liberty, slow corner             lib/exsyl_slow_1p08V_125C.lib                      ``make views``
+Abstract                         build/lef/CELL.lef, committed as lef/CELL.lef      ``make``
+Layout                           build/gds/CELL.gds                                 ``make``
+Verilog model                    verilog/CELL.v                                     ``make views``
+================================ ================================================== ==========================
+
+The committed Liberty files hold the cells of signoff/central.toml. :doc:`views` lists every view and
+where it comes from. The Liberty marks the clock buffers is_clock_cell, so that clock tree synthesis can
+pick them by attribute as well as by name.
+
+Flow settings
+-------------
+
+``python -m exsyl.block build signoff/central.toml`` writes the counter's RTL and a cells.mk of view paths
+into build/block/central, then runs the flow's steps from synth to finish with blocks/counter/config.mk as
+DESIGN_CONFIG. A step that fails stops the build and names the step and its log. A block of your own
+needs the same settings in its config.mk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Variable
+     - Value
+     - Reason
+   * - ADDITIONAL_TYP_LIBS
+     - lib/exsyl_typ_1p20V_25C.lib
+     - On ihp-sg13g2 the flow builds LIB_FILES from TYP_LIB_FILES, and ADDITIONAL_LIBS never reaches it.
+   * - ADDITIONAL_SLOW_LIBS
+     - lib/exsyl_slow_1p08V_125C.lib
+     - The slow corner's timing.
+   * - ADDITIONAL_LEFS
+     - build/lef/CELL.lef for each cell used
+     - Placement and routing.
+   * - ADDITIONAL_GDS
+     - build/gds/CELL.gds for each cell used
+     - The final GDS merge.
+   * - MAKE_TRACKS
+     - blocks/counter/make_tracks.tcl
+     - The exsyl pins sit on crossings of Metal1 and Metal2 tracks at 0.48 um in x and 0.42 um in y, and the
+       platform's script lays 0.48 um in both.
+   * - CTS_BUF_LIST
+     - exsyl_clkbuf_4
+     - Clock tree synthesis builds the tree from exsyl clock buffers only.
+   * - PRE_FLOORPLAN_TCL, PRE_GLOBAL_PLACE_TCL
+     - blocks/counter/dont_touch.tcl
+     - The flow removes buffers before placement, and a Yosys keep attribute does not stop it.
+   * - FILL_CELLS
+     - sg13g2_fill_1 sg13g2_fill_2
+     - Fill cells without the platform's decap cells.
+   * - DIE_AREA
+     - 0 0 150 150
+     - The platform's power grid stops at PDN-0185 on a core narrower than 53.6 um.
+
+blocks/counter/config.mk reads the view paths from the cells.mk that exsyl.block writes.
+
+=================== ===============================================================================
+cells.mk variable   Content
+=================== ===============================================================================
+EXSYL_LEFS          build/lef/CELL.lef of each cell of the set
+EXSYL_GDS           the layout of each cell, from the configuration's ``layout`` pattern
+EXSYL_TYP_LIBS      the Liberty files of the configuration's typical corner
+EXSYL_SLOW_LIBS     the Liberty files of the configuration's slow corner
+CLOCK_BUFFERS       the clock buffers of the set in order of drive, for CTS_BUF_LIST
+KEEP_CELLS          the masters that dont_touch.tcl marks, the clock chain and the output cells
+=================== ===============================================================================
+
+Kept instances
+--------------
+
+blocks/counter/dont_touch.tcl marks every instance of the masters in KEEP_CELLS set_dont_touch. It
+connects VDD and VSS first, because global_connect passes over an instance that is already marked
+(ODB-0383), and such an instance would reach LVS with floating supplies. Without the mark, the flow's
+buffer removal in floorplan and global placement and the unbuffer step of repair_timing delete the
+explicit buffers of the set.
+
+Checking the block
+------------------
+
+The flow's own ``make lvs`` is not used, because it fails as installed. ``signoff run
+signoff/central.toml`` checks the block's GDS with the kit's DRC deck and its LVS against the database,
+and asks that the block holds every cell of the set.

@@ -1,0 +1,269 @@
+Writing a cell
+==============
+
+A cell family is a Python module under cells/ that draws each of its cells as a stick diagram on a virtual
+grid. The module holds ``CELLS``, a dictionary from cell name to a function that takes the rule table and
+returns the cell's stick. exsyl.build imports the modules named in ``FAMILIES`` of exsyl/build.py, today
+cells.inv, cells.buf and cells.clkbuf, and builds every name of their ``CELLS``. A new family module must be
+added to ``FAMILIES``, and the function must draw a cell of the name it is listed under.
+
+The family places grid lines and elements and calls the channel router, which adds the channel's tracks
+and wires to the same stick. The build then compacts the stick, draws it, checks its cuts and pins and
+writes its LEF, as :doc:`compaction` describes.
+
+The stick
+---------
+
+``Stick(name, ports)`` in exsyl/stick.py is a cell on the virtual grid, with named columns and rows in order
+and elements on their crossings. ``ports`` maps each port name to its use, ``input``, ``output``, ``power``
+or ``ground``, in the order of the cell's ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 58
+
+   * - Method
+     - Does
+   * - ``column(name, pin=False, fixed=None, before=None)``
+     - adds a column right of the others, or before the named column, and returns its name
+   * - ``row(name, pin=False, fixed=None, before=None)``
+     - adds a row above the others, or before the named row, and returns its name
+   * - ``add(kind, net, *points, **options)``
+     - places an element of a symbolic layer on one or more grid points, each a (column, row) pair
+   * - ``wire(kind, net, *points, **options)``
+     - places a wire through two or more grid points, each step along one column or one row
+   * - ``check()``
+     - refuses ports that differ only in case and an input net on a source, drain or tie, and returns the
+       stick
+
+=============== ===================================================================================
+Line option     Effect
+=============== ===================================================================================
+``pin=True``    aligns the line to the routing tracks, x = 0.48 k for a column and y = 0.42 k for a
+                row
+``pin="group"`` aligns one line of each named group, the one that gives the narrower cell
+``fixed=U``     fixes the line at U um
+``before=NAME`` inserts the line before the named line
+=============== ===================================================================================
+
+The kind of an element is a symbolic layer of the rule table, or ``FRAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Kind
+     - Element
+   * - NTRANS, PTRANS
+     - a MOS finger on one grid point, with ``width`` and ``length``
+   * - NDIF, PDIF
+     - a diffusion strip of a row, drawn ``width`` wide, joining the fingers that share it
+   * - CONT_DIF_N, CONT_DIF_P
+     - a source or drain contact, with as many cuts as a pad of ``width`` holds
+   * - CONT_POLY
+     - a poly contact with one cut
+   * - CONT_BODY_N, CONT_BODY_P, NTIE, PTIE
+     - body contacts and ties, which the frame draws for a cell in a standard row
+   * - POLY, ALU1, ALU2
+     - a wire on GatPoly, Metal1 or Metal2
+   * - VIA12
+     - a Via1 with its Metal1 and Metal2 pads
+   * - NWELL
+     - a wire on NWell
+   * - FRAME
+     - the row frame from its lower left to its upper right grid point, with ``frame=True``
+
+=============== ===================================================================================
+Element option  Meaning
+=============== ===================================================================================
+``width``       the device width in um, or for a wire whose table width does not read ``w``, a
+                drawn width in um that is used where it is larger than the table's
+``length``      the gate length in um
+``metal``       the least width of a contact's Metal1, in um
+``pin``         a port name, whose Metal1.pin the element's Metal1 becomes
+``pad``         grows a contact's Metal1 to the input pad of the rule table's pad part
+``frame``       marks the frame element
+=============== ===================================================================================
+
+Widths are in um and must lie on the drawing grid of 0.01 um, two steps of the kit's grid, so that both
+halves of a shape centred on a grid line stay on the kit's grid. The realiser refuses a transistor width
+off that grid. A finger must also fit the frame, at most nmos_finger_max (0.96 um) in the NMOS row and
+pmos_finger_max (1.24 um) in the PMOS row.
+
+The channel router
+------------------
+
+``route(stick, table, terminals, lower, upper, max_tracks=None)`` in exsyl/route.py wires the channel
+between the device rows ``lower`` and ``upper`` and returns the stick. Each terminal is a
+``Terminal(net, column, row, layer)`` where a net meets a channel edge, on ``poly`` at a gate or on
+``metal`` at a source or drain strap. For each input the router inserts a pad column ``pad_NET`` before
+the net's first gate, and it inserts the track rows ``track_0``, ``track_1`` and so on below the upper row.
+:doc:`compaction` gives the rules by which it assigns tracks.
+
+Example cell exsyl_inv_1
+-------------------------
+
+cells/inv.py draws the inverter family. Its drive 1, exsyl_inv_1, is the smallest cell of the library.
+The family starts from the kit inverter's output stage and the port list.
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :start-at: NMOS_WIDTH
+   :end-at: PORTS =
+
+A drive is split into the fewest fingers that fit the frame's finger limits, and each finger is rounded up
+to the drawing grid before the stick or the CDL sees it. At drive 1 that is one finger of 0.74 um (N) and
+1.12 um (P).
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :pyobject: fingers
+
+The frame puts the left column at x = 0, the VSS row at y = 0 and the VDD row at the cell height of the
+table, 3.78 um. The device rows n and p lie between them and are placed by the compactor.
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :pyobject: frame
+
+One stage draws its fingers left to right. Each diffusion column alternates between a source, whose
+contacts join VSS and VDD with Metal1 wires to the rails, and a drain, whose contacts carry the output net
+on a strap as wide as the Via1_YX pad (``via1_pad_yx[0]``, 0.21 um). The drain columns of a port form a
+pin group named after the port, so the compactor aligns one of them to the 0.48 um tracks. Each gate column holds an NMOS and a PMOS finger
+on the input net. The stage returns the channel terminals of its gates and drains.
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :pyobject: stage
+
+For exsyl_inv_1 the stage draws the source column stage_diffusion_0, the gate column stage_gate_0 and the
+drain column stage_diffusion_1 on Y, joined by one NDIF and one PDIF strip. ``single_stage`` closes the
+grid with the right column and the frame element, and routes the channel between rows n and p.
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :pyobject: single_stage
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :pyobject: inverter
+
+.. literalinclude:: ../cells/inv.py
+   :language: python
+   :start-at: CELLS =
+
+The router inserts pad_A before stage_gate_0 and one track row, track_0, below row p. The poly of A passes
+straight through the channel at stage_gate_0, and a poly trunk on track_0 joins it to the input pad, a
+CONT_POLY with ``pad=True`` and ``pin="A"`` at (pad_A, track_0). Y reaches both channel edges in one column,
+so a Metal1 wire 0.21 um wide from row n to row p joins the two drains and carries the pin Y. The finished
+grid has the columns left, stage_diffusion_0, pad_A, stage_gate_0, stage_diffusion_1 and right, and the
+rows vss, n, track_0, p and vdd, in that order. It compacts to 1.44 by 3.78 um.
+
+``.venv/bin/python -m exsyl.compact exsyl_inv_1`` prints the position of each of these lines and the rule
+that set it, and ``.venv/bin/python -m exsyl.build exsyl_inv_1`` writes build/gds/exsyl_inv_1.gds and
+build/lef/exsyl_inv_1.lef.
+
+What stops a cell
+-----------------
+
+Each of the faults below stops its cell with one line that names the cell and the cause. The build goes on
+with the other cells and exits non-zero at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Fault
+     - Found by
+   * - two ports that differ only in case, or an input net on a source, drain or body tie
+     - the stick (StickError)
+   * - a grid line named twice, an element on a line that does not exist, a wire of one point or a wire
+       that bends between two grid points
+     - the stick (StickError)
+   * - an input that drives no gate, an output with no drain terminal, a trunk that would cross another net
+       on the same layer, no free column for a stage-output contact, a cycle of vertical constraints, or
+       more tracks than ``max_tracks``
+     - the router (RouteError)
+   * - a transistor width off the drawing grid, or a finger too narrow to hold one contact cut
+     - the realiser (PrimitiveError)
+   * - shapes of two nets on one layer that share grid lines, a stick that does not fit its frame, or
+       constraints that form a cycle
+     - the compactor (CompactionError)
+   * - a contact or tie strip that holds fewer or more Cont cuts than its pad allows
+     - the cut check (CutError)
+   * - a signal pin without a Via1 pad centred on a track crossing
+     - the pin check of exsyl.lef (PinError)
+   * - a function that draws a cell of another name
+     - exsyl.build (BuildError)
+
+Adding a drive
+--------------
+
+A drive of an existing family is added in five steps. The families draw exsyl_inv_1, exsyl_inv_3,
+exsyl_buf_6 and exsyl_clkbuf_4 today. signoff/exsyl.toml names six more cells, each a row of
+signoff/pending, and the families can build only some of them yet.
+
+============ ================== ====================================== ==========================================
+Family       Source             Drives that build                      Drives that do not build yet
+============ ================== ====================================== ==========================================
+inverter     cells/inv.py       1 to 16                                none
+buffer       cells/buf.py       5 to 7 and 11 to 13                    1 to 4, 8 to 10 and 14 to 16
+clock buffer cells/clkbuf.py    4, the only drive in SIZES             every drive without a sizing
+============ ================== ====================================== ==========================================
+
+A drive builds when ``make`` draws it, its cuts and its pins pass and its LEF is written, as a run of
+exsyl.build over every drive of the two plain families showed. DRC and LVS have not been run on the drives
+that are not in ``CELLS``. Drives 1 to 4 of the buffer stop in the channel router, because the poly trunk
+of net1 crosses the gate poly of A at column first_gate_0. Drives 8 to 10 stop in the compactor, where the
+PMOS row needs 3.825 um of the 3.78 um frame, drive 14 needs 3.820 um and drives 15 and 16 need 3.815 um.
+exsyl_buf_3 is therefore out of reach until the router or the frame changes, while exsyl_inv_6,
+exsyl_inv_12 and exsyl_buf_12 build as they are. tests/test_families.py builds both plain families at
+every drive from 1 to 16 and holds each buffer drive above as a strict expected failure under the row
+library:family:buffer_drives.
+
+1. **The family source.** cells/inv.py and cells/buf.py draw a drive from its number alone, and ``CELLS``
+   lists the drives of the library, so a new plain drive is one more entry there. The inverter splits
+   0.74 um of NMOS and 1.12 um of PMOS per unit of drive into the fewest fingers that fit nmos_finger_max
+   and pmos_finger_max of the frame, and rounds each finger up to the drawing grid of 0.01 um. The buffer
+   draws its output stage the same way and a first stage of about a third of the drive.
+   ``.venv/bin/python -m exsyl.compact CELL`` shows whether the drive fits the frame and which rule sets
+   each column and row. A buffer drive that starts to build must leave ``BUFFER_MISSES`` in
+   tests/test_families.py, whose strict expected failure would otherwise fail.
+
+   A clock buffer is sized before it is drawn. cells/clkbuf.py draws only the drives of ``SIZES``, each as
+   the finger count and the NMOS and PMOS width per finger of both stages, and refuses a finger wider than
+   the frame. exsyl.sizing holds the sweep plan of each clock buffer in ``PLANS``, today for
+   exsyl_clkbuf_4 only. A plan gives the starting design with its finger counts, its NMOS widths and a
+   load of 10 fF per unit of drive, the PMOS widths per finger to sweep in each stage, and the count of
+   rounds. ``.venv/bin/python -m exsyl.sizing exsyl_clkbuf_N --workers 2`` sweeps the output stage's PMOS
+   width for equal rise and fall slews and then the first stage's for equal delays, at both corners in
+   ngspice, and prints the sweep and the chosen point. Without ``--workers`` it runs as many ngspice
+   processes as the machine has cores. The chosen widths per finger go into ``SIZES`` as printed, and the
+   build refuses a width off the 0.01 um grid. :doc:`clock_sizing` describes the method and gives the sweep
+   of exsyl_clkbuf_4. exsyl.sizing reads its corners and the balance limits from
+   signoff/central.limits.toml, which holds the rows of exsyl_clkbuf_4 only. exsyl_clkbuf_2 and
+   exsyl_clkbuf_8, whose rows are in signoff/exsyl.limits.toml, therefore need a plan and that file read
+   as well before they can be sized.
+
+2. **The schematic.** cdl/CELL.cdl is written by hand from the family's sizing, with one device line per
+   finger, ng=1 and no ``m=``, and never from the layout. No command writes it. tests/test_widths.py builds
+   every cell of the families and holds each CDL width equal to the gate width in its GDS, so a new drive
+   without its CDL fails there.
+
+3. **The views.** ``make views`` builds the cells, copies the LEF of every cell of the families from
+   build/lef into lef/, extracts and characterises the cells of signoff/central.toml into the Liberty files
+   of lib/ at both corners, and writes verilog/CELL.v for each cell of the typical Liberty, with the
+   functional model and specify delays. A drive outside the central set therefore gets its LEF but no
+   Liberty and no Verilog model from ``make views`` today. The characteriser knows inverters, buffers and
+   clock buffers by their names, exsyl_inv_N, exsyl_buf_N and exsyl_clkbuf_N.
+
+4. **The configurations.** The cell goes into ``cells`` of signoff/exsyl.toml, which already names the six
+   cells to come, and into signoff/central.toml only if it joins the central set. A clock buffer also needs
+   its bench, benches/clkbuf_N_balance.sp, as a ``[[bench]]`` entry, for the rows clkbuf_N_delay_balance and
+   clkbuf_N_slew_balance of the configuration's limits. The counter block of a configuration takes its
+   cells from that list. Its clock buffers form the clock chain in order of drive, and each other cell,
+   inverters first, drives one of the counter's eight output bits.
+
+5. **The pending list.** Remove the cell's library:cell row and every row that it now passes, and add a
+   row with its reason for each item that it does not pass yet. ``signoff run`` fails on a row under which
+   nothing fails, so a row that the new cell clears must go in the same change.
