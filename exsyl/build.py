@@ -1,3 +1,4 @@
+import argparse
 import importlib
 import re
 import sys
@@ -167,5 +168,12 @@ def main(argv, out=ROOT / "build" / "gds", table_path=tech.TABLE, lef_out=None):
     return 0
 
 
+def command(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsyl.build",
+                                     description="Builds cells into build/gds and build/lef, checking cuts and pins.")
+    parser.add_argument("cells", nargs="*", help="cells to build, default every cell that the families draw")
+    return main(parser.parse_args(argv).cells)
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(command())

@@ -1,3 +1,4 @@
+import argparse
 import itertools
 import math
 import sys
@@ -421,5 +422,12 @@ def main(argv):
     return 0
 
 
+def command(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exsyl.compact",
+                                     description="Prints the constraint that sets each column and row of a cell.")
+    parser.add_argument("cell", help="a cell that the families draw, such as exsyl_inv_1")
+    return main([parser.parse_args(argv).cell])
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(command())

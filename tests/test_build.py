@@ -10,7 +10,7 @@ from exsyl import build, cuts, lef, route, tech
 from exsyl.stick import Stick
 
 ROOT = tech.ROOT
-STAGES = ["cells", "lib", "kitref", "upset", "block", "test", "signoff"]
+STAGES = ["cells", "lib", "kitref", "upset", "block", "datasheets", "docs", "test", "signoff"]
 
 
 @pytest.fixture(scope="module")
@@ -222,6 +222,7 @@ def check(tmp_path, fails=""):
         path.write_text(f'#!/bin/sh\necho "{name} $*" >> "{log}"\n[ "{name} $*" != "$FAILS" ]\n')
         path.chmod(0o755)
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    shutil.copy(ROOT / "requirements.txt", tmp_path / "requirements.txt")
     (tmp_path / "installed").touch()
 
     # the tests themselves run under make check, whose flags must not reach this make
@@ -248,6 +249,8 @@ def test_check_times_each_stage_and_runs_it_once(tmp_path):
 @pytest.mark.parametrize("fails, stage", [("python -m exsyl.build", "cells"),
                                           ("signoff extract signoff/kitref.toml", "kitref"),
                                           ("python -m exsyl.block build signoff/central.toml --clock kit", "block"),
+                                          ("signoff sim signoff/central.toml clkbuf_4_balance", "datasheets"),
+                                          ("python -m sphinx -W --keep-going -q -b html doc build/doc", "docs"),
                                           ("signoff run signoff/kitref.toml", "signoff")])
 def test_check_stops_at_a_failed_stage_with_its_time(tmp_path, fails, stage):
     run, stages, calls = check(tmp_path, fails)
@@ -267,3 +270,25 @@ def test_check_stops_at_a_failed_stage_with_its_time(tmp_path, fails, stage):
 ])
 def test_cause_names_the_cell_once_on_one_line(error, line):
     assert build.cause("exsyl_inv_1", Exception(error)) == line
+
+
+def test_help_prints_the_usage_and_builds_nothing(capsys, monkeypatch):
+    monkeypatch.setattr(build, "main", lambda names: pytest.fail(f"built {names}"))
+    with pytest.raises(SystemExit) as raised:
+        build.command(["--help"])
+    assert raised.value.code == 0
+    assert capsys.readouterr().out.startswith("usage: python -m exsyl.build")
+
+
+def test_an_unknown_option_is_refused_and_builds_nothing(capsys, monkeypatch):
+    monkeypatch.setattr(build, "main", lambda names: pytest.fail(f"built {names}"))
+    with pytest.raises(SystemExit) as raised:
+        build.command(["--cell", "exsyl_inv_1"])
+    assert raised.value.code == 2
+    assert "unrecognized arguments: --cell" in capsys.readouterr().err
+
+
+def test_the_command_passes_the_named_cells(monkeypatch):
+    monkeypatch.setattr(build, "main", lambda names: len(names))
+    assert build.command(["exsyl_inv_1", "exsyl_inv_3"]) == 2
+    assert build.command([]) == 0

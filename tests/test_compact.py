@@ -469,3 +469,18 @@ def test_command_without_one_cell_prints_its_usage(capsys):
     assert compact.main([]) == 2
     assert compact.main(["exsyl_inv_1", "exsyl_inv_3"]) == 2
     assert capsys.readouterr().err.splitlines() == ["usage: python -m exsyl.compact CELL"] * 2
+
+
+def test_help_prints_the_usage(capsys):
+    with pytest.raises(SystemExit) as raised:
+        compact.command(["--help"])
+    assert raised.value.code == 0
+    assert capsys.readouterr().out.startswith("usage: python -m exsyl.compact")
+
+
+@pytest.mark.parametrize("arguments", [[], ["exsyl_inv_1", "exsyl_inv_3"], ["--cell"]])
+def test_anything_but_one_cell_is_refused(capsys, arguments):
+    with pytest.raises(SystemExit) as raised:
+        compact.command(arguments)
+    assert raised.value.code == 2
+    assert capsys.readouterr().err.startswith("usage: python -m exsyl.compact")
