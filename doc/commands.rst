@@ -98,7 +98,7 @@ families no longer draw, so that no later stage reads a stale view. This holds e
 on a fault of its own. A build of named cells replaces the views of those cells, or removes those of a
 named cell that fails, and leaves the views of every other cell as they were.
 
-The build takes no options, and ``--help`` is read as the name of a cell.
+The build takes no options but ``--help``, which prints its usage.
 
 Layout commands
 ---------------
@@ -115,7 +115,7 @@ Argument  Meaning
 CELL      the cell, which a family of cells/ must draw
 ========= =============================================================
 
-Any other count of arguments prints the usage and exits with 2.
+Any other count of arguments prints the usage and exits with 2, and ``--help`` prints the usage alone.
 
 python -m exsyl.lef
 ~~~~~~~~~~~~~~~~~~~
@@ -253,11 +253,8 @@ Option          Meaning                                                      Def
 =============== ============================================================ =================================
 CELL            a clock buffer with a plan in PLANS, today exsyl_clkbuf_4    none
 ``--folder``    run folders, emptied before the sweep                        build/sizing/CELL
-``--workers``   ngspice processes at once                                    the machine's core count
+``--workers``   ngspice processes at once                                    the cores this process may use
 =============== ============================================================ =================================
-
-Note that the default of ``--workers`` is the machine's core count, not the cores that the process may
-use, so a sweep on a shared machine names its count, for example ``--workers 2``.
 
 Block commands
 --------------

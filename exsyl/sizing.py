@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from exsyl.characterize import CharacterizationError, Corner
+from exsyl.characterize import CharacterizationError, Corner, workers_available
 from exsyl.characterize import parse as parse_measures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -240,7 +240,7 @@ class Sweep:
     def __init__(self, folder, corners, workers=None, log=sys.stderr):
         self.folder = Path(folder)
         self.corners = corners
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or workers_available()
         self.log = log
         self.runs = 0
 
@@ -313,7 +313,7 @@ def main(argv=None):
                                      description="Sizes a clock buffer's two stages for matched edges and delays.")
     parser.add_argument("cell", choices=sorted(PLANS))
     parser.add_argument("--folder", default=None, help="run folders, default build/sizing/CELL")
-    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--workers", type=int, default=None, help="default: the cores this process may use")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or ROOT / "build" / "sizing" / arguments.cell)
     if folder.exists():

@@ -308,3 +308,9 @@ def test_a_run_folder_sets_one_ngspice_thread(tmp_path):
 
     assert written.startswith(kit)
     assert [line.strip() for line in written[len(kit):].splitlines() if line.strip()] == ["set num_threads=1"]
+
+
+def test_the_sweep_runs_as_many_workers_as_the_process_may_use(monkeypatch, tmp_path):
+    monkeypatch.setattr(s, "workers_available", lambda: 3)
+    assert s.Sweep(tmp_path, ()).workers == 3
+    assert s.Sweep(tmp_path, (), workers=2).workers == 2
