@@ -5,7 +5,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from exsyl import build, characterize, compact, measure, tech
+from exsyl import build, characterize, measure, tech
 
 CDL = measure.LIBRARY / "cdl" / "sg13g2_stdcell.cdl"
 

@@ -34,18 +34,20 @@ options, is in the commands chapter of the reference manual.
 of signoff/pending is an item that is not met yet, with its reason. While the list holds a row that covers a
 failing item, the verdict of that run is SIGNOFF OPEN, which exits 0, and no release is cut. `.ci/run`
 installs the packages, runs `make check` with an empty HOME, and prints signoff/pending. On two cores
-(`taskset -c 0,1`) the whole of `.ci/run` took 24.3 minutes (1460 s) on commit 8a00c4a, on a clean clone, and
-`make check` printed the stage times below. That run came before the datasheets and docs stages.
+(`taskset -c 0,1`) the whole of `.ci/run` took 26.8 minutes (1608 s) on commit f0a4f7e, on a clean clone,
+and `make check` printed the stage times below.
 
 | Stage | Wall time on two cores (s) |
 |---|---|
-| cells, with the packages of .venv | 19 |
-| lib | 248 |
-| kitref | 802 |
-| upset | 93 |
-| block | 85 |
-| test | 129 |
-| signoff | 82 |
+| cells, with the packages of .venv | 28 |
+| lib | 236 |
+| kitref | 891 |
+| upset | 104 |
+| block | 92 |
+| datasheets | 8 |
+| docs | 3 |
+| test | 139 |
+| signoff | 105 |
 
 doc/upset.rst and doc/block.rst give their figures, the block's from the run of commit 8217058.
 
