@@ -9,7 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from exsyl import build, characterize, report, tech
+from exsyl import build, characterize, measure, report, tech
 
 ROOT = tech.ROOT
 COMMAND = "python -m exsyl.datasheet"
@@ -204,17 +204,15 @@ def region(cell):
 # other sources
 
 def lef_size(path, name):
+    """Width and height of the cell's MACRO, in um, read with the project's LEF reader."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{name}: the LEF {path} is missing; {build.hint(name, 'make cells')}")
     try:
-        text = Path(path).read_text()
-    except OSError:
-        raise DatasheetError(f"{name}: the LEF {path} is missing; {build.hint(name, 'make cells')}") from None
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise DatasheetError(f"{name}: {path} has no MACRO {name} with its END")
-    size = re.search(r"^\s*SIZE\s+([-+\d.eE]+)\s+BY\s+([-+\d.eE]+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise DatasheetError(f"{name}: MACRO {name} in {path} has no SIZE")
-    return number(size.group(1), f"{path} SIZE"), number(size.group(2), f"{path} SIZE")
+        lef = measure.Lef(measure.read_text(path, "LEF file"), str(path))
+        width, height = lef.block("MACRO", name).size()
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{name}: {error}") from None
+    return width / measure.NM, height / measure.NM
 
 
 def upset_rows(path):
@@ -243,7 +241,7 @@ def upset_rows(path):
     return rows
 
 
-def bench_values(path, bench, corners):
+def bench_values(path, bench):
     """{(row, corner): value} of one bench from the values.csv that signoff sim leaves."""
     try:
         with open(path, newline="") as handle:
@@ -476,7 +474,7 @@ class Sheet:
         if bench not in [row.get("name") for row in self.sources.benches]:
             raise DatasheetError(f"{self.name}: {self.sources.config} has no [[bench]] {bench}")
         path = self.sources.sim / f"{self.sources.name}.sim.{bench}" / "spec" / "values.csv"
-        values = bench_values(path, bench, self.corners)
+        values = bench_values(path, bench)
         limits = {row.get("name"): row.get("max") for row in self.sources.specs}
         heads = ["Figure", "Corner", "Ours (%)", "Limit (%)", self.kit_cells[0] + " (%)"]
         rows = []

@@ -503,3 +503,11 @@ def test_the_command_fails_in_one_line(tmp_path):
     assert d.main(["tests/cases/no_such.toml", "--out", str(tmp_path)], log=log) == 1
     assert log.getvalue().count("\n") == 1
     assert log.getvalue().startswith("datasheet: cannot read ")
+
+
+def test_a_lef_without_the_macro_stops(scratch):
+    path = scratch / "build" / "lef" / "exsyl_inv_3.lef"
+    path.write_text(path.read_text().replace("MACRO exsyl_inv_3", "MACRO exsyl_inv_4"))
+    message = failure(scratch, ["exsyl_inv_3"])
+    assert message.startswith("exsyl_inv_3: ")
+    assert "has no MACRO exsyl_inv_3" in message
