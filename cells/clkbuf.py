@@ -1,4 +1,4 @@
-from cells.buf import INTERNAL, two_stages
+from cells.buf import INTERNAL, settled
 from exsyl.families import Family
 from exsyl.stick import StickError
 
@@ -23,7 +23,7 @@ def clock_buffer(drive, table):
     for count, nmos_width, pmos_width in (first, second):
         if nmos_width > table.frame["nmos_finger_max"] or pmos_width > table.frame["pmos_finger_max"]:
             raise StickError(f"{FAMILY.name(drive)}: a finger of {nmos_width}/{pmos_width} um does not fit the frame")
-    return two_stages(FAMILY.name(drive), table, first, second)
+    return settled(FAMILY.name(drive), table, first, second)
 
 
 FAMILY = Family(

@@ -2,7 +2,7 @@ import math
 
 from exsyl.families import Family
 from exsyl.route import Terminal, route
-from exsyl.stick import Stick
+from exsyl.stick import Stage, Stick
 
 NMOS_WIDTH = 0.74
 PMOS_WIDTH = 1.12
@@ -32,8 +32,11 @@ def frame(stick, table):
     stick.row("vdd", fixed=table.frame["height"])
 
 
-def stage(stick, table, name, input_net, output_net, count, nmos_width, pmos_width, shared=None, drain_first=False):
-    """One inverting stage of count fingers that share diffusion; shared names a source column to start on."""
+def stage(stick, table, name, input_net, output_net, count, nmos_width, pmos_width, shared=None, drain_first=False,
+          start=None):
+    """One inverting stage of count fingers that share diffusion; shared names a source column to start on,
+    and start is the finger count that the family stepped from, if it stepped."""
+    stick.stages.append(Stage(name, count, nmos_width, pmos_width, start or count))
     terminals = []
     diffusions = []
     strap = table.frame["via1_pad_yx"][0]

@@ -164,8 +164,12 @@ Option          Meaning                                                      Def
 python -m exsyl.report
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``.venv/bin/python -m exsyl.report {area,characterisation} [--pdk-root ROOT] [--config CONFIG]`` prints a
-report. Each cell is compared with the kit cells that its family's record lists for its drive.
+``.venv/bin/python -m exsyl.report {area,characterisation} [--pdk-root ROOT] [--config CONFIG] [--drives DRIVES]
+[--family PREFIX]`` prints a report. Each cell is compared with the kit cells that its family's record lists for
+its drive. With ``--drives``, the area report draws every drive asked for, library cell or not, and marks each
+row in a column "in library". A drive that the record does not list is compared with the kit cell of the same
+drive, or else with the nearest kit cells below and above it in the kit's LEF. A drive past the kit's largest,
+and a drive of a clock buffer that exsyl.sizing has not sized, is left out with a line that says why.
 
 ==================== =============================================================================
 Report               Content
@@ -184,6 +188,9 @@ Option          Meaning                                                      Def
 ``--pdk-root``  kit root                                                     $PDK_ROOT
 ``--config``    configuration whose corner rows give the corners and our     signoff/central.toml
                 Liberty files, for ``characterisation``
+``--drives``    drives for ``area``, as a list and ranges such as 1,2,9,16   the library's cells
+                or 1-16, each from 1 to 64, a range rising
+``--family``    prefix of the one family for ``area``, such as exsyl_buf     every family
 =============== ============================================================ =================================
 
 python -m exsyl.drains

@@ -32,21 +32,25 @@ the input pin. The output pin is the Metal1 that joins the output drains.
 
 A net with both a poly and a Metal1 part, such as net1 from a buffer's first-stage drains to its
 second-stage gates, changes layer through exactly one contact, the stage-output contact. The router
-places it in the first free column between the net's Metal1 columns and its poly columns, so that the
-trunk crosses other nets on Metal1 over poly.
+places it between the net's Metal1 columns and its poly columns, past the last gate of another net that
+lies between them, in the free column nearest the gates. A crossing of another net's gate is therefore
+Metal1 over poly, and the poly trunk stays short. With a first stage of one finger, the drain lies left of
+the input's gate, and the contact goes to the source column that the two stages share (finding R19 of
+:doc:`design_review`).
 
 Tracks are assigned by the left-edge algorithm with a vertical constraint graph, from the upper edge
 down. Trunks are taken in the order of their left ends, and each track takes every trunk that clashes with
 no trunk already on it and whose nets above are already placed. Where a trunk passes the column of
 another net's branch on the same layer, the net whose branch comes from the upper edge must lie above.
 A trunk that would cross a net reaching both edges on the same layer, a cycle of vertical constraints, or
-more tracks than ``max_tracks`` stops the cell with a RouteError. With a first stage of one finger, the
-first stage's drain lies left of the input's gate, and a poly trunk from it to the second stage would cross
-that gate, which is why buffer drives 1 to 4 stop here today.
+more tracks than ``max_tracks`` stops the cell with a RouteError, and so does a stage-output contact with
+no free column past the other net's gate.
 
 Each track becomes a row ``track_N`` below the upper device row. A track that holds an input pad is a pin
 row, aligned to y = 0.42 k. The positions of the tracks are then set by the row compaction with the
-channel's rules.
+channel's rules. An input pad may then land on the column of its own gate, as in a narrow one-finger first
+stage. Its trunk has both ends on one point and no length, so the realiser leaves it out and the pad sits
+on the gate.
 
 Shapes
 ------
@@ -109,8 +113,15 @@ Notches
 
 After both passes, the compactor looks for shapes of one net on one layer that face each other across x or
 y closer than their spacing and that no third shape of the net covers. Each such notch becomes one more
-column or row constraint, and both passes run again until none is left. A gap that is diagonal, where the
-shapes face each other across neither axis, is not opened yet (finding P5 of :doc:`design_review`).
+column or row constraint, and both passes run again until none is left.
+
+A gap that is diagonal, where the shapes face each other across neither axis, is measured corner to corner
+as the deck measures it. It is opened as a row constraint with the oblique separation above when it is
+under the spacing and both facing corners are corners of the net's merged shape. A corner that lies inside
+or on the edge of a third shape of the net is no such corner, and a third shape that spans the gap joins
+the two, so neither pair is counted. Without the corner exception exsyl_buf_6 grew from 5.28 to 6.72 um,
+because the corner of a second-stage gate, which lies on that gate's poly wire, counted as a gap to the
+stage-output contact.
 
 Binding constraints and overflow
 --------------------------------

@@ -218,8 +218,12 @@ Findings of the third review
      - medium
      - A trunk whose ends meet is dropped, the finger step stops at the 0.30 um floor, and drives 1 to 4 settle on
        two first-stage fingers.
-     - Not built. The pending rows ``library:family:buffer_drives`` and ``library:compactor:diagonal_gaps`` hold
-       it, and tests/test_families.py lists each drive that does not build as a miss.
+     - Built. The stage-output contact lies past the other net's last gate, a trunk whose ends meet is dropped,
+       and the buffer steps its first stage to two fingers at drives 1 to 4, four at 8 to 10 and six at 14 to
+       16. ``test_each_plain_family_builds_at_every_drive`` and ``test_the_buffer_steps_its_first_stage`` in
+       tests/test_families.py, ``test_the_contact_lies_past_the_gate_of_another_net``, the four
+       ``narrow_one_finger`` cases and ``test_only_a_trunk_of_no_length_is_dropped`` in tests/test_route.py,
+       and the floor case of ``test_a_cell_that_does_not_build_is_one_line`` in tests/test_compact.py cover it.
    * - R20
      - ``signoff`` reads only the pending rows under its own configuration's name, so rows keyed ``library:*`` are
        read by nothing and ``signoff run --release`` passes with them standing.
@@ -274,16 +278,18 @@ Findings of the project
        cross the gate poly of A, and at drives 8 to 10 and 14 to 16, where the PMOS row needs 35 to 45 nm more than
        the frame. exsyl_buf_3 of the second set is one of them.
      - medium
-     - Not mended yet. The row ``library:family:buffer_drives`` of signoff/pending lists it.
-     - tests/test_families.py builds the inverter and buffer families at every drive from 1 to 16 and lists each
-       buffer drive that stops as a miss.
+     - Mended with R19. Every drive from 1 to 16 builds, and exsyl_buf_1, exsyl_buf_2, exsyl_buf_9 and
+       exsyl_buf_16 passed drc, lvs, abutment, lef and original in a scratch configuration.
+     - tests/test_families.py builds the inverter and buffer families at every drive from 1 to 16 and holds each
+       to the frame, its cut count and the pin rule.
    * - P5
      - The compactor's notch repair opens gaps between shapes of one net and layer only where they face each other
        across x or y. Two separate Metal1 shapes of one net placed 0.14 um apart in x and 0.05 um in y are
        0.149 um apart corner to corner, which M1.b refuses, and nothing opens them. No drawn cell has such a pair,
        since the kit's deck passes all four.
      - medium
-     - Not mended yet. Checking every diagonal gap stops exsyl_buf_6 and exsyl_clkbuf_4 in compaction, because the
-       pairs that other shapes of the net already join are counted too. The row ``library:compactor:diagonal_gaps``
-       of signoff/pending lists it.
-     - tests/test_compact.py lists the case of the two separate shapes as a miss.
+     - Mended. A diagonal gap under the spacing is opened unless a third shape of the net spans it or holds one
+       of its facing corners. exsyl_buf_6 and exsyl_clkbuf_4 compact to the same layout as before.
+     - ``test_a_diagonal_gap_of_one_net_opens_to_m1_b`` (0.149, 0.178 and 0.181 um apart, in both orders),
+       ``test_a_diagonal_gap_that_a_third_shape_bridges_is_no_notch`` and
+       ``test_a_corner_inside_a_third_shape_is_no_corner_of_the_net`` in tests/test_compact.py.

@@ -123,6 +123,25 @@ between the device rows ``lower`` and ``upper`` and returns the stick. Each term
 the net's first gate, and it inserts the track rows ``track_0``, ``track_1`` and so on below the upper row.
 :doc:`compaction` gives the rules by which it assigns tracks.
 
+A net that joins drains to gates, such as a buffer's net1, turns from a Metal1 trunk to a poly trunk at one
+contact. The router puts that contact past the last gate of another net that lies between the drains and
+the gates, so that the crossing is Metal1 over poly, and otherwise as near the gates as a free column
+allows. Where a pad lands on its own gate column after compaction, the poly trunk between them has no
+length, and the realiser drops it, so that the pad sits on the gate.
+
+Two stages and the finger step
+------------------------------
+
+``settled(name, table, first, second)`` in cells/buf.py draws a two-stage cell, each stage given as its
+finger count and the NMOS and PMOS width per finger. A two-stage cell needs up to three channel tracks, so
+at some drives the fingers of one stage leave too little room between the rows. When Y compaction
+overflows the frame, the stage whose columns bind the overflow takes one finger more at the same total
+width, with each finger rounded up to the drawing grid, and the cell is drawn again. The step stops with
+the cell, the stage and the floor when a finger would come under 0.30 um, Cnt_a plus twice Cnt_c, the
+least finger that holds a contact. A stage never starts below the finger count of one stage of its drive.
+exsyl.build prints the count that each stage settled on, for example
+``exsyl_buf_1 first: 2 fingers of 0.37/0.56 um, stepped from 1``.
+
 Example cell exsyl_inv_1
 -------------------------
 
@@ -205,8 +224,8 @@ with the other cells and exits non-zero at the end.
        that bends between two grid points
      - the stick (StickError)
    * - an input that drives no gate, an output with no drain terminal, a trunk that would cross another net
-       on the same layer, no free column for a stage-output contact, a cycle of vertical constraints, or
-       more tracks than ``max_tracks``
+       on the same layer, no free column for a stage-output contact past another net's gate, a cycle of
+       vertical constraints, or more tracks than ``max_tracks``
      - the router (RouteError)
    * - a transistor width off the drawing grid, or a finger too narrow to hold one contact cut
      - the realiser (PrimitiveError)
@@ -217,9 +236,10 @@ with the other cells and exits non-zero at the end.
      - the cut check (CutError)
    * - a signal pin without a Via1 pad centred on a track crossing
      - the pin check of exsyl.lef (PinError)
-   * - a family module that does not import or has no ``CELLS``, a function that raises any other error,
-       returns no stick or draws a cell of another name, and an empty cell name
-     - exsyl.families and exsyl.layout (BuildError)
+   * - a stage whose finger step comes under the 0.30 um floor, a family module that does not import or
+       has no ``FAMILY``, a function that raises any other error, returns no stick or draws a cell of
+       another name, and an empty cell name
+     - the family, exsyl.families and exsyl.layout (BuildError)
 
 Adding a drive
 --------------
@@ -228,21 +248,21 @@ A drive of an existing family is one entry of its record and one CDL file, and t
 make its views. The families draw exsyl_inv_1, exsyl_inv_3, exsyl_buf_6 and exsyl_clkbuf_4 today.
 signoff/exsyl.toml names six more cells, each a row of signoff/pending.
 
-============ ================== ====================================== ==========================================
-Family       Source             Drives that build                      Drives that do not build yet
-============ ================== ====================================== ==========================================
-inverter     cells/inv.py       1 to 16                                none
-buffer       cells/buf.py       5 to 7 and 11 to 13                    1 to 4, 8 to 10 and 14 to 16
-clock buffer cells/clkbuf.py    4, the only drive in SIZES             every drive without a sizing
-============ ================== ====================================== ==========================================
+============ ================== ============================================ ================================
+Family       Source             Drives that build                            Drives that do not build yet
+============ ================== ============================================ ================================
+inverter     cells/inv.py       1 to 16                                      none
+buffer       cells/buf.py       1 to 16                                      none
+clock buffer cells/clkbuf.py    4, the only drive in SIZES                   every drive without a sizing
+============ ================== ============================================ ================================
 
-A drive builds when exsyl.build draws it, its cuts and its pins pass and its LEF is written, as a run of
-exsyl.build over every drive of the two plain families showed. DRC and LVS have not been run on the drives
-that are not in a record. Drives 1 to 4 of the buffer stop in the channel router, because the poly trunk
-of net1 crosses the gate poly of A at column first_gate_0. Drives 8 to 10 stop in the compactor, where the
-PMOS row needs 3.825 um of the 3.78 um frame, drive 14 needs 3.820 um and drives 15 and 16 need 3.815 um.
-tests/test_families.py builds both plain families at every drive from 1 to 16 and holds each buffer
-drive above as a strict expected failure under the row library:family:buffer_drives.
+tests/test_families.py builds both plain families at every drive from 1 to 16 and holds each to the frame,
+its cut count and the pin rule. The buffer steps its first stage from one finger to two at drives 1 to 4,
+from three to four at drives 8 to 10, and from five to six at drives 14 to 16. exsyl_buf_1, exsyl_buf_2,
+exsyl_buf_9 and exsyl_buf_16 were signed off with drc, lvs, abutment, lef and original in a scratch
+configuration beside the central set, with their CDL written from the stages that the build printed.
+``.venv/bin/python -m exsyl.report area --drives 1-16`` prints the area of every drive before a cell is
+added.
 
 The steps below add exsyl_inv_2, which the kit's sg13g2_inv_2 matches. tests/test_families.py follows
 them in a copy of the tree as far as the typical Liberty.
@@ -293,137 +313,3 @@ bench, benches/clkbuf_N_balance.sp, as a ``[[bench]]`` entry of its configuratio
 A new family is one new module under cells/ with its record, and nothing outside cells/ learns its name.
 tests/test_families.py builds, extracts, characterises, reports and writes the datasheet of a scratch
 inverter family from tests/cases in a copy of the tree to hold this.
-
-For exsyl_inv_1 the stage draws the source column stage_diffusion_0, the gate column stage_gate_0 and the
-drain column stage_diffusion_1 on Y, joined by one NDIF and one PDIF strip. ``single_stage`` closes the
-grid with the right column and the frame element, and routes the channel between rows n and p.
-
-.. literalinclude:: ../cells/inv.py
-   :language: python
-   :pyobject: single_stage
-
-.. literalinclude:: ../cells/inv.py
-   :language: python
-   :pyobject: inverter
-
-.. literalinclude:: ../cells/inv.py
-   :language: python
-   :start-at: FAMILY =
-
-The router inserts pad_A before stage_gate_0 and one track row, track_0, below row p. The poly of A passes
-straight through the channel at stage_gate_0, and a poly trunk on track_0 joins it to the input pad, a
-CONT_POLY with ``pad=True`` and ``pin="A"`` at (pad_A, track_0). Y reaches both channel edges in one column,
-so a Metal1 wire 0.21 um wide from row n to row p joins the two drains and carries the pin Y. The finished
-grid has the columns left, stage_diffusion_0, pad_A, stage_gate_0, stage_diffusion_1 and right, and the
-rows vss, n, track_0, p and vdd, in that order. It compacts to 1.44 by 3.78 um.
-
-``.venv/bin/python -m exsyl.compact exsyl_inv_1`` prints the position of each of these lines and the rule
-that set it, and ``.venv/bin/python -m exsyl.build exsyl_inv_1`` writes build/gds/exsyl_inv_1.gds and
-build/lef/exsyl_inv_1.lef.
-
-What stops a cell
------------------
-
-Each of the faults below stops its cell with one line that names the cell and the cause. The build goes on
-with the other cells and exits non-zero at the end.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 55 45
-
-   * - Fault
-     - Found by
-   * - ports that are not (name, use) pairs, a port given twice, two ports that differ only in case, or an
-       input net on a source, drain or body tie
-     - the stick (StickError)
-   * - a grid line named twice, an element on a line that does not exist, a wire of one point or a wire
-       that bends between two grid points
-     - the stick (StickError)
-   * - an input that drives no gate, an output with no drain terminal, a trunk that would cross another net
-       on the same layer, no free column for a stage-output contact, a cycle of vertical constraints, or
-       more tracks than ``max_tracks``
-     - the router (RouteError)
-   * - a transistor width off the drawing grid, or a finger too narrow to hold one contact cut
-     - the realiser (PrimitiveError)
-   * - shapes of two nets on one layer that share grid lines, a stick that does not fit its frame, or
-       constraints that form a cycle
-     - the compactor (CompactionError)
-   * - a contact or tie strip that holds fewer or more Cont cuts than its pad allows
-     - the cut check (CutError)
-   * - a signal pin without a Via1 pad centred on a track crossing
-     - the pin check of exsyl.lef (PinError)
-   * - a family module that does not import or has no ``CELLS``, a function that raises any other error,
-       returns no stick or draws a cell of another name, and an empty cell name
-     - exsyl.families and exsyl.layout (BuildError)
-
-Adding a drive
---------------
-
-A drive of an existing family is added in five steps. The families draw exsyl_inv_1, exsyl_inv_3,
-exsyl_buf_6 and exsyl_clkbuf_4 today. signoff/exsyl.toml names six more cells, each a row of
-signoff/pending, and the families can build only some of them yet.
-
-============ ================== ====================================== ==========================================
-Family       Source             Drives that build                      Drives that do not build yet
-============ ================== ====================================== ==========================================
-inverter     cells/inv.py       1 to 16                                none
-buffer       cells/buf.py       5 to 7 and 11 to 13                    1 to 4, 8 to 10 and 14 to 16
-clock buffer cells/clkbuf.py    4, the only drive in SIZES             every drive without a sizing
-============ ================== ====================================== ==========================================
-
-A drive builds when ``make`` draws it, its cuts and its pins pass and its LEF is written, as a run of
-exsyl.build over every drive of the two plain families showed. DRC and LVS have not been run on the drives
-that are not in ``CELLS``. Drives 1 to 4 of the buffer stop in the channel router, because the poly trunk
-of net1 crosses the gate poly of A at column first_gate_0. Drives 8 to 10 stop in the compactor, where the
-PMOS row needs 3.825 um of the 3.78 um frame, drive 14 needs 3.820 um and drives 15 and 16 need 3.815 um.
-exsyl_buf_3 is therefore out of reach until the router or the frame changes, while exsyl_inv_6,
-exsyl_inv_12 and exsyl_buf_12 build as they are. tests/test_families.py builds both plain families at
-every drive from 1 to 16 and holds each buffer drive above as a strict expected failure under the row
-library:family:buffer_drives.
-
-1. **The family source.** cells/inv.py and cells/buf.py draw a drive from its number alone, and ``CELLS``
-   lists the drives of the library, so a new plain drive is one more entry there. The inverter splits
-   0.74 um of NMOS and 1.12 um of PMOS per unit of drive into the fewest fingers that fit nmos_finger_max
-   and pmos_finger_max of the frame, and rounds each finger up to the drawing grid of 0.01 um. The buffer
-   draws its output stage the same way and a first stage of about a third of the drive.
-   ``.venv/bin/python -m exsyl.compact CELL`` shows whether the drive fits the frame and which rule sets
-   each column and row. A buffer drive that starts to build must leave ``BUFFER_MISSES`` in
-   tests/test_families.py, whose strict expected failure would otherwise fail.
-
-   A clock buffer is sized before it is drawn. cells/clkbuf.py draws only the drives of ``SIZES``, each as
-   the finger count and the NMOS and PMOS width per finger of both stages, and refuses a finger wider than
-   the frame. exsyl.sizing holds the sweep plan of each clock buffer in ``PLANS``, today for
-   exsyl_clkbuf_4 only. A plan gives the starting design with its finger counts, its NMOS widths and a
-   load of 10 fF per unit of drive, the PMOS widths per finger to sweep in each stage, and the count of
-   rounds. ``.venv/bin/python -m exsyl.sizing exsyl_clkbuf_N --workers 2`` sweeps the output stage's PMOS
-   width for equal rise and fall slews and then the first stage's for equal delays, at both corners in
-   ngspice, and prints the sweep and the chosen point. Without ``--workers`` it runs as many ngspice
-   processes as the machine has cores. The chosen widths per finger go into ``SIZES`` as printed, and the
-   build refuses a width off the 0.01 um grid. :doc:`clock_sizing` describes the method and gives the sweep
-   of exsyl_clkbuf_4. exsyl.sizing reads its corners and the balance limits from
-   signoff/central.limits.toml, which holds the rows of exsyl_clkbuf_4 only. exsyl_clkbuf_2 and
-   exsyl_clkbuf_8, whose rows are in signoff/exsyl.limits.toml, therefore need a plan and that file read
-   as well before they can be sized.
-
-2. **The schematic.** cdl/CELL.cdl is written by hand from the family's sizing, with one device line per
-   finger, ng=1 and no ``m=``, and never from the layout. No command writes it. tests/test_widths.py builds
-   every cell of the families and holds each CDL width equal to the gate width in its GDS, so a new drive
-   without its CDL fails there.
-
-3. **The views.** ``make views`` builds the cells, copies the LEF of every cell of the families from
-   build/lef into lef/, extracts and characterises the cells of signoff/central.toml into the Liberty files
-   of lib/ at both corners, and writes verilog/CELL.v for each cell of the typical Liberty, with the
-   functional model and specify delays. A drive outside the central set therefore gets its LEF but no
-   Liberty and no Verilog model from ``make views`` today. The characteriser knows inverters, buffers and
-   clock buffers by their names, exsyl_inv_N, exsyl_buf_N and exsyl_clkbuf_N.
-
-4. **The configurations.** The cell goes into ``cells`` of signoff/exsyl.toml, which already names the six
-   cells to come, and into signoff/central.toml only if it joins the central set. A clock buffer also needs
-   its bench, benches/clkbuf_N_balance.sp, as a ``[[bench]]`` entry, for the rows clkbuf_N_delay_balance and
-   clkbuf_N_slew_balance of the configuration's limits. The counter block of a configuration takes its
-   cells from that list. Its clock buffers form the clock chain in order of drive, and each other cell,
-   inverters first, drives one of the counter's eight output bits.
-
-5. **The pending list.** Remove the cell's library:cell row and every row that it now passes, and add a
-   row with its reason for each item that it does not pass yet. ``signoff run`` fails on a row under which
-   nothing fails, so a row that the new cell clears must go in the same change.

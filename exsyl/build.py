@@ -50,6 +50,8 @@ def views(names, table, gds_folder, lef_folder, done):
               f"{shown(lef_path)}, every pad holds its cuts")
         for line in pads:
             print(line)
+        for stage in built.stages:
+            print(f"{name} {stage}")
     return failed
 
 

@@ -14,6 +14,23 @@ class CompactionError(Exception):
     pass
 
 
+class FrameOverflow(CompactionError):
+    """Y compaction that needs more than the frame's fixed rows, with the binding steps, last first."""
+
+    def __init__(self, text, steps):
+        super().__init__(text)
+        self.steps = steps
+
+    def columns(self):
+        """The grid columns of the elements that the binding steps name, in the order of the steps."""
+        found = []
+        for step in self.steps:
+            for source in step.where:
+                _, _, points = source.partition(" at ")
+                found += [point.split(",")[0] for point in points.split() if "," in point]
+        return list(dict.fromkeys(found))
+
+
 @dataclass(frozen=True)
 class Constraint:
     source: int
@@ -259,29 +276,30 @@ def solve(cell, name, lines, constraints, pitches):
 
     for constraint in constraints:
         if constraint.target in fixed and position[constraint.source] + constraint.distance > position[constraint.target]:
-            raise CompactionError(_overflow(cell, axis, constraint))
+            raise FrameOverflow(*_overflow(cell, axis, constraint))
     return axis
 
 
 def _overflow(cell, axis, constraint):
     need = axis.position[constraint.source] + constraint.distance
     target = axis.lines[constraint.target]
-    chain = []
+    steps = []
     line, step = constraint.source, constraint
     seen = set()
     while line not in seen:
         seen.add(line)
-        chain.append(f"{axis.lines[step.source].name} to {axis.lines[step.target].name} by {describe(step)}")
+        steps.append(step)
         kind, step = axis.binding[line]
         if step is None or axis.lines[step.source].fixed is not None:
             if step is not None:
-                chain.append(f"{axis.lines[step.source].name} to {axis.lines[step.target].name} by {describe(step)}")
+                steps.append(step)
             break
         line = step.source
-    return (f"{cell} does not fit its frame: {axis.name} line {target.name} is fixed at "
+    chain = [f"{axis.lines[step.source].name} to {axis.lines[step.target].name} by {describe(step)}" for step in steps]
+    text = (f"{cell} does not fit its frame: {axis.name} line {target.name} is fixed at "
             f"{axis.position[constraint.target] / 1000:.3f} um but the stick needs {need / 1000:.3f} um "
-            f"({need - axis.position[constraint.target]} nm over). Binding steps, last first: "
-            + "; ".join(chain))
+            f"({need - axis.position[constraint.target]} nm over). Binding steps, last first: " + "; ".join(chain))
+    return text, steps
 
 
 def describe(constraint):
@@ -314,6 +332,18 @@ def _covered(region, rects):
     return any(r[0] <= x0 and r[1] <= y0 and r[2] >= x1 and r[3] >= y1 for r in rects)
 
 
+def _facing(a, b):
+    """The corner of rectangle a that faces rectangle b across a diagonal gap."""
+    return (a[2] if b[0] >= a[2] else a[0], a[3] if b[1] >= a[3] else a[1])
+
+
+def _hidden(corner, rects, pair):
+    """Whether a corner lies inside or on the edge of a third rectangle, and so is no corner of the net's
+    merged shape."""
+    x, y = corner
+    return any(r[0] <= x <= r[2] and r[1] <= y <= r[3] for k, r in enumerate(rects) if k not in pair)
+
+
 def find_notches(shapes, rules, x, y, grid):
     """Constraints that open the gaps between shapes of one net and layer that face each other too closely."""
     groups = {}
@@ -333,9 +363,17 @@ def find_notches(shapes, rules, x, y, grid):
                 ra, rb = rects[i], rects[j]
                 gap_x = max(rb[0] - ra[2], ra[0] - rb[2])
                 gap_y = max(rb[1] - ra[3], ra[1] - rb[3])
-                if (gap_x <= 0) == (gap_y <= 0) or max(gap_x, gap_y) >= space:
+                if gap_x <= 0 and gap_y <= 0:
                     continue
-                if gap_y > 0:
+                if gap_x > 0 and gap_y > 0:
+                    if gap_x * gap_x + gap_y * gap_y >= space * space:
+                        continue
+                    region = (min(ra[2], rb[2]), min(ra[3], rb[3]), max(ra[0], rb[0]), max(ra[1], rb[1]))
+                    if _hidden(_facing(ra, rb), rects, (i, j)) or _hidden(_facing(rb, ra), rects, (i, j)):
+                        continue
+                elif max(gap_x, gap_y) >= space:
+                    continue
+                elif gap_y > 0:
                     region = (max(ra[0], rb[0]), min(ra[3], rb[3]), min(ra[2], rb[2]), max(ra[1], rb[1]))
                 else:
                     region = (min(ra[2], rb[2]), max(ra[1], rb[1]), max(ra[0], rb[0]), min(ra[3], rb[3]))

@@ -182,24 +182,36 @@ def hint(name, step):
     return f"run {step} first"
 
 
+def _checked_stick(name, draw, table):
+    # a fault of the family's own code becomes one line with the cell's name, since a family is written
+    # apart from the flow that calls it
+    try:
+        drawn = draw(table)
+    except (StickError, tech.TableError, BuildError):
+        raise
+    except Exception as error:
+        raise BuildError(f"{name}: its family failed with {type(error).__name__}: {error}") from None
+    if not isinstance(drawn, Stick):
+        raise BuildError(f"{name}: its family returned {type(drawn).__name__}, not a stick")
+    if drawn.name != name:
+        raise BuildError(f"{name}: its family drew a cell named {drawn.name}")
+    return drawn.check()
+
+
 def stick(name, table=None):
-    """The checked stick of a cell. A fault of the family's own code is turned into one line with the
-    cell's name, since a family is written apart from the flow that calls it."""
+    """The checked stick of a cell that the families draw."""
     table = table or tech.load()
     if not isinstance(name, str) or not name.strip():
         raise BuildError(f"the cell name {name!r} is empty")
     families = cells()
     if name not in families:
         raise BuildError(f"{name} is drawn by no family; the families build {', '.join(sorted(families))}")
-    try:
-        drawn = families[name](table)
-    except (StickError, tech.TableError):
-        raise
-    except Exception as error:
-        raise BuildError(f"{name}: its family failed with {type(error).__name__}: {error}") from None
-    if not isinstance(drawn, Stick):
-        raise BuildError(f"{name}: its family returned {type(drawn).__name__}, not a stick")
-    return drawn.check()
+    return _checked_stick(name, families[name], table)
+
+
+def any_drive(record, drive, table=None):
+    """The checked stick of any drive that a family can draw, a library cell or not."""
+    return _checked_stick(record.name(drive), lambda table: record.draw(drive, table), table or tech.load())
 
 
 def cause(name, error):

@@ -28,6 +28,7 @@ class Built:
     rects: list[Rect] = field(default_factory=list)
     ports: dict[str, str] = field(default_factory=dict)
     labels: dict[str, tuple[int, int]] = field(default_factory=dict)
+    stages: tuple = ()
 
     def on(self, layer, net=None):
         return [r for r in self.rects if r.layer == layer and (net is None or r.net == net)]

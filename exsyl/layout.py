@@ -17,9 +17,14 @@ def realize(placement, stick, table):
     for shape in placement.shapes:
         if not shape.drawn or shape.layer not in table.layers:
             continue
+
+        # a pad that lands on its own gate column sits on the gate, and its trunk of no length is dropped
+        if shape.meets(x, y):
+            continue
         rects.append(Rect(shape.layer, shape.net, *shape.checked_rect(x, y)))
     rects += primitives.tie_cuts(table, placement.width)
-    built = Built(stick.name, placement.width, tech.nm(table.frame["height"]), rects, dict(stick.ports))
+    built = Built(stick.name, placement.width, tech.nm(table.frame["height"]), rects, dict(stick.ports),
+                  stages=tuple(stick.stages))
     for port in stick.ports:
         pins = [rect for rect in rects if rect.layer == "Metal1.pin" and rect.net == port]
         if pins:
@@ -42,11 +47,14 @@ def _draw_and_count(built, cell, placement, table, path):
 def build(name, table=None, out=None):
     """The realised cell, drawn to out/CELL.gds when out is given, and held to its cut count either way."""
     table = table or tech.load()
-    cell = families.stick(name, table)
+    return realized(families.stick(name, table), table, out)
+
+
+def realized(cell, table, out=None):
+    """The realised cell of a checked stick, held to its cut count as build holds a named cell."""
+    name = cell.name
     placement = compact.compact(cell, table)
     built = realize(placement, cell, table)
-    if built.name != name:
-        raise BuildError(f"{name}: its family drew a cell named {built.name}")
     if out is not None:
         _draw_and_count(built, cell, placement, table, Path(out) / f"{name}.gds")
     else:

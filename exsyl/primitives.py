@@ -29,6 +29,11 @@ class Shape:
     drawn: bool = True
     x_entry: str = ""
     y_entry: str = ""
+    trunk: bool = False
+
+    def meets(self, x, y):
+        """Whether this is a channel trunk whose two ends land on one point once placed."""
+        return self.trunk and x[self.c0] == x[self.c1] and y[self.r0] == y[self.r1]
 
     @property
     def layer(self):
@@ -122,10 +127,12 @@ def wire_shapes(element, stick, table):
             r0, r1 = sorted((stick.row_index(ra), stick.row_index(rb)))
             if r0 == r1:
                 shapes.append(Shape(cls, element.net, c0, c1, r0, r1, extension, extension,
-                                    across // 2, across // 2, source, x_entry=length.format("columns"), y_entry=width))
+                                    across // 2, across // 2, source, x_entry=length.format("columns"), y_entry=width,
+                                    trunk=element.trunk))
             else:
                 shapes.append(Shape(cls, element.net, c0, c1, r0, r1, across // 2, across // 2,
-                                    extension, extension, source, x_entry=width, y_entry=length.format("rows")))
+                                    extension, extension, source, x_entry=width, y_entry=length.format("rows"),
+                                    trunk=element.trunk))
     return shapes
 
 

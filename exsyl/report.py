@@ -24,12 +24,21 @@ COLUMNS = (
     ("kit_gate_width", "kit gate width (um)", "{:.3f}"),
     ("area_per_gate_width_ratio", "area per gate width ratio", "{:.3f}"),
 )
+LIBRARY_COLUMN = ("library", "in library", "{}")
+LEFT = ("cell", "kit_cells", "library")
+
+# the drive list is expanded in full before anything is drawn, so a drive past this is taken for a slip
+HIGHEST_DRIVE = 64
 
 SCALE = {"n": 1e-3, "u": 1.0, "": 1e6}
 NUMBER = re.compile(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([nu]?)", re.I)
 
 
 class ReportError(Exception):
+    pass
+
+
+class UsageError(ReportError):
     pass
 
 
@@ -160,6 +169,15 @@ class Kit:
     def gate_width(self, name):
         return self.cdl.gate_width(name)
 
+    def drives(self, pattern):
+        """The drives of the kit's own cells of a family's kit pattern, from the MACRO lines of the LEF."""
+        form = re.escape(pattern).replace(re.escape("{drive}"), "([0-9]+)")
+        heads = re.finditer(rf"^[ \t]*MACRO[ \t]+{form}[ \t]*$", self.lef.text, re.M)
+        found = sorted({int(head.group(1)) for head in heads})
+        if not found:
+            raise ReportError(f"{self.lef.where} has no MACRO of the kit pattern {pattern}")
+        return tuple(found)
+
     def figures(self, kit_cells, cell_drive):
         """Kit area and gate width at cell_drive, interpolated linearly in drive between two kit cells."""
         if len(kit_cells) == 1:
@@ -191,12 +209,10 @@ def listed(names):
     return list(names)
 
 
-def row(kit, table, name):
-    built = layout.build(name, table)
+def measured(kit, name, built, stick, kit_cells, cell_drive):
     area = built.width * built.height / measure.NM**2
-    width = gate_width(families.stick(name, table))
-    kit_cells = compared(name)
-    kit_area, kit_width = kit.figures(kit_cells, drive(name))
+    width = gate_width(stick)
+    kit_area, kit_width = kit.figures(kit_cells, cell_drive)
     return {
         "cell": name,
         "area": area,
@@ -207,6 +223,12 @@ def row(kit, table, name):
         "kit_gate_width": kit_width,
         "area_per_gate_width_ratio": (area / width) / (kit_area / kit_width),
     }
+
+
+def row(kit, table, name):
+    built = layout.build(name, table)
+    stick = families.stick(name, table)
+    return measured(kit, name, built, stick, compared(name), drive(name))
 
 
 def survey(pdk_root=None, cells=None):
@@ -230,17 +252,133 @@ def rows(pdk_root=None, cells=None):
     return found
 
 
-def text(found):
-    cells = [[form.format(", ".join(row[key]) if key == "kit_cells" else row[key]) for key, _, form in COLUMNS]
-             for row in found]
-    heads = [head for _, head, _ in COLUMNS]
+def shown(row, key):
+    if key == "kit_cells":
+        return ", ".join(row[key])
+    if key == "library":
+        return "yes" if row[key] else "no"
+    return row[key]
+
+
+def text(found, columns=COLUMNS, notes=()):
+    cells = [[form.format(shown(row, key)) for key, _, form in columns] for row in found]
+    heads = [head for _, head, _ in columns]
     sizes = [max(len(line[index]) for line in [heads] + cells) for index in range(len(heads))]
     lines = []
     for line in [heads] + cells:
-        words = [word.ljust(size) if index in (0, 2) else word.rjust(size)
-                 for index, (word, size) in enumerate(zip(line, sizes))]
+        words = [word.ljust(size) if key in LEFT else word.rjust(size)
+                 for (key, _, _), word, size in zip(columns, line, sizes)]
         lines.append("  ".join(words).rstrip())
-    return "\n".join(lines + ["", CLAIM])
+    return "\n".join(lines + [""] + ([*notes, ""] if notes else []) + [CLAIM])
+
+
+# any drive of a family
+
+def drive_list(words):
+    """The drives of a list such as 1,2,9,16 or a range such as 1-16, rising and without repeats."""
+    where = f"--drives {words!r}"
+    if not words.strip():
+        raise UsageError(f"{where}: the drive list is empty")
+    found = set()
+    for part in words.split(","):
+        match = re.fullmatch(r"\s*([0-9]+)(?:\s*-\s*([0-9]+))?\s*", part)
+        if match is None:
+            raise UsageError(f"{where}: cannot read {part.strip()!r} as a drive or a range such as 1-16")
+        low = int(match.group(1))
+        high = int(match.group(2) or low)
+        if high < low:
+            raise UsageError(f"{where}: the range {low}-{high} runs downwards; write {high}-{low}")
+        if low < 1:
+            raise UsageError(f"{where}: drive {low} is under 1")
+        if high > HIGHEST_DRIVE:
+            raise UsageError(f"{where}: drive {high} is past {HIGHEST_DRIVE}, the highest that the report takes")
+        found.update(range(low, high + 1))
+    return tuple(sorted(found))
+
+
+def spans(drives):
+    """Drives as the option takes them, with each run written as a range."""
+    runs = []
+    for found in sorted(drives):
+        if runs and found == runs[-1][1] + 1:
+            runs[-1][1] = found
+        else:
+            runs.append([found, found])
+    return ", ".join(str(low) if low == high else f"{low}-{high}" for low, high in runs)
+
+
+def counted(drives):
+    return f"drive {spans(drives)}" if len(drives) == 1 else f"drives {spans(drives)}"
+
+
+def bracket(kit_drives, cell_drive):
+    """The kit drive equal to cell_drive, else the nearest kit drives below and above it; None past either end."""
+    if cell_drive in kit_drives:
+        return (cell_drive,)
+    below = [found for found in kit_drives if found < cell_drive]
+    above = [found for found in kit_drives if found > cell_drive]
+    if not below or not above:
+        return None
+    return max(below), min(above)
+
+
+def chosen(prefix=None):
+    """The family records, or the one of the prefix."""
+    try:
+        found = families.records()
+    except families.BuildError as error:
+        raise ReportError(str(error)) from None
+    if prefix is None:
+        return found
+    matching = [record for record in found if record.prefix == prefix]
+    if not matching:
+        names = ", ".join(sorted(record.prefix for record in found))
+        raise UsageError(f"--family {prefix}: no family has this prefix; the families are {names}")
+    return matching
+
+
+def drawn(record, cell_drive, table):
+    """The built cell and its stick at any drive that the family draws, held to its cut count as
+    layout.build holds the library's cells."""
+    stick = families.any_drive(record, cell_drive, table)
+    return layout.realized(stick, table), stick
+
+
+def preview(drives, prefix=None, pdk_root=None):
+    """Rows of the drives asked for, family by family, with a line for each drive that does not build and
+    a note for each group of drives left out."""
+    records = chosen(prefix)
+    kit = Kit(pdk_root)
+    table = tech.load()
+    found, failed, notes = [], [], []
+    for record in sorted(records, key=lambda entry: entry.prefix):
+        undrawn = [wanted for wanted in drives if record.sizes and wanted not in record.sizes]
+        if undrawn:
+            notes.append(f"{record.prefix} leaves out {counted(undrawn)}, since it draws only the drives "
+                         f"that exsyl.sizing sized, {spans(record.sizes)}.")
+        kit_drives, outside = None, []
+        for cell_drive in sorted(drives):
+            if cell_drive in undrawn:
+                continue
+            name = record.name(cell_drive)
+            try:
+                if cell_drive in record.drives:
+                    found.append({**row(kit, table, name), "library": True})
+                    continue
+                kit_drives = kit_drives or kit.drives(record.kit)
+                nearest = bracket(kit_drives, cell_drive)
+                if nearest is None:
+                    outside.append(cell_drive)
+                    continue
+                built, stick = drawn(record, cell_drive, table)
+                kit_cells = tuple(record.kit.format(drive=kit_drive) for kit_drive in nearest)
+                found.append({**measured(kit, name, built, stick, kit_cells, cell_drive), "library": False})
+            except (ReportError, *layout.FAILURES) as error:
+                failed.append(families.cause(name, error))
+        if outside:
+            notes.append(f"{record.prefix} leaves out {counted(outside)}, since the kit's cells {record.kit} run "
+                         f"from drive {kit_drives[0]} to {kit_drives[-1]} and no drive past them is compared.")
+    return found, failed, notes
 
 
 # characterisation beside the kit
@@ -414,18 +552,34 @@ def main(argv=None):
     parser.add_argument("--pdk-root", help="kit root, PDK_ROOT by default")
     parser.add_argument("--config", default=CONFIGURATION,
                         help=f"configuration whose corner rows give our Liberty files, default {CONFIGURATION}")
+    parser.add_argument("--drives", help="drives to draw for the area report, such as 1,2,9,16 or 1-16, "
+                                         "library cell or not; the library's cells by default")
+    parser.add_argument("--family", help="the prefix of the one family for the area report, such as exsyl_buf")
     arguments = parser.parse_args(argv)
+    columns, notes = COLUMNS, ()
     try:
         if arguments.report == "characterisation":
+            if arguments.drives is not None or arguments.family is not None:
+                raise UsageError("--drives and --family belong to the area report only")
             print(characterisation_text(arguments.config))
             return 0
-        found, failed = survey(arguments.pdk_root)
+        if arguments.drives is not None:
+            columns = (*COLUMNS, LIBRARY_COLUMN)
+            found, failed, notes = preview(drive_list(arguments.drives), arguments.family, arguments.pdk_root)
+        elif arguments.family is not None:
+            (record,) = chosen(arguments.family)
+            found, failed = survey(arguments.pdk_root, [record.name(each) for each in sorted(record.drives)])
+        else:
+            found, failed = survey(arguments.pdk_root)
+    except UsageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     except (ReportError, *layout.FAILURES) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     # the cells that build are reported even when others fail
-    print(text(found))
+    print(text(found, columns, notes))
     for line in failed:
         print(f"error: {line}", file=sys.stderr)
     if failed:

@@ -52,16 +52,25 @@ def _sides(group, lower, upper):
 
 
 def _contact_column(stick, net, metal, poly, blocked):
+    """The column of the contact where a net's Metal1 trunk from its drains turns to poly for its gates. It
+    lies past the last poly column of another net between the two, so that such a crossing is Metal1 over
+    poly, and as near the gates as a free column allows, which keeps the poly trunk short."""
     index = stick.column_index
-    low, high = (max(metal, key=index), min(poly, key=index))
+    low, high = max(metal, key=index), min(poly, key=index)
     if index(low) > index(high):
         low, high = min(metal, key=index), max(poly, key=index)
-    first, last = sorted((index(low), index(high)))
-    for position in range(first + 1, last):
-        column = stick.columns[position].name
+    step = 1 if index(high) > index(low) else -1
+    between = [stick.columns[position].name for position in range(index(low) + step, index(high), step)]
+    crossed = [position for position, column in enumerate(between)
+               if blocked.get(("poly", column), net) != net]
+    start = low
+    if crossed:
+        start = between[crossed[-1]]
+        between = between[crossed[-1] + 1:]
+    for column in reversed(between):
         if not any((layer, column) in blocked for layer in LAYERS):
             return column
-    raise RouteError(f"{stick.name}: no free column between {low} and {high} for the contact of net {net}")
+    raise RouteError(f"{stick.name}: no free column between {start} and {high} for the contact of net {net}")
 
 
 def assign_tracks(trunks, above, name="channel", max_tracks=None):
@@ -197,7 +206,7 @@ def route(stick, table, terminals, lower, upper, max_tracks=None):
         row = track_row[trunk.net]
         for layer, (low, high) in trunk.spans.items():
             stick.wire(LAYERS[layer], trunk.net, (stick.columns[low].name, row), (stick.columns[high].name, row),
-                       pin=trunk.net if layer == "metal" and trunk.net in outputs else None)
+                       pin=trunk.net if layer == "metal" and trunk.net in outputs else None, trunk=True)
         if trunk.pad:
             stick.add("CONT_POLY", trunk.net, (trunk.pad, row), pad=True, pin=trunk.net)
         if trunk.contact:

@@ -28,6 +28,7 @@ class Element:
     pin: str | None = None
     pad: bool = False
     frame: bool = False
+    trunk: bool = False
 
     @property
     def columns(self):
@@ -38,6 +39,20 @@ class Element:
         return [point[1] for point in self.points]
 
 
+@dataclass(frozen=True)
+class Stage:
+    """The fingers that one stage of a cell settled on, and the count that its family started from."""
+    name: str
+    count: int
+    nmos: float
+    pmos: float
+    start: int
+
+    def __str__(self):
+        text = f"{self.name}: {self.count} finger{'s' if self.count > 1 else ''} of {self.nmos:g}/{self.pmos:g} um"
+        return text if self.count == self.start else f"{text}, stepped from {self.start}"
+
+
 @dataclass
 class Stick:
     """A cell on the virtual grid: named columns and rows in order, and elements on their crossings."""
@@ -46,6 +61,7 @@ class Stick:
     columns: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     elements: list = field(default_factory=list)
+    stages: list = field(default_factory=list)
 
     def __post_init__(self):
         self.ports = self._read_ports(self.ports)

@@ -364,3 +364,25 @@ def test_the_command_passes_the_named_cells(monkeypatch):
     monkeypatch.setattr(build, "main", lambda names: len(names))
     assert build.command(["exsyl_inv_1", "exsyl_inv_3"]) == 2
     assert build.command([]) == 0
+
+
+def no_length(table):
+    stick = Stick("exsyl_inv_2", (("A", "input"), ("Y", "output"), ("VDD", "power"), ("VSS", "ground")))
+    inv.frame(stick, table)
+    for column in ("left_end", "right_end", "right"):
+        stick.column(column)
+    stick.wire("POLY", "A", ("left_end", "n"), ("right_end", "n"))
+    stick.add("FRAME", None, ("left", "vss"), ("right", "vdd"), frame=True)
+    return stick
+
+
+# only a channel trunk may come to no length; any other wire stops the build with the entry that sizes it
+def test_an_element_of_no_size_stops_the_build_in_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(families, "cells", lambda: {"exsyl_inv_2": no_length})
+    assert build.main(["exsyl_inv_2"], out=tmp_path / "gds", lef_out=tmp_path / "lef") == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert error[-1] == "error: 1 of 1 cells failed"
+    assert len(error) == 2
+    for word in ("exsyl_inv_2", "POLY A at left_end,n right_end,n", "GatPoly", "no size in x",
+                 "symbolic POLY 'GatPoly' extension '0'"):
+        assert word in error[0]

@@ -344,14 +344,37 @@ def test_a_notch_inside_one_contact_fails(space, fails):
         compact.compact(stick, cuts)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:compactor:diagonal_gaps in signoff/pending")
-def test_a_diagonal_gap_of_one_net_opens_to_m1_b(table):
-    # the deck measures M1.b between the corners of two separate Metal1 shapes of one net as well, so a gap
-    # of 0.14 um across and 0.05 um up (0.149 um apart) must open, and find_notches passes over diagonal gaps
+# diagonal gaps of one net
+
+def diagonal(table, rise, *others, reverse=False):
+    """Two Metal1 shapes of one net 0.14 um apart across and rise nm apart up, with any others of the net."""
     low = primitives.Shape("Metal1", "a", 0, 0, 0, 1, 80, 80, 0, 0, "low")
     high = primitives.Shape("Metal1", "a", 1, 1, 2, 3, 80, 80, 0, 0, "high")
-    found = compact.find_notches([low, high], compact.Rules(table), [0, 300], [0, 500, 550, 900], table.grid)
-    assert [(axis, constraint.rule) for axis, constraint in found] == [("row", "M1_b")]
+    shapes = [high, low, *others] if reverse else [low, high, *others]
+    return compact.find_notches(shapes, compact.Rules(table), [0, 300], [0, 500, 500 + rise, 900], table.grid)
+
+
+# the deck measures M1.b between the corners of two separate shapes of one net too: 0.14 um across and
+# 0.11 um up is 0.178 um apart, and 0.115 um up is 0.181 um, past the 0.18 um of M1.b
+@pytest.mark.parametrize("reverse", [False, True], ids=["low_first", "high_first"])
+@pytest.mark.parametrize("rise, rules", [(50, ["M1_b"]), (110, ["M1_b"]), (115, [])],
+                         ids=["apart_149", "apart_178", "apart_181"])
+def test_a_diagonal_gap_of_one_net_opens_to_m1_b(table, rise, rules, reverse):
+    found = diagonal(table, rise, reverse=reverse)
+    assert [constraint.rule for axis, constraint in found] == rules
+    assert all(axis == "row" and constraint.where == ("low", "high") for axis, constraint in found)
+
+
+def test_a_diagonal_gap_that_a_third_shape_bridges_is_no_notch(table):
+    bridge = primitives.Shape("Metal1", "a", 0, 1, 1, 2, -60, -60, 20, 20, "bridge")
+    assert diagonal(table, 50, bridge) == []
+
+
+def test_a_corner_inside_a_third_shape_is_no_corner_of_the_net(table):
+    # the corner of low lies on the edge of cover, so the gap of the net runs from cover's corner instead
+    cover = primitives.Shape("Metal1", "a", 0, 0, 1, 1, 0, 100, 20, 0, "cover")
+    found = diagonal(table, 50, cover)
+    assert [(axis, constraint.where) for axis, constraint in found] == [("row", ("cover", "high"))]
 
 
 # gates over their own diffusion
@@ -439,13 +462,12 @@ def shorted(table):
     return stick
 
 
-# exsyl_buf_3 fails in the router and exsyl_buf_8 in the compactor, both listed misses in signoff/pending;
-# exsyl_short_1 keeps failing once the buffer family builds them
 @pytest.mark.parametrize("name, family, line", [
-    ("exsyl_buf_3", lambda table: buf.buffer(3, table),
-     "error: exsyl_buf_3: the poly trunk of net1 crosses the poly of A at column first_gate_0"),
-    ("exsyl_buf_8", lambda table: buf.buffer(8, table),
-     "error: exsyl_buf_8 does not fit its frame: row line vdd is fixed at 3.780 um"),
+    ("exsyl_buf_floor", lambda table: buf.settled("exsyl_buf_floor", table, (1, 0.58, 1.12), (1, 0.74, 1.12)),
+     "error: exsyl_buf_floor: the first stage overflows the frame at 1 finger, and 2 fingers of 0.29/0.56 um "
+     "fall under 0.3 um (Cnt_a plus twice Cnt_c)"),
+    ("exsyl_inv_tall", lambda table: inv.single_stage("exsyl_inv_tall", table, 1, 0.74, 1.30),
+     "error: exsyl_inv_tall does not fit its frame: row line vdd is fixed at 3.780 um"),
     ("exsyl_short_1", shorted, "error: exsyl_short_1: ALU1 a at strap,bottom strap,middle and ALU1 b at"),
 ])
 def test_a_cell_that_does_not_build_is_one_line(monkeypatch, capsys, name, family, line):

@@ -8,15 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from exsyl import compact, families, layout, tech
+from cells import inv
+from exsyl import compact, cuts, families, layout, lef, primitives, tech
 
 ROOT = tech.ROOT
 CASES = ROOT / "tests" / "cases"
-
-# drives at which the buffer family stops today, listed in signoff/pending
-BUFFER_MISSES = {1, 2, 3, 4, 8, 9, 10, 14, 15, 16}
-BUFFER_ROW = "library:family:buffer_drives"
-MISSES = {"buffer": (BUFFER_MISSES, BUFFER_ROW)}
 
 CELL_NAME = re.compile(r"\b(exsyl|sg13g2)_[a-z]+_[0-9]+\b")
 INNER_NODE = re.compile(r"\bnet1\b")
@@ -42,16 +38,9 @@ def built(stick, table):
 
 
 def plain_drives():
-    """Every drive from 1 to 16 of each family that is not sized in ngspice, with the listed misses."""
-    cases = []
-    for record in families.records():
-        if record.clock:
-            continue
-        misses, row = MISSES.get(record.kind, ((), None))
-        miss = pytest.mark.xfail(strict=True, reason=f"listed miss {row} in signoff/pending")
-        for drive in range(1, 17):
-            cases.append(pytest.param(record, drive, marks=[miss] if drive in misses else [], id=record.name(drive)))
-    return cases
+    """Every drive from 1 to 16 of each family that is not sized in ngspice."""
+    return [pytest.param(record, drive, id=record.name(drive))
+            for record in families.records() if not record.clock for drive in range(1, 17)]
 
 
 def names(text, where, patterns):
@@ -93,14 +82,40 @@ def record_drives():
 # every drive of the plain families
 
 @pytest.mark.parametrize("record, drive", plain_drives())
-def test_each_plain_family_builds_at_every_drive(table, record, drive):
-    assert built(record.draw(drive, table), table).height == 3780
+def test_each_plain_family_builds_at_every_drive(table, tmp_path, record, drive):
+    stick = record.draw(drive, table)
+    placement = compact.compact(stick, table)
+    cell = layout.realize(placement, stick, table)
+    assert (cell.height, cell.width % 480) == (3780, 0)
+
+    path = tmp_path / f"{cell.name}.gds"
+    primitives.draw(cell, table).write_gds(str(path))
+    assert cuts.check(stick, placement, table, path) == []
+    assert [port for port, *_ in lef.check_pins(cell, table)] == [record.input, record.output]
 
 
-def test_every_listed_miss_is_a_plain_family():
-    kinds = {record.kind for record in families.records() if not record.clock}
-    assert set(MISSES) <= kinds
-    assert {"inverter", "buffer"} <= kinds
+@pytest.mark.parametrize("record, drive", plain_drives())
+def test_no_stage_has_fewer_fingers_than_one_stage_of_its_drive(table, record, drive):
+    stages = record.draw(drive, table).stages
+    assert stages[-1].start == inv.fingers(drive, table)[0]
+    for stage in stages:
+        assert stage.count >= stage.start
+        assert min(stage.nmos, stage.pmos) >= 0.30
+
+
+def test_the_plain_families_are_the_inverter_and_the_buffer():
+    assert {record.kind for record in families.records() if not record.clock} == {"inverter", "buffer"}
+
+
+# the finger counts that the buffer family settles on, as finding R19 of the design review gives them
+@pytest.mark.parametrize("drives, first", [((1, 2, 3, 4), 2), ((8, 9, 10), 4), ((14, 15, 16), 6)],
+                         ids=["one_to_four", "eight_to_ten", "fourteen_to_sixteen"])
+def test_the_buffer_steps_its_first_stage(table, drives, first):
+    record = families.member("exsyl_buf_6")[0]
+    for drive in drives:
+        stage = record.draw(drive, table).stages[0]
+        assert (stage.name, stage.count) == ("first", first)
+        assert stage.start < stage.count
 
 
 # names outside the records

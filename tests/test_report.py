@@ -254,11 +254,8 @@ def with_drive(monkeypatch, prefix, drive, kit_drives):
     return changed.name(drive)
 
 
-# exsyl_buf_3 fails in the router and exsyl_buf_8 in the compactor, both listed misses in signoff/pending;
-# exsyl_short_1 keeps failing once the buffer family builds them, and sorts after the cells that build
+# exsyl_short_1 sorts after the cells that build
 @pytest.mark.parametrize("prefix, drive, kit_drives, line", [
-    ("exsyl_buf", 3, (2, 4), "error: exsyl_buf_3: the poly trunk of net1 crosses the poly of A at column first_gate_0"),
-    ("exsyl_buf", 8, (8,), "error: exsyl_buf_8 does not fit its frame: row line vdd is fixed at 3.780 um"),
     ("exsyl_short", 1, (1,),
      "error: exsyl_short_1: ALU1 a at strap,bottom strap,middle and ALU1 b at strap,middle strap,top share"),
 ])
@@ -281,12 +278,12 @@ def test_area_report_of_a_cell_that_does_not_build(monkeypatch, capsys, prefix, 
 
 
 def test_rows_name_the_cell_that_does_not_build(monkeypatch):
-    with_drive(monkeypatch, "exsyl_buf", 3, (2, 4))
-    with pytest.raises(r.ReportError, match="^exsyl_buf_3: the poly trunk of net1"):
-        r.rows(cells=["exsyl_inv_1", "exsyl_buf_3"])
-    found, failed = r.survey(cells=["exsyl_buf_3", "exsyl_inv_1"])
+    with_drive(monkeypatch, "exsyl_short", 1, (1,))
+    with pytest.raises(r.ReportError, match="^exsyl_short_1: ALU1 a at strap,bottom"):
+        r.rows(cells=["exsyl_inv_1", "exsyl_short_1"])
+    found, failed = r.survey(cells=["exsyl_short_1", "exsyl_inv_1"])
     assert [row["cell"] for row in found] == ["exsyl_inv_1"]
-    assert len(failed) == 1 and failed[0].startswith("exsyl_buf_3: ")
+    assert len(failed) == 1 and failed[0].startswith("exsyl_short_1: ")
 
 
 # text table
@@ -320,6 +317,274 @@ def test_text_table_of_one_row_fits_its_heads():
                         "  kit gate width (um)  area per gate width ratio")
     assert lines[1] == ("exsyl_inv_1       5.443  sg13g2_inv_1           5.443       1.000            1.860"
                         "                1.860                      1.000")
+
+
+# any drive of a family
+
+@pytest.mark.parametrize("words, drives", [
+    ("1,2,9,16", (1, 2, 9, 16)),
+    ("1-16", tuple(range(1, 17))),
+    ("3-3", (3,)),
+    ("9, 1-2,2", (1, 2, 9)),
+    ("1", (1,)),
+    ("64", (64,)),
+])
+def test_drive_list_reads_lists_and_ranges(words, drives):
+    assert r.drive_list(words) == drives
+
+
+# a reversed range is refused rather than read backwards
+@pytest.mark.parametrize("words, message", [
+    ("", "the drive list is empty"),
+    (" ", "the drive list is empty"),
+    ("a", "cannot read 'a'"),
+    ("1-", "cannot read '1-'"),
+    ("-3", "cannot read '-3'"),
+    ("1,,2", "cannot read ''"),
+    ("1.5", "cannot read '1.5'"),
+    ("1;2", "cannot read '1;2'"),
+    ("0", "drive 0 is under 1"),
+    ("0-3", "drive 0 is under 1"),
+    ("5-3", "the range 5-3 runs downwards; write 3-5"),
+    ("65", "drive 65 is past 64"),
+    ("1-65", "drive 65 is past 64"),
+])
+def test_drive_list_refuses_bad_input(words, message):
+    with pytest.raises(r.UsageError) as raised:
+        r.drive_list(words)
+    assert str(raised.value).startswith(f"--drives {words!r}: ")
+    assert message in str(raised.value)
+
+
+def test_spans_write_runs_as_ranges():
+    assert r.spans([8, 1, 2, 3, 5, 7]) == "1-3, 5, 7-8"
+    assert r.spans([4]) == "4"
+
+
+@pytest.mark.parametrize("kit_drives", [(1, 2, 4, 8, 16), (16, 8, 4, 2, 1), (4, 16, 1, 8, 2)])
+def test_bracket_takes_the_nearest_kit_drives(kit_drives):
+    assert r.bracket(kit_drives, 3) == (2, 4)
+    assert r.bracket(kit_drives, 5) == (4, 8)
+    assert r.bracket(kit_drives, 12) == (8, 16)
+    assert r.bracket(kit_drives, 4) == (4,)
+    assert r.bracket(kit_drives, 1) == (1,)
+    assert r.bracket(kit_drives, 16) == (16,)
+    assert r.bracket(kit_drives, 17) is None
+    assert r.bracket(tuple(found for found in kit_drives if found != 1), 1) is None
+
+
+def test_kit_drives_come_from_the_lef(kit):
+    # sg13g2_stdcell.lef: MACRO sg13g2_inv_1, _2, _4, _8, _16 and sg13g2_buf_1, _2, _4, _8, _16
+    assert kit.drives("sg13g2_inv_{drive}") == (1, 2, 4, 8, 16)
+    assert kit.drives("sg13g2_buf_{drive}") == (1, 2, 4, 8, 16)
+    with pytest.raises(r.ReportError) as raised:
+        kit.drives("nokit_inv_{drive}")
+    assert str(raised.value) == "sg13g2_stdcell.lef has no MACRO of the kit pattern nokit_inv_{drive}"
+
+
+def previewed(drives, prefix, pdk_root=None):
+    found, failed, notes = r.preview(drives, prefix, pdk_root)
+    assert not failed, failed
+    return {row["cell"]: row for row in found}, notes
+
+
+def built_area(prefix, drive):
+    built, _ = r.drawn(record(prefix), drive, r.tech.load())
+    return built.width * built.height / 1e6
+
+
+def test_a_drive_between_two_kit_drives():
+    found, notes = previewed((5,), "exsyl_inv")
+    row = found["exsyl_inv_5"]
+    # sg13g2_stdcell.lef: sg13g2_inv_4 SIZE 2.88 BY 3.78, sg13g2_inv_8 SIZE 4.8 BY 3.78, drive 5 a quarter way up
+    kit_area = 2.88 * 3.78 + (5 - 4) / (8 - 4) * (4.8 * 3.78 - 2.88 * 3.78)
+    assert kit_area == pytest.approx(12.7008, abs=1e-9)
+    assert row["kit_cells"] == ("sg13g2_inv_4", "sg13g2_inv_8")
+    assert row["kit_area"] == pytest.approx(kit_area, rel=1e-6)
+    # sg13g2_stdcell.cdl: sg13g2_inv_4 w=2.96u and 4.48u, sg13g2_inv_8 w=5.92u and 8.96u
+    assert row["kit_gate_width"] == pytest.approx(7.44 + 0.25 * (14.88 - 7.44), rel=1e-6)
+    # cells/inv.py: drive 5 times 0.74 um NMOS and 1.12 um PMOS
+    assert row["gate_width"] == pytest.approx(5 * (0.74 + 1.12), rel=1e-3)
+    assert row["area"] == pytest.approx(built_area("exsyl_inv", 5), rel=1e-9)
+    assert row["area_ratio"] == pytest.approx(row["area"] / 12.7008, rel=1e-6)
+    assert row["library"] is False and notes == []
+
+
+def test_a_buffer_drive_between_two_kit_drives():
+    found, _ = previewed((12,), "exsyl_buf")
+    row = found["exsyl_buf_12"]
+    # sg13g2_stdcell.lef: sg13g2_buf_8 SIZE 6.24 BY 3.78, sg13g2_buf_16 SIZE 12 BY 3.78
+    kit_area = (6.24 * 3.78 + 12 * 3.78) / 2
+    assert kit_area == pytest.approx(34.4736, abs=1e-9)
+    # sg13g2_stdcell.cdl: sg13g2_buf_8 w=2.22u 5.92u 8.96u 3.36u, sg13g2_buf_16 w=4.44u 11.84u 17.92u 6.72u
+    kit_gate = ((2.22 + 5.92 + 8.96 + 3.36) + (4.44 + 11.84 + 17.92 + 6.72)) / 2
+    assert kit_gate == pytest.approx(30.69)
+    assert row["kit_cells"] == ("sg13g2_buf_8", "sg13g2_buf_16")
+    assert row["kit_area"] == pytest.approx(kit_area, rel=1e-6)
+    assert row["kit_gate_width"] == pytest.approx(kit_gate, rel=1e-6)
+    assert row["area_per_gate_width_ratio"] == pytest.approx((row["area"] / row["gate_width"]) / (kit_area / kit_gate),
+                                                             rel=1e-6)
+
+
+def test_a_drive_of_a_kit_cell_takes_that_cell_alone():
+    found, _ = previewed((8,), "exsyl_inv")
+    # sg13g2_stdcell.lef: sg13g2_inv_8 SIZE 4.8 BY 3.78
+    assert found["exsyl_inv_8"]["kit_cells"] == ("sg13g2_inv_8",)
+    assert found["exsyl_inv_8"]["kit_area"] == pytest.approx(4.8 * 3.78, rel=1e-6)
+    found, _ = previewed((2,), "exsyl_buf")
+    # sg13g2_stdcell.lef: sg13g2_buf_2 SIZE 2.4 BY 3.78
+    assert found["exsyl_buf_2"]["kit_cells"] == ("sg13g2_buf_2",)
+    assert found["exsyl_buf_2"]["kit_area"] == pytest.approx(2.4 * 3.78, rel=1e-6)
+
+
+def test_library_drives_keep_their_rows():
+    found, _ = previewed((1, 2, 3), "exsyl_inv")
+    assert list(found) == ["exsyl_inv_1", "exsyl_inv_2", "exsyl_inv_3"]
+    assert [row["library"] for row in found.values()] == [True, False, True]
+    for name in ("exsyl_inv_1", "exsyl_inv_3"):
+        assert found[name] == {**one(name), "library": True}
+
+
+def test_a_drive_past_the_kit_is_left_out_with_a_note():
+    found, notes = previewed((16, 17), "exsyl_inv")
+    assert list(found) == ["exsyl_inv_16"]
+    assert notes == ["exsyl_inv leaves out drive 17, since the kit's cells sg13g2_inv_{drive} run from drive 1 "
+                     "to 16 and no drive past them is compared."]
+
+
+def test_a_clock_buffer_draws_only_its_sizes():
+    found, notes = previewed((1, 2, 3, 4, 5, 9), "exsyl_clkbuf")
+    assert list(found) == ["exsyl_clkbuf_4"]
+    assert notes == ["exsyl_clkbuf leaves out drives 1-3, 5, 9, since it draws only the drives that exsyl.sizing "
+                     "sized, 4."]
+
+
+def test_families_come_in_order_of_prefix_and_drive():
+    found, notes = previewed((10, 2, 4), None)
+    assert list(found) == ["exsyl_buf_2", "exsyl_buf_4", "exsyl_buf_10", "exsyl_clkbuf_4",
+                           "exsyl_inv_2", "exsyl_inv_4", "exsyl_inv_10"]
+    assert len(notes) == 1 and notes[0].startswith("exsyl_clkbuf leaves out drives 2, 10,")
+
+
+def failing_draw(monkeypatch, failure):
+    """The inverter record with a draw that fails at drive 2 and draws as before at every other drive."""
+    found = record("exsyl_inv")
+
+    def draw(drive, table):
+        return failure(drive) if drive == 2 else found.draw(drive, table)
+    with_records(monkeypatch, dataclasses.replace(found, draw=draw))
+
+
+@pytest.mark.parametrize("failure, line", [
+    (lambda drive: 1 / 0, "exsyl_inv_2: its family failed with ZeroDivisionError: division by zero"),
+    (lambda drive: "exsyl_inv_2", "exsyl_inv_2: its family returned str, not a stick"),
+])
+def test_a_drive_that_does_not_build_is_one_line(monkeypatch, capsys, failure, line):
+    failing_draw(monkeypatch, failure)
+    assert r.main(["area", "--drives", "1-3", "--family", "exsyl_inv"]) == 1
+    out, err = capsys.readouterr()
+    names = [text.split()[0] for text in out.splitlines() if text.startswith("exsyl_")]
+    assert names == ["exsyl_inv_1", "exsyl_inv_3"]
+    assert err.splitlines() == [f"error: {line}", "error: 1 of 3 cells failed"]
+
+
+def test_a_drive_that_loses_a_cut_fails(monkeypatch):
+    problem = "diffusion contact at 1,2 has 1 Cont cut, but its pad allows 2"
+    monkeypatch.setattr(layout.cuts, "check", lambda *arguments: [problem])
+    found, failed, _ = r.preview((2,), "exsyl_inv")
+    assert found == []
+    assert failed == [f"exsyl_inv_2: {problem}"]
+
+
+def test_a_garbled_kit_size_fails_the_drive_it_brackets(tmp_path):
+    root = copy_kit(tmp_path)
+    damage_after(root / measure.CELL_LEF, "MACRO sg13g2_inv_8\n", "SIZE 4.8 BY 3.78", "SIZE 4.8 BY 3,78")
+    found, failed, _ = r.preview((4, 5), "exsyl_inv", root)
+    assert [row["cell"] for row in found] == ["exsyl_inv_4"]
+    assert len(failed) == 1 and re.match(r"^exsyl_inv_5: .*sg13g2_inv_8.*'3,78'", failed[0])
+
+
+def test_a_kit_pattern_of_no_kit_cell_fails(monkeypatch):
+    with_records(monkeypatch, dataclasses.replace(record("exsyl_buf"), kit="nokit_buf_{drive}"))
+    found, failed, _ = r.preview((2,), "exsyl_buf")
+    assert found == []
+    assert failed == ["exsyl_buf_2: sg13g2_stdcell.lef has no MACRO of the kit pattern nokit_buf_{drive}"]
+
+
+def error_line(capsys):
+    out, err = capsys.readouterr()
+    assert out == ""
+    (line,) = err.splitlines()
+    return line
+
+
+@pytest.mark.parametrize("arguments, status, line", [
+    (["area", "--drives", "5-3"], 2, "error: --drives '5-3': the range 5-3 runs downwards; write 3-5"),
+    (["area", "--drives", ""], 2, "error: --drives '': the drive list is empty"),
+    (["area", "--drives", "0"], 2, "error: --drives '0': drive 0 is under 1"),
+    (["area", "--drives", "1-16", "--family", "nokit_inv"], 2,
+     "error: --family nokit_inv: no family has this prefix; the families are exsyl_buf, exsyl_clkbuf, exsyl_inv"),
+    (["area", "--family", "nokit_inv"], 2,
+     "error: --family nokit_inv: no family has this prefix; the families are exsyl_buf, exsyl_clkbuf, exsyl_inv"),
+    (["characterisation", "--drives", "1"], 2, "error: --drives and --family belong to the area report only"),
+])
+def test_bad_options_are_one_line(capsys, arguments, status, line):
+    assert r.main(arguments) == status
+    assert error_line(capsys) == line
+
+
+def test_drives_without_the_kit_fail(tmp_path, capsys):
+    assert r.main(["area", "--drives", "2", "--pdk-root", str(tmp_path)]) == 1
+    line = error_line(capsys)
+    assert line.startswith("error: LEF file ") and line.endswith("sg13g2_stdcell.lef is missing")
+
+
+def test_family_alone_narrows_the_library_report(capsys):
+    assert r.main(["area", "--family", "exsyl_inv"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "in library" not in lines[0]
+    assert [text.split()[0] for text in lines if text.startswith("exsyl_")] == ["exsyl_inv_1", "exsyl_inv_3"]
+
+
+LIBRARY_HEAD = HEAD + "  in library"
+SMALL_LIBRARY_LINE = SMALL_LINE + "  yes"
+LARGE_LIBRARY_LINE = LARGE_LINE + "  no"
+
+
+SMALL_IN, LARGE_OUT = {**SMALL, "library": True}, {**LARGE, "library": False}
+
+
+@pytest.mark.parametrize("found, lines", [
+    ([SMALL_IN, LARGE_OUT], [LIBRARY_HEAD, SMALL_LIBRARY_LINE, LARGE_LIBRARY_LINE]),
+    ([LARGE_OUT, SMALL_IN], [LIBRARY_HEAD, LARGE_LIBRARY_LINE, SMALL_LIBRARY_LINE]),
+])
+def test_text_table_with_the_library_column(found, lines):
+    columns = (*r.COLUMNS, r.LIBRARY_COLUMN)
+    assert r.text(found, columns, ["a note"]).splitlines() == lines + ["", "a note", "", r.CLAIM]
+
+
+def test_command_with_drives():
+    done = run("area", "--drives", "1-16")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0].split()[:2] == ["cell", "area"] and lines[0].endswith("in library")
+    names = [line.split()[0] for line in lines if re.match(r"exsyl_[a-z]+_[0-9]+ ", line)]
+    assert names == ([f"exsyl_buf_{drive}" for drive in range(1, 17)] + ["exsyl_clkbuf_4"]
+                     + [f"exsyl_inv_{drive}" for drive in range(1, 17)])
+    library = {line.split()[0] for line in lines if line.startswith("exsyl_") and line.endswith("  yes")}
+    assert library == set(families.cells())
+    note = "exsyl_clkbuf leaves out drives 1-3, 5-16, since it draws only the drives that exsyl.sizing sized, 4."
+    assert note in lines
+    assert lines[-1] == r.CLAIM
+
+    done = run("area", "--drives", "1-16", "--family", "exsyl_buf")
+    assert done.returncode == 0, done.stderr
+    assert [line.split()[0] for line in done.stdout.splitlines() if line.startswith("exsyl_")] == [
+        f"exsyl_buf_{drive}" for drive in range(1, 17)]
+
+    done = run("area", "--drives", "5-3")
+    assert done.returncode == 2
+    assert done.stdout == "" and done.stderr == "error: --drives '5-3': the range 5-3 runs downwards; write 3-5\n"
 
 
 # characterisation beside the kit

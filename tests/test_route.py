@@ -1,7 +1,7 @@
 import pytest
 
-from cells import inv
-from exsyl import compact, families, tech
+from cells import buf, inv
+from exsyl import compact, cuts, families, layout, lef, primitives, tech
 from exsyl.route import RouteError, Terminal, Trunk, assign_tracks, route
 from exsyl.stick import Stick
 
@@ -155,17 +155,74 @@ def test_the_contact_takes_the_column_next_to_the_first(table, metal, poly):
     assert contacts(stick) == [("X", (("c2", "track_0"),))]
 
 
-@pytest.mark.parametrize("metal, poly, contact", [
-    pytest.param("c1", "c5", "c4", marks=pytest.mark.xfail(
-        strict=True, raises=RouteError,
-        reason="listed miss library:family:buffer_drives in signoff/pending: with the drains left of the gates "
-               "the router takes the first free column, c2, so the poly trunk crosses the gate of R at c3, as "
-               "it crosses the gate of A in buffer drives 1 to 4")),
-    ("c5", "c1", "c2"),
-], ids=["drains_left", "drains_right"])
+@pytest.mark.parametrize("metal, poly, contact", [("c1", "c5", "c4"), ("c5", "c1", "c2")],
+                         ids=["drains_left", "drains_right"])
 def test_the_contact_lies_past_the_gate_of_another_net(table, metal, poly, contact):
     stick = channel_stick(table, {})
     for column in ("c1", "c2", "c3", "c4", "c5"):
         stick.column(column)
     route(stick, table, drains("X", metal) + gates("R", "c3") + gates("X", poly), "n", "p")
     assert contacts(stick) == [("X", ((contact, "track_0"),))]
+
+
+@pytest.mark.parametrize("metal, poly", [("c1", "c3"), ("c3", "c1")], ids=["drains_left", "drains_right"])
+def test_no_free_column_past_the_gate_of_another_net(table, metal, poly):
+    stick = channel_stick(table, {})
+    for column in ("c1", "c2", "c3"):
+        stick.column(column)
+    with pytest.raises(RouteError, match="no free column between c2 and c"):
+        route(stick, table, drains("X", metal) + gates("R", "c2") + gates("X", poly), "n", "p")
+
+
+# a narrow one-finger first stage, as a small clock buffer may have
+
+@pytest.fixture(scope="module")
+def narrow(table, tmp_path_factory):
+    stick = buf.settled("exsyl_buf_narrow", table, (1, 0.37, 0.71), (3, 0.49, 0.90))
+    placement = compact.compact(stick, table)
+    cell = layout.realize(placement, stick, table)
+    path = tmp_path_factory.mktemp("narrow") / "exsyl_buf_narrow.gds"
+    primitives.draw(cell, table).write_gds(str(path))
+    return stick, placement, cell, path
+
+
+def test_a_narrow_one_finger_stage_keeps_its_finger(narrow):
+    stick, _, cell, _ = narrow
+    assert [(stage.name, stage.count, stage.start) for stage in stick.stages] == [("first", 1, 1), ("second", 3, 3)]
+    assert (cell.height, cell.width % 480) == (3780, 0)
+
+
+def test_a_narrow_one_finger_stage_crosses_the_input_gate_on_metal(narrow):
+    stick, *_ = narrow
+    assert sorted(net for net, _ in contacts(stick)) == ["A", "net1"]
+    column = dict(contacts(stick))["net1"][0][0]
+    assert stick.column_index(column) > stick.column_index("first_gate_0")
+    poly = [element for element in stick.elements if element.kind == "POLY" and element.net == "net1"
+            and element.trunk]
+    assert poly and all(stick.column_index(point[0]) >= stick.column_index(column)
+                        for element in poly for point in element.points)
+
+
+def test_a_narrow_one_finger_stage_holds_its_cuts_and_pins(narrow, table):
+    stick, placement, cell, path = narrow
+    assert cuts.check(stick, placement, table, path) == []
+    assert [port for port, *_ in lef.check_pins(cell, table)] == ["A", "X"]
+
+
+def test_the_input_pad_sits_on_its_gate_without_a_trunk(narrow):
+    # A's pad lands on the column of A's one gate, so the poly trunk between them has no length
+    stick, placement, cell, _ = narrow
+    assert placement.x.at("pad_A") == placement.x.at("first_gate_0")
+    trunks = [shape for shape in placement.shapes if shape.trunk and shape.net == "A"]
+    assert trunks and all(shape.meets(placement.x.position, placement.y.position) for shape in trunks)
+    assert all(rect.x1 > rect.x0 and rect.y1 > rect.y0 for rect in cell.rects)
+
+
+@pytest.mark.parametrize("trunk", [True, False], ids=["trunk", "other_wire"])
+def test_only_a_trunk_of_no_length_is_dropped(trunk):
+    shape = primitives.Shape("GatPoly", "A", 1, 2, 3, 3, 0, 0, 65, 65, "POLY A", trunk=trunk)
+    x, y = [0, 480, 480], [0, 0, 0, 1200]
+    assert shape.meets(x, y) is trunk
+    with pytest.raises(primitives.PrimitiveError, match="with no size in x"):
+        shape.checked_rect(x, y)
+    assert not shape.meets([0, 480, 960], y)

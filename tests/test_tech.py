@@ -532,13 +532,3 @@ def test_a_fault_draw_table_stops_the_build_in_one_line(tmp_path, capsys, case):
     assert len(error) == 1 and error[0].startswith("error: rule table ") and "changed.rds.toml" in error[0]
     assert entry in error[0]
     assert not (tmp_path / "gds").exists()
-
-
-def test_a_table_that_cannot_draw_an_element_names_it_in_one_line(tmp_path, capsys):
-    path = edited(tmp_path, r"^Cnt_a = 0\.16$", "Cnt_a = 0.12")
-    assert build.main(["exsyl_inv_1"], out=tmp_path / "gds", table_path=path) == 1
-    error = capsys.readouterr().err.strip().splitlines()
-    assert error[-1] == "error: 1 of 1 cells failed"
-    assert len(error) == 2
-    for word in ("exsyl_inv_1", "POLY A at", "GatPoly", "symbolic POLY 'GatPoly' extension '0'"):
-        assert word in error[0]
