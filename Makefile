@@ -16,21 +16,23 @@ $(PACKAGES): requirements.txt
 cells: | $(PACKAGES)
 	$(PYTHON) -m exsyl.build
 
-# timing views rebuilt beside the committed ones, for the rebuilt check
+# The library's timing views rebuilt beside the committed ones, for the rebuilt check, and the central set's
+# Liberty into build/lib/central from the same runs. Cells not drawn yet are left out while their pending
+# rows stand.
 lib: cells
-	signoff extract signoff/central.toml
-	$(PYTHON) -m exsyl.characterize signoff/central.toml --out build/lib
-	$(PYTHON) -m exsyl.verilog signoff/central.toml --libs build/lib --out build/verilog
+	cells=$$($(PYTHON) -m exsyl.pending signoff/exsyl.toml) && signoff extract signoff/exsyl.toml $$cells
+	$(PYTHON) -m exsyl.characterize signoff/exsyl.toml --also signoff/central.toml --out build/lib
+	$(PYTHON) -m exsyl.verilog signoff/exsyl.toml --libs build/lib --out build/verilog
 
 kitref: | $(PACKAGES)
 	signoff extract signoff/kitref.toml
 	$(PYTHON) -m exsyl.characterize signoff/kitref.toml --out build/kitref
 
-# critical charge of every node of the central set and of its kit cells
+# critical charge of every node of the library's cells and of their kit cells
 upset: cells
-	signoff extract signoff/central.toml
+	cells=$$($(PYTHON) -m exsyl.pending signoff/exsyl.toml) && signoff extract signoff/exsyl.toml $$cells
 	signoff extract signoff/kitref.toml
-	$(PYTHON) -m exsyl.upset signoff/central.toml
+	$(PYTHON) -m exsyl.upset signoff/exsyl.toml
 
 # the study's figure beside the hand deck benches/upset_hand_inv_1.sp, which the fault upset_pulse_constants_swapped runs
 check-upset-hand: | $(PACKAGES)
@@ -45,8 +47,8 @@ block: cells
 BENCHES = clkbuf_4_balance
 
 datasheets: lib upset
-	for bench in $(BENCHES); do signoff sim signoff/central.toml $$bench || exit 1; done
-	$(PYTHON) -m exsyl.datasheet signoff/central.toml --out build/datasheets
+	for bench in $(BENCHES); do signoff sim signoff/exsyl.toml $$bench || exit 1; done
+	$(PYTHON) -m exsyl.datasheet signoff/exsyl.toml --out build/datasheets
 
 docs: | $(PACKAGES)
 	$(PYTHON) -m sphinx -W --keep-going -q -b html doc build/doc
@@ -58,9 +60,9 @@ release: | $(PACKAGES)
 # the committed views, which no other rule writes
 views: cells
 	cp build/lef/*.lef lef/
-	signoff extract signoff/central.toml
-	$(PYTHON) -m exsyl.characterize signoff/central.toml --out lib
-	$(PYTHON) -m exsyl.verilog signoff/central.toml --libs lib --out verilog
+	cells=$$($(PYTHON) -m exsyl.pending signoff/exsyl.toml) && signoff extract signoff/exsyl.toml $$cells
+	$(PYTHON) -m exsyl.characterize signoff/exsyl.toml --also signoff/central.toml --out lib
+	$(PYTHON) -m exsyl.verilog signoff/exsyl.toml --libs lib --out verilog
 
 table: | $(PACKAGES)
 	$(PYTHON) tech/read_deck.py

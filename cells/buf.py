@@ -75,6 +75,6 @@ FAMILY = Family(
     output="X",
     inner=(INTERNAL,),
     kit="sg13g2_buf_{drive}",
-    drives={6: (4, 8)},
+    drives={3: (2, 4), 6: (4, 8), 12: (8, 16)},
     draw=buffer,
 )

@@ -88,6 +88,6 @@ FAMILY = Family(
     output="Y",
     inner=(),
     kit="sg13g2_inv_{drive}",
-    drives={1: (1,), 3: (2, 4)},
+    drives={1: (1,), 3: (2, 4), 6: (4, 8), 12: (8, 16)},
     draw=inverter,
 )

@@ -13,17 +13,23 @@ View                                File                                        
 Liberty, typical                    lib/exsyl_typ_1p20V_25C.lib                   ``make views``
 Liberty, slow                       lib/exsyl_slow_1p08V_125C.lib                 ``make views``
 Verilog model with specify delays   verilog/CELL.v                                ``make views``
+Central set, both corners           build/lib/central/exsyl_CORNER.lib, not       ``make lib``, ``make views``
+                                    committed
 Kit cells, both corners             build/kitref/kitref_CORNER.lib, not committed ``make kitref``
 =================================== ============================================= ==================================
 
-``make check`` builds the Liberty and Verilog again into build/lib and build/verilog, and the rebuilt check of
-``signoff run signoff/central.toml`` holds the committed files to them.
+lib/ holds the eight drawn cells of signoff/exsyl.toml. ``make check`` builds the Liberty and Verilog again
+into build/lib and build/verilog, and the rebuilt checks of ``signoff run signoff/exsyl.toml`` and
+``signoff run signoff/central.toml`` hold the committed files to them. The same runs write the central set's
+own Liberty into build/lib/central, which the corner rows of signoff/central.toml name, so that each
+configuration signs off a Liberty that holds its own cells and no other (finding R17 of the design review).
 
 Method
 ------
 
-The corners are read from each configuration. For the library they come from signoff/central.limits.toml,
-and each corner's ``lib`` entry names the file that the characteriser writes.
+The corners are read from each configuration. For the library they come from signoff/exsyl.limits.toml,
+and each corner's ``lib`` entry names the file that the characteriser writes. signoff/central.limits.toml
+has the same two corners, as ``--also signoff/central.toml`` requires.
 
 =================== ============= ======== ================
 Corner              Model section VDD (V)  Temperature (C)
@@ -76,16 +82,19 @@ Drive               Points added     Load index (pF)
 3                   3                0.001, 0.002895, 0.008379, 0.024252, 0.0702 ... 0.9
 4                   4                0.001, 0.002479, 0.006145, 0.015232, 0.037759, 0.0936 ... 1.2
 6                   4                0.001, 0.002688, 0.007227, 0.019428, 0.052227, 0.1404 ... 1.8
+12                  5                0.001, 0.002559, 0.006548, 0.016757, 0.042881, 0.109731, 0.2808 ... 3.6
 =================== ================ =========================================================
 
 Each run has its own worker folder under build/characterize/NAME, with the kit's .spiceinit, which alone loads
 the PSP models, and ``set num_threads=1``. A pool of as many workers as the process may use runs a fixed list
 of runs, one per table point and one leakage run per cell and corner, and prints its progress as runs done out
-of runs planned. The central set takes 664 runs and the kit reference 1,570. A run that fails, or a measure
-that finds no crossing, stops the build with the cell, corner and table point, and its folder keeps the deck
-and the log. The failure stops the whole pool at once. The runs under way are killed, no further run starts,
-and the error is printed before the command exits non-zero. ngspice stopped with "timestep too small" at a few PWL corners on a step of 2 ps and not on a
-smaller one, so such a run is repeated with 0.75 and then 0.5 of its step before it counts as failed.
+of runs planned. The library's eight cells take 1,392 runs at both corners, 5 min 3 s on four cores, and the
+central set's Liberty is written from the same runs, so its own 664 are not run again. The kit reference takes
+1,570 runs. A run that fails, or a measure that finds no crossing, stops the build with the cell, corner and
+table point, and its folder keeps the deck and the log. The failure stops the whole pool at once. The runs
+under way are killed, no further run starts, and the error is printed before the command exits non-zero.
+ngspice stopped with "timestep too small" at a few PWL corners on a step of 2 ps and not on a smaller one, so
+such a run is repeated with 0.75 and then 0.5 of its step before it counts as failed.
 
 The input edge
 --------------
@@ -202,45 +211,73 @@ R12 had 8.5 to 12.7% without the added points.
 Our cells beside the kit's
 --------------------------
 
-The tables below compare our cells with the kit cells of the library table at an input slew of 0.0966 ns and a
-load of 0.0234 pF times the drive, from our Liberty and the kit-reference Liberty of the same build. They were
-printed by ``python -m exsyl.report characterisation`` after that same run. Where two kit cells
-bracket a drive, delay and transition are interpolated in 1/drive, because they go as load over drive, and the
-other figures linearly in drive. Energy is rise_power plus fall_power, leakage the cell's mean, and pin
-capacitance the mean of rise and fall.
+The tables below compare the eight drawn cells with the kit cells of the library table at an input slew of
+0.0966 ns and a load of 0.0234 pF times the drive. Our figures come from the Liberty committed in lib/, which
+the rebuilt check holds equal to every rebuild, and the kit's from build/kitref, which ``make kitref`` writes.
+``python -m exsyl.report characterisation`` printed them in the work tree with the eight cells in lib/. The
+rows of the four central cells are the same as those that the central set's Liberty gave at commit 4239736.
+Where two kit cells bracket a drive, delay and transition are interpolated in 1/drive, because they go as load
+over drive, and the other figures linearly in drive. Energy is rise_power plus fall_power, leakage the cell's
+mean, and pin capacitance the mean of rise and fall.
 
 typ_1p20V_25C
 
-============================= ========= ========= ========= ============== ============== =========== ============ ======== ==========
-Cell                          Load (fF) Rise (ps) Fall (ps) Rise slew (ps) Fall slew (ps) Energy (fJ) Leakage (pW) Pin (fF) Area (um2)
-============================= ========= ========= ========= ============== ============== =========== ============ ======== ==========
-exsyl_inv_1                   23.4      130.2     116.9     115.1          90.6           3.82        58           3.03     5.44
-sg13g2_inv_1                  23.4      129.7     116.5     114.4          90.1           3.55        58           3.09     5.44
-exsyl_inv_3                   70.2      128.8     115.7     113.5          89.4           9.51        174          8.83     9.07
-sg13g2_inv_2 and sg13g2_inv_4 70.2      126.9     113.9     113.3          89.1           9.08        174          9.10     9.07
-exsyl_buf_6                   140.4     157.9     156.8     103.2          82.4           48.59       464          6.01     19.96
-sg13g2_buf_4 and sg13g2_buf_8 140.4     162.4     153.2     104.1          82.5           50.90       474          6.66     19.05
-exsyl_clkbuf_4                93.6      168.5     167.4     90.1           86.1           35.93       322          3.74     18.14
-sg13g2_buf_4                  93.6      175.8     152.9     105.1          81.7           33.57       310          4.13     14.52
-============================= ========= ========= ========= ============== ============== =========== ============ ======== ==========
+============================== ========= ========= ========= ============== ============== =========== ============ ======== ==========
+Cell                           Load (fF) Rise (ps) Fall (ps) Rise slew (ps) Fall slew (ps) Energy (fJ) Leakage (pW) Pin (fF) Area (um2)
+============================== ========= ========= ========= ============== ============== =========== ============ ======== ==========
+exsyl_inv_1                    23.4      130.2     116.9     115.1          90.6           3.82        58           3.03     5.44
+sg13g2_inv_1                   23.4      129.7     116.5     114.4          90.1           3.55        58           3.09     5.44
+exsyl_inv_3                    70.2      128.8     115.7     113.5          89.4           9.51        174          8.83     9.07
+sg13g2_inv_2 and sg13g2_inv_4  70.2      126.9     113.9     113.3          89.1           9.08        174          9.10     9.07
+exsyl_inv_6                    140.4     128.2     115.2     112.9          89.0           17.43       348          17.47    14.52
+sg13g2_inv_4 and sg13g2_inv_8  140.4     126.6     113.6     113.2          89.0           17.95       348          18.01    14.52
+exsyl_inv_12                   280.8     127.7     114.4     112.5          88.2           34.87       701          34.76    25.40
+sg13g2_inv_8 and sg13g2_inv_16 280.8     126.4     113.4     113.1          88.9           34.80       696          35.25    26.31
+exsyl_buf_3                    70.2      161.8     159.2     104.0          82.6           25.38       230          3.35     14.52
+sg13g2_buf_2 and sg13g2_buf_4  70.2      170.4     153.7     105.2          82.3           26.63       239          3.59     11.79
+exsyl_buf_6                    140.4     157.9     156.8     103.2          82.4           48.59       464          6.01     19.96
+sg13g2_buf_4 and sg13g2_buf_8  140.4     162.4     153.2     104.1          82.5           50.90       474          6.66     19.05
+exsyl_buf_12                   280.8     156.9     155.4     102.7          81.5           96.59       933          11.79    34.47
+sg13g2_buf_8 and sg13g2_buf_16 280.8     154.4     152.1     103.4          82.3           100.50      957          13.46    34.47
+exsyl_clkbuf_4                 93.6      168.5     167.4     90.1           86.1           35.93       322          3.74     18.14
+sg13g2_buf_4                   93.6      175.8     152.9     105.1          81.7           33.57       310          4.13     14.52
+============================== ========= ========= ========= ============== ============== =========== ============ ======== ==========
 
 slow_1p08V_125C
 
-============================= ========= ========= ========= ============== ============== =========== ============ ======== ==========
-Cell                          Load (fF) Rise (ps) Fall (ps) Rise slew (ps) Fall slew (ps) Energy (fJ) Leakage (pW) Pin (fF) Area (um2)
-============================= ========= ========= ========= ============== ============== =========== ============ ======== ==========
-exsyl_inv_1                   23.4      179.2     163.3     166.0          135.6          3.28        303          2.91     5.44
-sg13g2_inv_1                  23.4      178.2     162.4     164.7          134.5          3.01        303          2.98     5.44
-exsyl_inv_3                   70.2      176.9     161.3     163.2          133.4          8.06        910          8.47     9.07
-sg13g2_inv_2 and sg13g2_inv_4 70.2      175.0     159.3     163.4          133.4          7.60        910          8.74     9.07
-exsyl_buf_6                   140.4     230.2     230.3     159.5          134.2          39.03       2427         5.78     19.96
-sg13g2_buf_4 and sg13g2_buf_8 140.4     237.0     225.7     160.8          134.3          40.91       2487         6.41     19.05
-exsyl_clkbuf_4                93.6      246.5     246.2     139.4          140.9          28.96       1740         3.60     18.14
-sg13g2_buf_4                  93.6      256.3     225.0     162.4          133.2          26.99       1637         3.99     14.52
-============================= ========= ========= ========= ============== ============== =========== ============ ======== ==========
+============================== ========= ========= ========= ============== ============== =========== ============ ======== ==========
+Cell                           Load (fF) Rise (ps) Fall (ps) Rise slew (ps) Fall slew (ps) Energy (fJ) Leakage (pW) Pin (fF) Area (um2)
+============================== ========= ========= ========= ============== ============== =========== ============ ======== ==========
+exsyl_inv_1                    23.4      179.2     163.3     166.0          135.6          3.28        303          2.91     5.44
+sg13g2_inv_1                   23.4      178.2     162.4     164.7          134.5          3.01        303          2.98     5.44
+exsyl_inv_3                    70.2      176.9     161.3     163.2          133.4          8.06        910          8.47     9.07
+sg13g2_inv_2 and sg13g2_inv_4  70.2      175.0     159.3     163.4          133.4          7.60        910          8.74     9.07
+exsyl_inv_6                    140.4     176.0     160.4     162.1          132.5          14.67       1820         16.76    14.52
+sg13g2_inv_4 and sg13g2_inv_8  140.4     174.6     159.0     163.3          133.3          15.03       1820         17.30    14.52
+exsyl_inv_12                   280.8     175.4     159.0     161.6          131.0          29.34       3683         33.33    25.40
+sg13g2_inv_8 and sg13g2_inv_16 280.8     174.3     158.7     163.1          133.1          29.12       3641         33.83    26.31
+exsyl_buf_3                    70.2      238.1     234.0     161.1          134.8          20.50       1195         3.23     14.52
+sg13g2_buf_2 and sg13g2_buf_4  70.2      248.9     226.6     162.4          134.0          21.45       1255         3.46     11.79
+exsyl_buf_6                    140.4     230.2     230.3     159.5          134.2          39.03       2427         5.78     19.96
+sg13g2_buf_4 and sg13g2_buf_8  140.4     237.0     225.7     160.8          134.3          40.91       2487         6.41     19.05
+exsyl_buf_12                   280.8     228.7     227.8     158.9          132.5          77.51       4897         11.31    34.47
+sg13g2_buf_8 and sg13g2_buf_16 280.8     225.3     223.9     159.7          134.0          80.63       5006         12.92    34.47
+exsyl_clkbuf_4                 93.6      246.5     246.2     139.4          140.9          28.96       1740         3.60     18.14
+sg13g2_buf_4                   93.6      256.3     225.0     162.4          133.2          26.99       1637         3.99     14.52
+============================== ========= ========= ========= ============== ============== =========== ============ ======== ==========
 
-The inverters match the kit's within 1.6% in delay and transition and carry 5 to 9% more internal energy. The
-clock buffer's delays differ by 0.7% at typ_1p20V_25C and its edges by 4.5%, where sg13g2_buf_4's differ by 14%
+The inverters match the kit's within 1.6% in delay and transition at both corners. exsyl_inv_1 and
+exsyl_inv_3 carry 5 to 9% more internal energy, while exsyl_inv_6 and exsyl_inv_12 lie within 3% of the kit's
+interpolated energy. exsyl_inv_12 takes 3.4% less area than the kit's interpolated area, and the other
+inverters take the same area as the kit's.
+
+The plain buffers' transitions lie within 1.1% of the kit's. Their rise delay is 2.8 to 5.0% shorter than the
+kit's at drives 3 and 6 and 1.5 to 1.6% longer at drive 12, and their fall delay is 1.7 to 3.6% longer at every
+drive. They take 3.9 to 4.7% less energy per cycle, 2.1 to 4.8% less leakage and 6.6 to 12.5% less pin
+capacitance. exsyl_buf_3 takes 23% more area than the kit's interpolated area, exsyl_buf_6 4.8% more, and
+exsyl_buf_12 the same.
+
+The clock buffer's delays differ by 0.7% at typ_1p20V_25C and its edges by 4.5%, where sg13g2_buf_4's differ by 14%
 and 25%. It pays for this with 25% more area and 7% more energy per cycle.
 
 Verilog models
@@ -251,13 +288,17 @@ holds the function as gate primitives, VDD and VSS as ports under ```ifdef USE_P
 per arc. Its rise and fall delays are the cell_rise and cell_fall entries at an input slew of 0.0966 ns and a load of 0.0234 pF
 times the drive, both points of every index, so no value is interpolated. tests/test_verilog.py recomputes each
 delay from the committed Liberty with its own reader and compares it with the committed model. The delays of
-the committed models at commit 4239736 are these.
+the models in verilog/, written from the typical Liberty in lib/ that the tables above read, are these.
 
 =============== =============== ================ ================
 Cell            Load (pF)       Rise (ns)        Fall (ns)
 =============== =============== ================ ================
 exsyl_inv_1     0.0234          0.130215         0.116933
 exsyl_inv_3     0.0702          0.128799         0.11573
+exsyl_inv_6     0.1404          0.12822          0.11524
+exsyl_inv_12    0.2808          0.127713         0.114422
+exsyl_buf_3     0.0702          0.16184          0.15917
 exsyl_buf_6     0.1404          0.157879         0.156792
+exsyl_buf_12    0.2808          0.156874         0.155387
 exsyl_clkbuf_4  0.0936          0.168479         0.167436
 =============== =============== ================ ================

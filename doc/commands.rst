@@ -18,21 +18,22 @@ Make targets
      - builds the library with exsyl.build, GDS into build/gds and LEF into build/lef, for the cells that
        build in that run only
    * - ``make lib``
-     - extracts the central cells with ``signoff extract signoff/central.toml``, characterises them into
-       build/lib and writes their Verilog models from the typical Liberty there into build/verilog
+     - extracts the drawn cells of signoff/exsyl.toml, which ``python -m exsyl.pending`` lists, characterises
+       them once into the library's Liberty in build/lib and the central set's in build/lib/central, and
+       writes their Verilog models from the typical Liberty in build/lib into build/verilog
    * - ``make kitref``
      - extracts and characterises the nine kit cells of signoff/kitref.toml into build/kitref
    * - ``make upset``
-     - extracts the central cells and their kit cells and finds the critical charge of every node into
-       build/upset/central
+     - extracts the drawn cells of signoff/exsyl.toml and the kit cells of signoff/kitref.toml, and finds
+       the critical charge of every node of our cells and of their kit cells into build/upset/exsyl
    * - ``make check-upset-hand``
      - compares the study's figure for exsyl_inv_1 Y with the hand deck benches/upset_hand_inv_1.sp
    * - ``make block``
      - builds the counter block through OpenROAD flow scripts, on exsyl clock buffers in build/block/central
        and on kit buffers in build/block/central_kit
    * - ``make datasheets``
-     - after lib and upset, runs ``signoff sim signoff/central.toml`` on each bench of BENCHES, today
-       clkbuf_4_balance, and then ``python -m exsyl.datasheet signoff/central.toml --out build/datasheets``
+     - after lib and upset, runs ``signoff sim signoff/exsyl.toml`` on each bench of BENCHES, today
+       clkbuf_4_balance, and then ``python -m exsyl.datasheet signoff/exsyl.toml --out build/datasheets``
    * - ``make docs``
      - builds this manual into build/doc with ``.venv/bin/python -m sphinx -W --keep-going -q -b html doc
        build/doc``, so that a warning fails the build
@@ -44,7 +45,8 @@ Make targets
    * - ``make check``
      - runs the stages below in order and prints the wall time of each
    * - ``make views``
-     - rewrites the committed views in lef/, lib/ and verilog/ from a fresh build
+     - rewrites the committed views in lef/, lib/ and verilog/ from a fresh build, and the central set's
+       Liberty in build/lib/central
    * - ``make table``
      - regenerates the rules part of tech/sg13g2.rds.toml from the kit's deck
    * - ``make release``
@@ -52,11 +54,17 @@ Make targets
    * - ``make clean``
      - removes build/
 
-``make views`` builds the cells, copies the LEF of every cell of the families from build/lef into lef/,
-extracts and characterises the cells of signoff/central.toml into the Liberty files of lib/ at both
-corners, and writes verilog/CELL.v for each cell of the typical Liberty. It is the only target that writes
-lib/, which it asks the characteriser for with ``--out lib``. A drive outside the central set therefore
-gets its LEF but no Liberty and no Verilog model from ``make views``.
+``make views`` builds the cells and copies the LEF of every cell of the families from build/lef into lef/.
+It then extracts the drawn cells of signoff/exsyl.toml and characterises each of them once, writing the
+library's Liberty files into lib/ and the central set's into build/lib/central at both corners, and writes
+verilog/CELL.v for each cell of the typical Liberty in lib/. It is the only target that writes lib/, which
+it asks the characteriser for with ``--out lib``. lib/ holds eight cells today, exsyl_inv_1, exsyl_inv_3,
+exsyl_inv_6, exsyl_inv_12, exsyl_buf_3, exsyl_buf_6, exsyl_buf_12 and exsyl_clkbuf_4.
+
+exsyl_clkbuf_2 and exsyl_clkbuf_8 are listed in signoff/exsyl.toml but not drawn yet. ``make lib``,
+``make views`` and ``make upset`` leave them out only while their rows stand in signoff/pending, and stop
+with one line otherwise. A drive that a family draws but no configuration lists gets its LEF and no
+Liberty or Verilog model.
 
 make check
 ~~~~~~~~~~
@@ -179,14 +187,16 @@ Report               Content
                      build
 ``characterisation`` the kit-reference medians and our cells beside the kit's at each corner of the
                      configuration, after ``make check``, from the Liberty that each corner row names,
-                     build/kitref and build/signoff/kitref
+                     build/kitref and build/signoff/kitref. For signoff/exsyl.toml these are the
+                     committed files in lib/, and for signoff/central.toml the files in
+                     build/lib/central
 ==================== =============================================================================
 
 =============== ============================================================ =================================
 Option          Meaning                                                      Default
 =============== ============================================================ =================================
 ``--pdk-root``  kit root                                                     $PDK_ROOT
-``--config``    configuration whose corner rows give the corners and our     signoff/central.toml
+``--config``    configuration whose corner rows give the corners and our     signoff/exsyl.toml
                 Liberty files, for ``characterisation``
 ``--drives``    drives for ``area``, as a list and ranges such as 1,2,9,16   the library's cells
                 or 1-16, each from 1 to 64, a range rising
@@ -223,24 +233,61 @@ sg13g2_stdcell_NAME.lib for the row's name.
 =============== ============================================================ =================================
 Option          Meaning                                                      Default
 =============== ============================================================ =================================
-CONFIG          a signoff configuration, such as signoff/central.toml        none
-``--cells``     cells of the configuration to run                            every cell of [library] cells
-``--out``       folder for the Liberty files                                 build/lib
+CONFIG          a signoff configuration, such as signoff/exsyl.toml          none
+``--also``      another configuration, whose Liberty is written from the     none
+                same runs; may be given more than once
+``--cells``     cells of the configuration to run                            every drawn cell of [library]
+                                                                             cells
+``--out``       folder for the Liberty files of CONFIG                       build/lib
 ``--netlists``  folder of CELL.spice from ``signoff extract``                build/extracted
 ``--folder``    run folders                                                  build/characterize/NAME
 ``--workers``   ngspice processes at once                                    the cores this process may use
 =============== ============================================================ =================================
 
+``make lib`` runs ``python -m exsyl.characterize signoff/exsyl.toml --also signoff/central.toml --out
+build/lib``, because each configuration signs off a Liberty that holds its own cells and no other (finding
+R17). Each point of each cell and corner is simulated once. The library's files go into ``--out``, and each
+``--also`` configuration gets one file per corner, holding only the cells that it lists, at the path that
+its own row's ``lib`` names, such as build/lib/central/exsyl_typ_1p20V_25C.lib. An ``--also``
+configuration must list only cells that CONFIG lists, and only corners that CONFIG has, with the same
+process, supply, temperature and input edge, because it takes CONFIG's runs. A row whose ``lib`` is missing,
+is a pattern, or lies under lib/ is refused, so that ``--also`` never writes the committed views. Two
+corners that would write one file are refused too. The log prints the runs done out of those planned and
+then each file written.
+
+.. code-block:: text
+
+   characterize: skips exsyl_clkbuf_2, which is not drawn yet (signoff/pending exsyl:liberty:exsyl_clkbuf_2/*)
+   characterize: skips exsyl_clkbuf_8, which is not drawn yet (signoff/pending exsyl:liberty:exsyl_clkbuf_8/*)
+   characterize: 69 of 1392 runs
+   ...
+   characterize: wrote build/lib/exsyl_typ_1p20V_25C.lib
+   characterize: wrote build/lib/exsyl_slow_1p08V_125C.lib
+   characterize: wrote build/lib/central/exsyl_typ_1p20V_25C.lib
+   characterize: wrote build/lib/central/exsyl_slow_1p08V_125C.lib
+
+A cell of ours that no family draws yet is left out, with the line shown above, only while signoff/pending
+holds a row that covers ``NAME:liberty:CELL/*``, where NAME is the name of the configuration that lists the
+cell. A row of another configuration's name does not count, and neither does a row for one corner only.
+Without a covering row the command stops with one line before any run, so that no cell is left out
+unseen. A kit cell is never left out.
+
+``--cells`` runs the named cells alone, so that a new cell can be characterised without a scratch
+configuration and without touching lib/, for example ``--cells exsyl_inv_6 --out build/lib/new``. Each
+``--also`` Liberty then holds the named cells that its configuration lists, and an ``--also`` configuration
+that lists none of them is refused. A named cell that the configuration does not list, that is named
+twice, or that no family draws yet stops the command with one line before any run.
+
 A missing netlist names the step that makes it for the configuration given: ``make lib`` for
-signoff/central.toml, ``make kitref`` for signoff/kitref.toml, and ``signoff extract CONFIG`` for any other,
-with ``--to FOLDER`` when ``--netlists`` names another folder. Every ``--workers`` and ``--cores`` option
-of the commands takes a whole number of 1 or more, and 0 or a negative count is refused.
+signoff/exsyl.toml and signoff/central.toml, ``make kitref`` for signoff/kitref.toml, and ``signoff extract
+CONFIG`` for any other, with ``--to FOLDER`` when ``--netlists`` names another folder. Every ``--workers``
+and ``--cores`` option of the commands takes a whole number of 1 or more, and 0 or a negative count is
+refused.
 
 The command never writes lib/ unless ``--out lib`` asks for it, as ``make views`` does. ``make kitref``
-writes into build/kitref with ``--out build/kitref``. A cell given to ``--cells`` that the configuration
-does not list, or given twice, stops the command with one line before any run. The first line of each file
-names the command with its configuration, and with ``--cells`` where that was given, but never ``--out``,
-so that ``make lib`` and ``make views`` write the same text.
+writes into build/kitref with ``--out build/kitref``. The first line of each file, the ``--also`` files
+included, names the command with its configuration, ``--also`` and ``--cells`` as given, but never
+``--out``, so that ``make lib`` and ``make views`` write the same text.
 
 python -m exsyl.verilog
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -374,6 +421,11 @@ CONFIG          a signoff configuration, or ``hand``                         non
 ``--workers``   ngspice processes at once                                    the cores this process may use
 =============== ============================================================ =================================
 
+``make upset`` runs it on signoff/exsyl.toml, whose eight drawn cells are compared with nine kit cells,
+sg13g2_inv_1, inv_2, inv_4, inv_8, inv_16, buf_2, buf_4, buf_8 and buf_16. A cell of ours that no family
+draws yet is left out with a line that names its row library:study:upset_CELL, only while that row stands
+in signoff/pending. Without the row the study stops with one line before any run.
+
 The hand comparison reads build/extracted, which the hand deck includes, and refuses ``--netlists``.
 
 Datasheet and release commands
@@ -402,9 +454,11 @@ CONFIG          a signoff configuration                                      non
 ``--sim``       folder of the NAME.sim.BENCH folders of ``signoff sim``      build/signoff
 =============== ============================================================ ====================================
 
-``make datasheets`` writes both into build/datasheets, and the ``[[rebuilt]]`` entry of
-signoff/central.toml holds doc/datasheets/\*.rst equal to build/datasheets/\*.rst. To refresh the committed
-pages, run the command without ``--out``.
+``make datasheets`` writes both into build/datasheets for the eight drawn cells of signoff/exsyl.toml, and
+the ``[[rebuilt]]`` entries of signoff/exsyl.toml and signoff/central.toml hold doc/datasheets/\*.rst equal
+to build/datasheets/\*.rst. A cell that no family draws yet is left out with a line, and only while
+signoff/pending holds its row library:view:datasheet:CELL. To refresh the committed pages, run the command
+without ``--out``.
 
 python -m exsyl.release
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -421,6 +475,18 @@ Option          Meaning                                                      Def
 ``--configs``   configurations in their order                                every signoff/\*.toml but the
                                                                              limits files, central.toml first
 =============== ============================================================ =================================
+
+python -m exsyl.pending
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python -m exsyl.pending CONFIG`` prints on one line the cells of the configuration's
+``[library] cells`` that the families draw, and leaves out a cell not drawn yet only while signoff/pending
+holds a row that covers NAME:lvs:CELL, where NAME is the configuration's name. ``make lib``, ``make upset``
+and ``make views`` pass this line to ``signoff extract``.
+
+It exits 0 when it prints at least one cell. It exits 1 with one line when a cell not drawn yet has no
+covering row, when no cell of the configuration is drawn, or when the configuration or the pending list
+cannot be read. Without CONFIG it prints the usage and exits 2.
 
 Sign-off commands
 -----------------

@@ -201,8 +201,15 @@ Findings of the third review
      - high
      - One Liberty per configuration from the same runs, build/lib/central for the central set and build/lib for
        the library.
-     - Not built. lib/ holds the central cells only, so both configurations pass today. The part is the pending
-       row ``library:view:central_liberty``, and it comes with the plain cells of the second set.
+     - Built. ``make lib`` and ``make views`` run ``python -m exsyl.characterize signoff/exsyl.toml --also
+       signoff/central.toml``, which simulates each point once and writes the library's Liberty into build/lib
+       or lib/ and the central set's into build/lib/central, which signoff/central.toml names. In
+       tests/test_characterize.py, ``test_each_point_runs_once_for_the_union_of_cells``,
+       ``test_each_liberty_holds_its_own_cells_in_its_own_order``,
+       ``test_central_signs_off_its_own_liberty_beside_the_library``,
+       ``test_a_cell_not_drawn_is_skipped_with_its_pending_row`` and
+       ``test_a_cell_not_drawn_without_its_row_stops`` cover it, and tests/test_pending.py covers the pending
+       rows that leave out a cell not drawn yet.
    * - R18
      - The clock-region sweep on the schematic misjudges the binding point, by 1.6 to 2.9 points of delay
        mismatch at the first load.

@@ -14,10 +14,11 @@ sg13_lv_pmos.
 Cells
 -----
 
-The library has ten cells in two sets. The central set is drawn and signed off. The second set is
-described in signoff/exsyl.toml, and each of its cells is a row of signoff/pending until it is drawn,
-because the central set must pass every check, the routed block included, before any cell of the second
-set is drawn.
+The library has ten cells in two sets, and signoff/exsyl.toml lists all of them. The central set is drawn
+and signed off in signoff/central.toml. Of the second set, the plain cells exsyl_inv_6, exsyl_inv_12,
+exsyl_buf_3 and exsyl_buf_12 are drawn, and the clock buffers exsyl_clkbuf_2 and exsyl_clkbuf_8 are rows of
+signoff/pending until they are drawn. The eight drawn cells are characterised together into lib/, and the
+central set's own Liberty is written from the same runs (:doc:`characterisation`).
 
 .. list-table::
    :header-rows: 1
@@ -46,19 +47,19 @@ set is drawn.
      - 1
      - sg13g2_inv_4 and sg13g2_inv_8
      - second
-     - pending
+     - drawn
    * - exsyl_inv_12
      - Y = !A
      - 1
      - sg13g2_inv_8 and sg13g2_inv_16
      - second
-     - pending
+     - drawn
    * - exsyl_buf_3
      - X = A
      - 2
      - sg13g2_buf_2 and sg13g2_buf_4
      - second
-     - pending
+     - drawn
    * - exsyl_buf_6
      - X = A
      - 2
@@ -70,7 +71,7 @@ set is drawn.
      - 2
      - sg13g2_buf_8 and sg13g2_buf_16
      - second
-     - pending
+     - drawn
    * - exsyl_clkbuf_2
      - X = A
      - 2
@@ -101,14 +102,18 @@ Size and area
 The drawn cells have these sizes. The area against the kit is the figure that
 ``.venv/bin/python -m exsyl.report area`` prints.
 
-============== ============ =========================================== =====================
-Cell           Size (um)    Kit cells compared                          Area against the kit
-============== ============ =========================================== =====================
-exsyl_inv_1    1.44 by 3.78 sg13g2_inv_1                                1.000
-exsyl_inv_3    2.40 by 3.78 sg13g2_inv_2 and sg13g2_inv_4, interpolated 1.000
-exsyl_buf_6    5.28 by 3.78 sg13g2_buf_4 and sg13g2_buf_8, interpolated 1.048
-exsyl_clkbuf_4 4.80 by 3.78 sg13g2_buf_4                                1.250
-============== ============ =========================================== =====================
+============== ============ ============================================ =====================
+Cell           Size (um)    Kit cells compared                           Area against the kit
+============== ============ ============================================ =====================
+exsyl_inv_1    1.44 by 3.78 sg13g2_inv_1                                 1.000
+exsyl_inv_3    2.40 by 3.78 sg13g2_inv_2 and sg13g2_inv_4, interpolated  1.000
+exsyl_inv_6    3.84 by 3.78 sg13g2_inv_4 and sg13g2_inv_8, interpolated  1.000
+exsyl_inv_12   6.72 by 3.78 sg13g2_inv_8 and sg13g2_inv_16, interpolated 0.966
+exsyl_buf_3    3.84 by 3.78 sg13g2_buf_2 and sg13g2_buf_4, interpolated  1.231
+exsyl_buf_6    5.28 by 3.78 sg13g2_buf_4 and sg13g2_buf_8, interpolated  1.048
+exsyl_buf_12   9.12 by 3.78 sg13g2_buf_8 and sg13g2_buf_16, interpolated 1.000
+exsyl_clkbuf_4 4.80 by 3.78 sg13g2_buf_4                                 1.250
+============== ============ ============================================ =====================
 
 Where two kit cells bracket a drive, the kit's area is interpolated linearly in drive between them, so
 exsyl_inv_3 is compared with the mean of sg13g2_inv_2 and sg13g2_inv_4. A clock buffer carries more PMOS
@@ -117,6 +122,10 @@ area report therefore also prints the ratio of area per um of total gate width a
 exsyl_clkbuf_4 that ratio is 1.173 (finding R11 of :doc:`design_review`). It is this second ratio that
 stands beside the claim of under 10% for symbolic layout in Symbolic Layout (section "Pros & Cons of
 Symbolic Layout"), and it is printed as a comparison, never held as a limit.
+
+Among the plain cells, exsyl_buf_3 is 23.1% larger than the kit's interpolated area, and 25.9% per um of
+gate width, with 7.44 um of gate against the kit's interpolated 7.61 um. exsyl_inv_12 is 3.4% smaller, and
+4.0% per um of gate width.
 
 Row frame
 ---------
@@ -180,11 +189,15 @@ on these cells therefore needs the track script that :doc:`using` describes.
 Sign-off state
 --------------
 
-Each drawn cell passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in
-``signoff run signoff/central.toml``. exsyl_clkbuf_4 is sized for matched edges and delays, and its bench
-clkbuf_4_balance holds the rows clkbuf_4_delay_balance and clkbuf_4_slew_balance at both corners on the
-extracted cell. The other six cells of signoff/exsyl.toml are rows of signoff/pending until they are
-drawn, and :doc:`writing` gives the steps that add one.
+Each cell of the central set passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in
+``signoff run signoff/central.toml``, whose corner rows name the central set's own Liberty in
+build/lib/central. exsyl_clkbuf_4 is sized for matched edges and delays, and its bench clkbuf_4_balance
+holds the rows clkbuf_4_delay_balance and clkbuf_4_slew_balance at both corners on the extracted cell.
+
+``signoff run signoff/exsyl.toml`` holds all eight drawn cells to the same items, with the Liberty in lib/,
+and signoff/pending holds no row for exsyl_inv_6, exsyl_inv_12, exsyl_buf_3 or exsyl_buf_12.
+exsyl_clkbuf_2 and exsyl_clkbuf_8 are rows of signoff/pending until they are drawn, and :doc:`writing`
+gives the steps that add a cell.
 
 Studies of the cells
 --------------------

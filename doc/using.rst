@@ -19,9 +19,10 @@ Layout                           build/gds/CELL.gds                             
 Verilog model                    verilog/CELL.v                                     ``make views``
 ================================ ================================================== ==========================
 
-The committed Liberty files hold the cells of signoff/central.toml. :doc:`views` lists every view and
-where it comes from. The Liberty marks the clock buffers is_clock_cell, so that clock tree synthesis can
-pick them by attribute as well as by name.
+The committed Liberty files hold the eight drawn cells of signoff/exsyl.toml, exsyl_inv_1, exsyl_inv_3,
+exsyl_inv_6, exsyl_inv_12, exsyl_buf_3, exsyl_buf_6, exsyl_buf_12 and exsyl_clkbuf_4. :doc:`views` lists
+every view and where it comes from. The Liberty marks the clock buffers is_clock_cell, so that clock tree
+synthesis can pick them by attribute as well as by name.
 
 Flow settings
 -------------
@@ -67,7 +68,9 @@ needs the same settings in its config.mk.
      - 0 0 150 150
      - The platform's power grid stops at PDN-0185 on a core narrower than 53.6 um.
 
-blocks/counter/config.mk reads the view paths from the cells.mk that exsyl.block writes.
+blocks/counter/config.mk reads the view paths from the cells.mk that exsyl.block writes. The Liberty files
+in cells.mk are those that the configuration's corner rows name, so the counter on signoff/central.toml
+reads the central set's own Liberty in build/lib/central, which ``make lib`` writes, and not lib/.
 
 =================== ===============================================================================
 cells.mk variable   Content

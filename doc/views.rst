@@ -43,12 +43,16 @@ Views of a cell
      - lib/exsyl_typ_1p20V_25C.lib and lib/exsyl_slow_1p08V_125C.lib, rebuilt into build/lib
      - lib/, equal to the rebuilt one
      - exsyl.characterize
+   * - Liberty of the central set
+     - build/lib/central/exsyl_typ_1p20V_25C.lib and build/lib/central/exsyl_slow_1p08V_125C.lib
+     - no
+     - exsyl.characterize with ``--also signoff/central.toml``
    * - Verilog model
      - verilog/CELL.v, rebuilt into build/verilog
      - verilog/, equal to the rebuilt one
      - exsyl.verilog
    * - Upset table
-     - doc/upset_table.rst, rebuilt into build/upset/central
+     - doc/upset_table.rst, rebuilt into build/upset/exsyl
      - doc/upset_table.rst, equal to the rebuilt one
      - exsyl.upset
    * - Datasheet
@@ -56,10 +60,17 @@ Views of a cell
      - the .rst only, equal to the rebuilt one
      - exsyl.datasheet
 
-The committed Liberty files hold the cells of signoff/central.toml. Each committed file that a command
-writes says in its first line that it is generated and by which command, and must not be edited. The rule
-table tech/sg13g2.rds.toml does the same for its rules part (:doc:`rules`). No subcircuit of ours carries
-``m=``. Parallel devices are repeated, one device line per finger with ng=1.
+The committed Liberty files hold the eight drawn cells of signoff/exsyl.toml, exsyl_inv_1, exsyl_inv_3,
+exsyl_inv_6, exsyl_inv_12, exsyl_buf_3, exsyl_buf_6, exsyl_buf_12 and exsyl_clkbuf_4, in the order of its
+list. exsyl_clkbuf_2 and exsyl_clkbuf_8 join them when they are drawn. The central set signs off its own
+Liberty, which the same runs write into build/lib/central with its four cells only, so that a cell of the
+second set never reaches central's liberty check (finding R17 of :doc:`design_review`). That file is
+written by ``make lib`` and ``make views`` and never committed.
+
+Each committed file that a command writes says in its first line that it is generated and by which
+command, and must not be edited. The rule table tech/sg13g2.rds.toml does the same for its rules part
+(:doc:`rules`). No subcircuit of ours carries ``m=``. Parallel devices are repeated, one device line per
+finger with ng=1.
 
 The schematic is the only view that no command writes. tests/test_widths.py builds every cell of the
 families and holds each CDL width equal to the gate width in its GDS, so a drive without its CDL, or with
@@ -74,9 +85,11 @@ Folder                             Content                                      
 build/gds, build/lef               GDS and LEF of the cells built in the last run                ``make``, exsyl.build
 build/extracted                    CELL.spice of our cells and of the kit cells                  ``signoff extract``
 build/lib, build/verilog           Liberty and Verilog rebuilt for the rebuilt checks            ``make lib``
+build/lib/central                  Liberty of the central set, which signoff/central.toml names  ``make lib``, ``make views``
 build/kitref                       Liberty of the nine kit cells, kitref_CORNER.lib              ``make kitref``
 build/characterize/NAME            one run folder per worker of the characteriser                exsyl.characterize
-build/upset/NAME                   upset.csv, upset_table.rst and the run folders under runs     ``make upset``, exsyl.upset
+build/upset/NAME                   upset.csv, upset_table.rst and the run folders under runs,    ``make upset``, exsyl.upset
+                                   build/upset/exsyl for the library
 build/upset/hand                   run folders of the hand comparison                            ``make check-upset-hand``
 build/sizing/CELL                  run folders of a clock buffer's sweep, emptied at each run    exsyl.sizing
 build/edge                         run folders of the edge shape study                           exsyl.edge
@@ -99,9 +112,10 @@ views, its corners, its routed block, its clock balance benches, its faults and 
 ======================= ========== ======================================================================
 Configuration           Kind       Content
 ======================= ========== ======================================================================
-signoff/central.toml    cells      the central set of four cells, with its block and its faults
-signoff/exsyl.toml      cells      all ten cells of the library, with the items of cells not drawn yet
-                                   pending
+signoff/central.toml    cells      the central set of four cells, with its block, its faults and its
+                                   Liberty in build/lib/central
+signoff/exsyl.toml      cells      all ten cells of the library, eight of them drawn, with the items of
+                                   exsyl_clkbuf_2 and exsyl_clkbuf_8 pending
 signoff/kitref.toml     models     the nine kit cells of :doc:`library`, characterised with
                                    exsyl.characterize and held to the kit's own Liberty
 ======================= ========== ======================================================================

@@ -245,8 +245,9 @@ Adding a drive
 --------------
 
 A drive of an existing family is one entry of its record and one CDL file, and then the commands below
-make its views. The families draw exsyl_inv_1, exsyl_inv_3, exsyl_buf_6 and exsyl_clkbuf_4 today.
-signoff/exsyl.toml names six more cells, each a row of signoff/pending.
+make its views. The families draw exsyl_inv_1, exsyl_inv_3, exsyl_inv_6, exsyl_inv_12, exsyl_buf_3,
+exsyl_buf_6, exsyl_buf_12 and exsyl_clkbuf_4 today. signoff/exsyl.toml names two more cells, exsyl_clkbuf_2
+and exsyl_clkbuf_8, each with its rows in signoff/pending.
 
 ============ ================== ============================================ ================================
 Family       Source             Drives that build                            Drives that do not build yet
@@ -261,28 +262,35 @@ its cut count and the pin rule. The buffer steps its first stage from one finger
 from three to four at drives 8 to 10, and from five to six at drives 14 to 16. exsyl_buf_1, exsyl_buf_2,
 exsyl_buf_9 and exsyl_buf_16 were signed off with drc, lvs, abutment, lef and original in a scratch
 configuration beside the central set, with their CDL written from the stages that the build printed.
-``.venv/bin/python -m exsyl.report area --drives 1-16`` prints the area of every drive before a cell is
-added.
 
-The steps below add exsyl_inv_2, which the kit's sg13g2_inv_2 matches. tests/test_families.py follows
-them in a copy of the tree as far as the typical Liberty.
+The steps below added exsyl_inv_6, exsyl_inv_12, exsyl_buf_3 and exsyl_buf_12, and they add any other drive
+in the same way. tests/test_families.py follows them for exsyl_inv_2 in a copy of the tree as far as the
+typical Liberty.
 
-1. **The record.** The entry ``2: (2,)`` goes into ``drives`` of the record in cells/inv.py. A drive
-   between two kit drives gives both, as ``3: (2, 4)`` does. ``.venv/bin/python -m exsyl.compact
-   exsyl_inv_2`` shows whether the drive fits the frame and which rule sets each column and row.
+1. **The area.** ``.venv/bin/python -m exsyl.report area --drives 6,12 --family exsyl_inv`` draws the
+   drives in memory and prints their area beside the kit cells of equal or bracketing drive, before
+   anything is added.
 
-2. **The schematic.** cdl/exsyl_inv_2.cdl is written by hand from the family's sizing, with one device line
-   per finger, ng=1 and no ``m=``, and never from the layout. The inverter splits 0.74 um of NMOS and
-   1.12 um of PMOS per unit of drive into the fewest fingers that fit the frame, so drive 2 is two fingers
-   of 0.74 and 1.12 um. tests/test_widths.py holds each CDL width equal to the gate width in the GDS.
+2. **The record.** The drive goes into ``drives`` of the family's record with the kit drives that it is
+   compared with, ``6: (4, 8)`` for a drive between two kit drives and ``2: (2,)`` for a drive that the kit
+   has. ``.venv/bin/python -m exsyl.build CELL`` builds it and prints the finger count that each stage
+   settled on, and ``.venv/bin/python -m exsyl.compact CELL`` shows the rule that sets each column and
+   row.
 
-3. **The configuration.** The cell goes into ``cells`` of signoff/exsyl.toml, and into
+3. **The schematic.** cdl/CELL.cdl is written by hand from the family's sizing, with the finger counts
+   that the build printed, one device line per finger, ng=1 and no ``m=``, and never from the layout. The
+   inverter splits 0.74 um of NMOS and 1.12 um of PMOS per unit of drive into the fewest fingers that fit
+   the frame, so exsyl_inv_12 is eleven fingers of 0.81 and 1.23 um. exsyl_buf_3 takes the same sizing
+   for its first stage, one unit of drive, in the two fingers of 0.37 and 0.56 um that the build settled
+   on. tests/test_widths.py holds each CDL width equal to the gate width in the GDS.
+
+4. **The configuration.** The cell goes into ``cells`` of signoff/exsyl.toml, and into
    signoff/central.toml only if it joins the central set.
 
-4. **The views.** These commands write the GDS and LEF, the netlist, the Liberty of every corner of the
-   configuration and the Verilog model of the new cell into build/. The LEF is committed, since every
-   configuration reads it from lef/, and the rebuilt check of signoff holds it equal to build/lef. None of
-   the commands writes into lib/ or verilog/, which ``make views`` alone rewrites.
+5. **The layout and the timing views of the cell alone.** For exsyl_inv_2 these commands build the cell,
+   commit its LEF, extract it and characterise it on its own into build/lib/new and build/verilog/new,
+   without touching lib/ or verilog/. ``signoff run signoff/exsyl.toml --only
+   drc,abutment,lvs,pex,lef,original`` then signs off its drawn views.
 
    .. code-block:: sh
 
@@ -292,12 +300,18 @@ them in a copy of the tree as far as the typical Liberty.
       .venv/bin/python -m exsyl.characterize signoff/exsyl.toml --cells exsyl_inv_2 --out build/lib/new
       .venv/bin/python -m exsyl.verilog signoff/exsyl.toml --libs build/lib/new --out build/verilog/new
 
-   The datasheet also needs the cell's upset rows, so it follows ``make upset`` and
-   ``.venv/bin/python -m exsyl.datasheet CONFIG``, as :doc:`commands` describes.
+6. **The library's views.** ``make views`` writes the library's Liberty into lib/ and its Verilog models
+   into verilog/, and the central set's Liberty into build/lib/central, from one run of every cell.
 
-5. **The pending list.** Remove the cell's library:cell row and every row that it now passes, and add a
-   row with its reason for each item that it does not pass yet. ``signoff run`` fails on a row under which
-   nothing fails, so a row that the new cell clears must go in the same change.
+7. **The studies and the datasheet.** ``make upset`` adds the cell's rows beside its kit cells to
+   build/upset/exsyl, and ``make datasheets`` writes its datasheet into build/datasheets. The study's
+   table and the datasheets are committed as doc/upset_table.rst and doc/datasheets/CELL.rst, which the
+   rebuilt check holds to the next rebuild.
+
+8. **The pending list.** Remove the cell's rows that it now passes, and add a row with its reason for
+   each item that it does not pass yet. ``signoff run`` fails on a row under which nothing fails, so a row
+   that the new cell clears must go in the same change. ``signoff run signoff/exsyl.toml`` and
+   ``signoff run signoff/central.toml`` then give the verdicts.
 
 A clock buffer is sized before it is drawn. Its record holds ``sizes``, the finger count and the NMOS and
 PMOS width per finger of both stages at each drive, and ``sweeps``, the sweep of exsyl.sizing from which

@@ -257,11 +257,11 @@ def remedy(name, path, root):
 
 
 def liberty_step(path, root, source=None):
-    """What writes a Liberty at path: make views writes lib/, make lib build/lib, and the characteriser
-    writes any other folder only when it is told to."""
+    """What writes a Liberty at path: make views writes lib/, make lib build/lib and the central set's
+    build/lib/central, and the characteriser writes any other folder only when it is told to."""
     if path.parent == root / "lib":
         return "make views"
-    if path.parent == root / "build" / "lib":
+    if path.parent in (root / "build" / "lib", root / "build" / "lib" / "central"):
         return "make lib"
     return f"python -m exsyl.characterize {source or 'CONFIG'} --out {path.parent}"
 

@@ -14,7 +14,10 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from exsyl import families
+from exsyl import families, pending, release
+from exsyl.configuration import (TYPICAL_PROCESS, CharacterizationError, Corner, check_library,
+                                   configuration, corner_of, corners, liberty_file, merge_corners,
+                                   read_toml, waveform)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -22,10 +25,9 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 NETLISTS = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "build" / "lib"
+PENDING = pending.PENDING
 SUPPLIES = ("VDD", "VSS")
 
-# process of the typical corner's row
-TYPICAL_PROCESS = "tt"
 TIMEOUT = 300
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -38,7 +40,11 @@ STEP_LEAST = 1e-12
 STEP_MOST = 2e-12
 
 # the make targets that extract a configuration into NETLISTS
-EXTRACT_STEPS = {"signoff/central.toml": "make lib", "signoff/kitref.toml": "make kitref"}
+EXTRACT_STEPS = {"signoff/central.toml": "make lib", "signoff/exsyl.toml": "make lib",
+                 "signoff/kitref.toml": "make kitref"}
+
+# the pending row that lets a cell not drawn yet out of a configuration's Liberty
+LIBERTY_ROW = "{name}:liberty:{cell}/*"
 
 # the kit's first load interval spans 0.001 pF to 0.0234 pF times the drive, and delay bends inside it; two
 # points at a ratio of 2.9 serve drive 1, but drive 8 was 6% off a straight line between points 3.7 apart
@@ -49,23 +55,6 @@ RETRY_STEPS = (0.75, 0.5)
 
 # the output settles within this share of the swing before the next edge starts
 SETTLED = 0.01
-
-
-class CharacterizationError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-    libs: tuple = ()
-
-    @property
-    def process(self):
-        return self.section.removeprefix("mos_")
 
 
 @dataclass(frozen=True)
@@ -108,61 +97,6 @@ class Thresholds:
     header: dict = field(default_factory=dict)
 
 
-# configuration
-
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise CharacterizationError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise CharacterizationError(f"{path} is not text: byte {error.start} is not UTF-8") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacterizationError(f"{path} is not valid TOML: {error}") from None
-
-
-def configuration(path, root=ROOT, seen=()):
-    """The configuration with its included files, corners merged by name."""
-    if Path(path).resolve() in seen:
-        raise CharacterizationError(f"{path} includes itself")
-    seen = (*seen, Path(path).resolve())
-    text = read_toml(path)
-    for table in ("library", "models"):
-        if not isinstance(text.get(table, {}), dict):
-            raise CharacterizationError(f"{path}: [{table}] must be a table")
-    merged = {"corner": [], "library": {}, "models": {}}
-    includes = text.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        inner = configuration(root / included, root, seen)
-        merge_corners(merged["corner"], inner["corner"], path)
-        merged["library"].update(inner["library"])
-        merged["models"].update(inner["models"])
-        for key in ("kind", "kit"):
-            if key in inner:
-                merged[key] = inner[key]
-    for key in ("kind", "kit", "name"):
-        if key in text:
-            merged[key] = text[key]
-    merged["library"].update(text.get("library", {}))
-    merged["models"].update(text.get("models", {}))
-    merge_corners(merged["corner"], text.get("corner", []), path)
-    merged.setdefault("name", Path(path).stem)
-    check_library(merged["library"], path)
-    return merged
-
-
-def check_library(library, path):
-    cells_listed = library.get("cells", [])
-    if not isinstance(cells_listed, list) or not all(isinstance(name, str) for name in cells_listed):
-        raise CharacterizationError(f"{path}: [library] cells must be a list of cell names, "
-                                    f"not {type(cells_listed).__name__} {cells_listed!r}")
-    lefs = library.get("lef", [])
-    if not isinstance(lefs, (str, list)) or not all(isinstance(pattern, str) for pattern in
-                                                     ([lefs] if isinstance(lefs, str) else lefs)):
-        raise CharacterizationError(f"{path}: [library] lef must be a path pattern or a list of them, "
-                                    f"not {type(lefs).__name__} {lefs!r}")
-
-
 def extraction(config_path, netlists, steps=EXTRACT_STEPS, cells_named=()):
     """The step that writes a configuration's netlists into the folder that is read.
 
@@ -175,68 +109,6 @@ def extraction(config_path, netlists, steps=EXTRACT_STEPS, cells_named=()):
         if Path(config_path).resolve() == (ROOT / known).resolve():
             return step
     return f"signoff extract {config_path}{named}"
-
-
-def merge_corners(known_corners, rows, path):
-    for row in rows:
-        known = next((corner for corner in known_corners if corner.get("name") == row.get("name")), None)
-        if known is None:
-            known_corners.append(dict(row))
-            continue
-        for key, value in row.items():
-            if key in known and known[key] != value:
-                raise CharacterizationError(f"{path}: corner {row.get('name')} sets {key} twice")
-            known[key] = value
-
-
-def corners(config, path="the configuration"):
-    found = []
-    for row in config["corner"]:
-        try:
-            libs = row.get("lib", ())
-            found.append(Corner(row["name"], f"mos_{row['process']}", float(row["vdd"]), float(row["temp"]),
-                                (libs,) if isinstance(libs, str) else tuple(libs)))
-        except (KeyError, TypeError, ValueError):
-            raise CharacterizationError(f"{path}: corner {row.get('name', '?')} needs a name, process, vdd and temp") from None
-        if not found[-1].vdd > 0 or not math.isfinite(found[-1].vdd):
-            raise CharacterizationError(f"{path}: corner {found[-1].name} has vdd {found[-1].vdd:g} V, not a supply above zero")
-    if not found:
-        raise CharacterizationError(f"{path} has no [[corner]]")
-    return tuple(found)
-
-
-def corner_of(corner_list, process, path="the configuration"):
-    """The one corner of a process, such as tt for the typical corner."""
-    found = [corner for corner in corner_list if corner.process == process]
-    if not found:
-        raise CharacterizationError(f"{path} has no corner of process {process}")
-    if len(found) > 1:
-        raise CharacterizationError(f"{path} has {len(found)} corners of process {process}, "
-                                    f"{' and '.join(corner.name for corner in found)}, where one is needed")
-    return found[0]
-
-
-def liberty_file(corner):
-    """The file name of a corner's Liberty, from the one lib of its row."""
-    if len(corner.libs) != 1:
-        raise CharacterizationError(f"corner {corner.name} must name exactly one lib, not {len(corner.libs)}")
-    return Path(corner.libs[0]).name
-
-
-def waveform(config, path="the configuration"):
-    """The rising input edge as (times, shares); a straight ramp where none is set."""
-    points = config["models"].get("waveform")
-    if points is None:
-        return (0.0, 1.0), (0.0, 1.0)
-    try:
-        times, shares = zip(*((float(time), float(share)) for time, share in points))
-    except (TypeError, ValueError):
-        raise CharacterizationError(f"{path}: [models] waveform must be a list of [time, share] pairs") from None
-    rising = all(later > earlier for earlier, later in zip(times, times[1:])) and \
-        all(later > earlier for earlier, later in zip(shares, shares[1:]))
-    if len(times) < 2 or not rising or (shares[0], shares[-1]) != (0, 1):
-        raise CharacterizationError(f"{path}: [models] waveform must rise in time and share, from share 0 to share 1")
-    return times, shares
 
 
 # kit files
@@ -434,11 +306,7 @@ def cells(config, netlists, names=None, root=ROOT, *, step):
     if not listed:
         raise CharacterizationError("the configuration lists no [library] cells")
     names = list(names or ())
-    for number, name in enumerate(names):
-        if name not in listed:
-            raise CharacterizationError(f"{name} is not a cell of the configuration")
-        if name in names[:number]:
-            raise CharacterizationError(f"{name} is named twice")
+    check_named(listed, names)
     found = []
     for name in names or listed:
         record, drive = record_of(name)
@@ -449,6 +317,36 @@ def cells(config, netlists, names=None, root=ROOT, *, step):
         found.append(Cell(name, subcircuit_ports(path, name, step), path, record.function, drive,
                           lef_area(lef_paths(config, name, root), name), clock))
     return found
+
+
+def check_named(listed, names):
+    for number, name in enumerate(names):
+        if name not in listed:
+            raise CharacterizationError(f"{name} is not a cell of the configuration")
+        if name in names[:number]:
+            raise CharacterizationError(f"{name} is named twice")
+
+
+# cells not drawn yet
+
+def drawn(config, names=None, pending_path=PENDING):
+    """The cells of a configuration to run, the named ones or else all, and (cell, key) for each left out.
+
+    A cell of ours that no family draws yet is left out only while a row of the pending list covers its key
+    under the configuration's own name. A kit cell is always run, and a named cell that is not drawn stops.
+    """
+    chosen = config["library"].get("cells", []) if names is None else names
+    key = LIBERTY_ROW.format(name=config["name"], cell="{cell}")
+    try:
+        if names is not None:
+            drawn_now = families.cells()
+            for name in names:
+                if families.ours(name) and name not in drawn_now:
+                    raise CharacterizationError(families.hint(name, "make cells"))
+        kept, left = pending.drawn(chosen, key, pending_path)
+    except (pending.PendingError, families.BuildError) as error:
+        raise CharacterizationError(str(error)) from None
+    return kept, [(name, key.format(cell=name)) for name in left]
 
 
 # input edge
@@ -1058,6 +956,61 @@ def output_paths(corner_list, out=None):
     return paths
 
 
+def also_configuration(path, first_path, first, first_corners):
+    """An --also configuration and its corners, which must be the first one's cells and corners, so that
+    the first one's runs serve it."""
+    config = configuration(path)
+    listed = config["library"].get("cells", [])
+    if not listed:
+        raise CharacterizationError(f"{path} lists no [library] cells")
+    outside = [name for name in listed if name not in first["library"].get("cells", [])]
+    if outside:
+        raise CharacterizationError(f"{path} lists {', '.join(outside)}, which {first_path} does not")
+    corner_list = corners(config, path)
+    known = {corner.name: corner for corner in first_corners}
+    for corner in corner_list:
+        if corner.name not in known:
+            raise CharacterizationError(f"{path} has corner {corner.name}, which {first_path} does not")
+        theirs = known[corner.name]
+        if (corner.section, corner.vdd, corner.temp) != (theirs.section, theirs.vdd, theirs.temp):
+            raise CharacterizationError(f"{path}: corner {corner.name} differs from {first_path}'s "
+                                        f"in process, vdd or temp")
+    if waveform(config, path) != waveform(first, first_path):
+        raise CharacterizationError(f"{path}: [models] waveform differs from {first_path}'s, "
+                                    f"and both take the same runs")
+    return config, corner_list
+
+
+def also_paths(corner_list, path, root=ROOT):
+    """The Liberty file of each corner of an --also configuration, where its row's lib says.
+
+    A lib under lib/ is refused, so that --also never writes the committed views.
+    """
+    paths = {}
+    for corner in corner_list:
+        try:
+            liberty_file(corner)
+        except CharacterizationError as error:
+            raise CharacterizationError(f"{path}: {error}") from None
+        file = Path(root) / corner.libs[0]
+        if file.resolve().is_relative_to((Path(root) / "lib").resolve()):
+            raise CharacterizationError(f"{path}: corner {corner.name} names {corner.libs[0]}, in lib/, "
+                                        f"which holds the committed views and which --also never writes")
+        paths[corner.name] = file
+    return paths
+
+
+def separate(targets):
+    """Refuses two corners of the configurations, as (path, {corner: file}), that would write one file."""
+    writers = {}
+    for number, (config_path, paths) in enumerate(targets):
+        for corner, file in paths.items():
+            writer = (number, corner, f"corner {corner} of {config_path}")
+            taken = writers.setdefault(file.resolve(), writer)
+            if taken != writer:
+                raise CharacterizationError(f"{taken[2]} and {writer[2]} both write {file}")
+
+
 def workers_count(text):
     """An argparse type for --workers, which takes a whole number of 1 or more."""
     try:
@@ -1079,34 +1032,77 @@ def workers_available():
 def main(argv=None, log=sys.stderr):
     parser = argparse.ArgumentParser(prog="python -m exsyl.characterize",
                                      description="Characterises the cells of a configuration in ngspice and writes Liberty.")
-    parser.add_argument("config", help="a signoff configuration, such as signoff/central.toml")
+    parser.add_argument("config", help="a signoff configuration, such as signoff/exsyl.toml")
+    parser.add_argument("--also", action="append", metavar="CONFIG",
+                        help="another configuration of some of the same cells and corners, whose own Liberty is "
+                             "written from the same runs where its rows' lib name it; may be given again")
     parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells of the configuration to run, default all")
     parser.add_argument("--out", help="folder for the Liberty files, each named as its corner's lib, default build/lib")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--folder", help="run folders, default build/characterize/NAME")
     parser.add_argument("--workers", type=workers_count, default=None, help="default: the cores this process may use")
     arguments = parser.parse_args(argv)
+    also = arguments.also or []
     try:
         config = configuration(arguments.config)
         corner_list = corners(config, arguments.config)
         paths = output_paths(corner_list, arguments.out)
         shape = waveform(config, arguments.config)
+        others = []
+        for path in also:
+            other, other_corners = also_configuration(path, arguments.config, config, corner_list)
+            others.append((path, other, other_corners, also_paths(other_corners, path)))
+        separate([(arguments.config, paths)] + [(path, other_paths) for path, _, _, other_paths in others])
+
+        # cells to run, and those left out while their pending rows stand
+        check_named(config["library"].get("cells", []), arguments.cells or [])
+        names, left = drawn(config, arguments.cells, PENDING)
+        if not names and config["library"].get("cells"):
+            raise CharacterizationError(f"{arguments.config} lists no cell that is drawn yet")
+        written = []
+        for path, other, _, _ in others:
+            listed = other["library"].get("cells", [])
+            named = None if arguments.cells is None else [name for name in arguments.cells if name in listed]
+            if named == []:
+                raise CharacterizationError(f"{path} lists none of the cells named")
+            other_names, other_left = drawn(other, named, PENDING)
+            if not other_names:
+                raise CharacterizationError(f"{path} lists no cell that is drawn yet")
+            written.append(other_names)
+            left += other_left
+        for name, key in left:
+            print(f"characterize: skips {name}, which is not drawn yet ({release.shown(PENDING)} {key})",
+                  file=log, flush=True)
+
         netlists = ROOT / arguments.netlists
         step = extraction(arguments.config, netlists, cells_named=arguments.cells or ())
-        found = cells(config, netlists, arguments.cells, step=step)
+        found = cells(config, netlists, names, step=step)
         folder = Path(arguments.folder or ROOT / "build" / "characterize" / config["name"])
         workers = arguments.workers or workers_available()
 
-        # the first line names --cells but not --out, so that make lib and make views write the same text
+        # the first line names --also and --cells but not --out, so that make lib and make views write the same text
         command = f"python -m exsyl.characterize {arguments.config}"
+        command += "".join(f" --also {path}" for path in also)
         if arguments.cells:
             command += f" --cells {' '.join(arguments.cells)}"
         results = characterise(found, corner_list, shape, folder, workers, log)
-        for corner in corner_list:
-            path = paths[corner.name]
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(liberty(path.stem, command, [result for result in results if result.corner == corner]))
-            print(f"characterize: wrote {path}", file=log, flush=True)
+
+        # one library per configuration and corner, from the same results
+        libraries = [(corner_list, paths, names)]
+        libraries += [(other_corners, other_paths, other_names)
+                      for (_, _, other_corners, other_paths), other_names in zip(others, written)]
+        for library_corners, library_paths, library_names in libraries:
+            for corner in library_corners:
+                chosen = sorted((result for result in results
+                                 if result.corner.name == corner.name and result.cell.name in library_names),
+                                key=lambda result: library_names.index(result.cell.name))
+                path = library_paths[corner.name]
+                try:
+                    path.parent.mkdir(parents=True, exist_ok=True)
+                    path.write_text(liberty(path.stem, command, chosen))
+                except OSError as error:
+                    raise CharacterizationError(f"cannot write {path}: {error.strerror}") from None
+                print(f"characterize: wrote {release.shown(path)}", file=log, flush=True)
     except CharacterizationError as error:
         print(f"characterize: {error}", file=log)
         return 1

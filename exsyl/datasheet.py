@@ -10,10 +10,13 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from exsyl import characterize, families, measure, report, tech
+from exsyl import characterize, families, measure, pending, report, tech
 
 ROOT = tech.ROOT
 COMMAND = "python -m exsyl.datasheet"
+
+# the pending row that stands for the datasheet of a cell not drawn yet
+DATASHEET_ROW = "library:view:datasheet:{cell}"
 
 SLEW = 0.0966
 LOADS_PER_DRIVE = (0.0234, 0.0936, 0.3)
@@ -823,15 +826,18 @@ def pdf(sheet, path):
 
 # command
 
-def drawn_cells(listed, names=None):
+def drawn_cells(listed, names=None, pending_path=pending.PENDING):
+    """The drawn cells asked for, and the cells not drawn yet that are left out while their rows stand."""
     drawn = set(families.cells())
     for name in names or ():
         if name not in listed:
             raise DatasheetError(f"{name} is not a cell of the configuration")
         if name not in drawn:
             raise DatasheetError(f"{families.hint(name, 'make cells')}")
-    chosen = [name for name in (names or listed)]
-    return [name for name in chosen if name in drawn], [name for name in chosen if name not in drawn]
+    try:
+        return pending.drawn(list(names or listed), DATASHEET_ROW, pending_path)
+    except pending.PendingError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def shown(path, root):
@@ -846,9 +852,9 @@ def run(config, cells=None, out=None, lib="build/lib", lef="build/lef", gds="bui
     """Write the datasheet of each drawn cell of the configuration; returns the cells written."""
     command = f"{COMMAND} {config}"
     found = sources(config, lib, lef, gds, upset, sim, root)
-    names, skipped = drawn_cells(found.cells, cells)
+    names, skipped = drawn_cells(found.cells, cells, Path(root) / "signoff" / "pending")
     for name in skipped:
-        print(f"datasheet: {name} is not drawn yet; its row library:view:datasheet:{name} stays pending", file=log)
+        print(f"datasheet: {name} is not drawn yet; its row {DATASHEET_ROW.format(cell=name)} stays pending", file=log)
     rst_folder = Path(out) if out else root / "doc" / "datasheets"
     pdf_folder = Path(out) if out else root / "build" / "datasheets"
     rst_folder.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 from exsyl import characterize, families, layout, measure, tech
 
 CDL = measure.LIBRARY / "cdl" / "sg13g2_stdcell.cdl"
-CONFIGURATION = "signoff/central.toml"
+CONFIGURATION = "signoff/exsyl.toml"
 
 CLAIM = ('Symbolic Layout, section "Pros & Cons of Symbolic Layout", says of a layout translated from '
          'symbolic form against one drawn directly: "The loss is below 10%." The statement stands beside the '

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from exsyl import characterize, drains, families, report
+from exsyl import characterize, drains, families, pending, report
 from exsyl.families import hint
 from exsyl.characterize import CharacterizationError
 
@@ -41,7 +41,10 @@ HAND_TITLE = re.compile(r"(?P<cell>\w+) (?P<node>\w+) under an? (?P<kind>NMOS|PM
 # make upset draws our cells and extracts ours and the kit's, and make views writes the committed LEF
 VIEWS_STEP = "make upset"
 LEF_STEP = "make views"
-EXTRACT_STEPS = {"signoff/central.toml": VIEWS_STEP}
+EXTRACT_STEPS = {"signoff/central.toml": VIEWS_STEP, "signoff/exsyl.toml": VIEWS_STEP}
+
+# the pending row that stands for the study of a cell not drawn yet
+UPSET_ROW = "library:study:upset_{cell}"
 
 MEASURES = ("node_before", "detector_before", "detector_extreme")
 
@@ -285,18 +288,28 @@ def cell(name, config, netlists, step):
                              drive, area, record.clock and families.ours(name))
 
 
-def study_cells(config):
-    """Our cells of the configuration, then the kit cells that they are compared with, each once."""
+def study_cells(config, log=sys.stderr, pending_path=pending.PENDING):
+    """Our drawn cells of the configuration, then the kit cells that they are compared with, each once. A
+    cell not drawn yet is left out while its study row stands in the pending list."""
     characterize.check_library(config["library"], "the configuration")
-    ours = list(config["library"].get("cells", []))
-    if not ours:
+    listed = list(config["library"].get("cells", []))
+    if not listed:
         raise UpsetError("the configuration lists no [library] cells")
+    for name in listed:
+        try:
+            families.member(name)
+        except families.BuildError as error:
+            raise UpsetError(str(error)) from None
+    try:
+        ours, left = pending.drawn(listed, UPSET_ROW, pending_path)
+    except pending.PendingError as error:
+        raise UpsetError(str(error)) from None
+    for name in left:
+        print(f"upset: skips {name}, which is not drawn yet ({UPSET_ROW.format(cell=name)})", file=log)
+    if not ours:
+        raise UpsetError("the configuration lists no cell that is drawn yet")
     kit = []
     for name in ours:
-
-        # a cell not drawn yet has no kit cells in its record, and stops later on its missing views
-        if families.ours(name) and name not in families.cells():
-            continue
         kit += [kit_cell for kit_cell in compared_with(name) if kit_cell not in kit]
     return ours, kit
 
@@ -339,7 +352,7 @@ def spacing(cell_found, gds, cell_strikes):
 def study(config_path, netlists, gds, folder, workers, log=sys.stderr, names=None):
     config = characterize.configuration(config_path)
     corner = typical(config, config_path)
-    ours, kit = study_cells(config)
+    ours, kit = study_cells(config, log)
     if names:
         unknown = [name for name in names if name not in ours + kit]
         if unknown:

@@ -20,7 +20,11 @@ BUILD = ROOT / "build" / "block" / "central"
 KIT_BUILD = ROOT / "build" / "block" / "central_kit"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 CENTRAL_CONFIG = ROOT / "signoff" / "central.toml"
-LIBS = {"typ_1p20V_25C": "lib/exsyl_typ_1p20V_25C.lib", "slow_1p08V_125C": "lib/exsyl_slow_1p08V_125C.lib"}
+LIBS = {"typ_1p20V_25C": "build/lib/central/exsyl_typ_1p20V_25C.lib",
+        "slow_1p08V_125C": "build/lib/central/exsyl_slow_1p08V_125C.lib"}
+
+# the committed library Liberty, which holds every cell of the central set and more
+COMMITTED = {corner: f"lib/{Path(path).name}" for corner, path in LIBS.items()}
 
 
 def instances(rtl):
@@ -181,8 +185,8 @@ def test_rtl_counts_in_simulation(tmp_path):
 def test_cells_mk_names_the_views():
     config = characterize.configuration(ROOT / "signoff" / "central.toml")
     text = block.cells_mk(config, CENTRAL)
-    assert f"EXSYL_TYP_LIBS = {ROOT / 'lib' / 'exsyl_typ_1p20V_25C.lib'}" in text
-    assert f"EXSYL_SLOW_LIBS = {ROOT / 'lib' / 'exsyl_slow_1p08V_125C.lib'}" in text
+    assert f"EXSYL_TYP_LIBS = {ROOT / LIBS['typ_1p20V_25C']}" in text
+    assert f"EXSYL_SLOW_LIBS = {ROOT / LIBS['slow_1p08V_125C']}" in text
     assert f"EXSYL_LEFS = {' '.join(str(ROOT / 'lef' / f'{name}.lef') for name in CENTRAL)}\n" in text
     assert str(ROOT / "build" / "gds" / "exsyl_clkbuf_4.gds") in text
     assert "CLOCK_BUFFERS = exsyl_clkbuf_4\n" in text
@@ -202,15 +206,18 @@ def write_gds(path, structure):
 
 @pytest.fixture
 def views(tmp_path):
-    """A root holding the central set's LEF, GDS and Liberty files where signoff/central.toml names them."""
+    """A root holding the central set's LEF, GDS and Liberty files where signoff/central.toml names them, and
+    the library's Liberty in lib/."""
     root = tmp_path / "views"
     (root / "lef").mkdir(parents=True)
     (root / "lib").mkdir()
     for name in CENTRAL:
         shutil.copy(ROOT / "lef" / f"{name}.lef", root / "lef")
         write_gds(root / "build" / "gds" / f"{name}.gds", name)
-    for path in LIBS.values():
-        shutil.copy(ROOT / path, root / path)
+    for corner, path in LIBS.items():
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / COMMITTED[corner], root / path)
+        shutil.copy(ROOT / COMMITTED[corner], root / COMMITTED[corner])
     return root
 
 
@@ -229,7 +236,7 @@ def test_complete_views_pass(views):
 def test_cell_absent_from_a_liberty_fails(views, corner):
     shutil.copy(CASES / "block_without_buf_6.lib", views / LIBS[corner])
     message = (rf"^exsyl_buf_6 has no cell group in the {corner} Liberty {re.escape(str(views / LIBS[corner]))}; "
-               r"run make views first$")
+               r"run make lib first$")
     with pytest.raises(block.BlockError, match=message):
         central_views(views)
 
@@ -237,13 +244,15 @@ def test_cell_absent_from_a_liberty_fails(views, corner):
 def test_build_names_the_step_that_writes_the_liberty(monkeypatch, views, tmp_path):
     fake_flow(monkeypatch)
     shutil.copy(CASES / "block_without_buf_6.lib", views / LIBS["slow_1p08V_125C"])
-    with pytest.raises(block.BlockError, match=r"; run make views first$"):
+    with pytest.raises(block.BlockError, match=r"; run make lib first$"):
         block.build(CENTRAL_CONFIG, tmp_path / "central", log=open(os.devnull, "w"), root=views)
 
 
 @pytest.mark.parametrize("folder, step", [
     ("lib", "make views"),
     ("build/lib", "make lib"),
+    ("build/lib/central", "make lib"),
+    ("build/lib/new", "python -m exsyl.characterize signoff/other.toml --out {root}/build/lib/new"),
     ("elsewhere", "python -m exsyl.characterize signoff/other.toml --out {root}/elsewhere"),
 ])
 def test_the_liberty_step_follows_the_folder(tmp_path, folder, step):
@@ -270,9 +279,10 @@ def test_gds_without_the_structure_fails(views):
                             r"run make views first$"),
     ("build/gds/exsyl_buf_6.gds", r"^exsyl_buf_6 has no GDS because .*/build/gds/exsyl_buf_6\.gds is missing; "
                                   r"run make cells first$"),
-    (LIBS["typ_1p20V_25C"], r"^the typ_1p20V_25C Liberty .*/lib/exsyl_typ_1p20V_25C\.lib is missing; "
-                           r"run make views first$"),
-    (LIBS["slow_1p08V_125C"], r"^the slow_1p08V_125C Liberty .*/lib/exsyl_slow_1p08V_125C\.lib is missing"),
+    (LIBS["typ_1p20V_25C"], r"^the typ_1p20V_25C Liberty .*/build/lib/central/exsyl_typ_1p20V_25C\.lib is "
+                           r"missing; run make lib first$"),
+    (LIBS["slow_1p08V_125C"], r"^the slow_1p08V_125C Liberty .*/build/lib/central/exsyl_slow_1p08V_125C\.lib "
+                             r"is missing"),
 ])
 def test_missing_view_file_fails(views, path, message):
     (views / path).unlink()
@@ -286,9 +296,10 @@ def test_missing_build_folder_fails(tmp_path):
 
 
 def test_cell_not_drawn_is_named(views):
-    with pytest.raises(block.BlockError, match=r"^exsyl_inv_6 has no LEF because .*/exsyl_inv_6\.lef is missing; "
-                                               r"exsyl_inv_6 is not drawn yet, the families draw .*exsyl_inv_1"):
-        central_views(views, CENTRAL + ["exsyl_inv_6"])
+    with pytest.raises(block.BlockError, match=r"^exsyl_clkbuf_2 has no LEF because .*/exsyl_clkbuf_2\.lef is "
+                                               r"missing; exsyl_clkbuf_2 is not drawn yet, the families draw "
+                                               r".*exsyl_inv_1"):
+        central_views(views, CENTRAL + ["exsyl_clkbuf_2"])
 
 
 @pytest.mark.parametrize("corner", list(LIBS))
@@ -467,7 +478,7 @@ def test_flow_never_starts_when_a_view_is_missing(monkeypatch, views, tmp_path):
     assert not folder.exists()
 
     # the same build with its views whole does start the stand-in
-    shutil.copy(ROOT / LIBS["typ_1p20V_25C"], views / LIBS["typ_1p20V_25C"])
+    shutil.copy(ROOT / COMMITTED["typ_1p20V_25C"], views / LIBS["typ_1p20V_25C"])
     block.build(CENTRAL_CONFIG, folder, log=open(os.devnull, "w"), root=views, steps=("floorplan",))
     assert [command[-1] for command, _ in flow.calls] == ["floorplan"]
     assert (folder / "floorplan.out").is_file()
@@ -492,8 +503,8 @@ def test_main_reports_a_missing_view_in_one_line(monkeypatch, tmp_path):
     assert block.main(["build", str(CASES / "block_not_drawn.toml"), "--out", str(tmp_path / "block")], log=log) == 1
     lines = log.getvalue().splitlines()
     assert len(lines) == 1
-    assert re.fullmatch(r"block: exsyl_inv_6 has no LEF because .*/lef/exsyl_inv_6\.lef is missing; "
-                        r"exsyl_inv_6 is not drawn yet, the families draw .*", lines[0])
+    assert re.fullmatch(r"block: exsyl_clkbuf_2 has no LEF because .*/lef/exsyl_clkbuf_2\.lef is missing; "
+                        r"exsyl_clkbuf_2 is not drawn yet, the families draw .*", lines[0])
     assert flow.calls == []
 
 

@@ -321,7 +321,7 @@ def test_check_times_each_stage_and_runs_it_once(tmp_path):
 @pytest.mark.parametrize("fails, stage", [("python -m exsyl.build", "cells"),
                                           ("signoff extract signoff/kitref.toml", "kitref"),
                                           ("python -m exsyl.block build signoff/central.toml --clock kit", "block"),
-                                          ("signoff sim signoff/central.toml clkbuf_4_balance", "datasheets"),
+                                          ("signoff sim signoff/exsyl.toml clkbuf_4_balance", "datasheets"),
                                           ("python -m sphinx -W --keep-going -q -b html doc build/doc", "docs"),
                                           ("signoff run signoff/kitref.toml", "signoff")])
 def test_check_stops_at_a_failed_stage_with_its_time(tmp_path, fails, stage):

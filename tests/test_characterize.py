@@ -1,4 +1,5 @@
 import io
+import json
 import os
 import re
 import shlex
@@ -13,11 +14,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from exsyl import characterize as c
-from exsyl import families
+from exsyl import families, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CENTRAL = ROOT / "signoff" / "central.toml"
+EXSYL = ROOT / "signoff" / "exsyl.toml"
+LIBRARY = CASES / "characterize_library.toml"
 MEASURES = CASES / "characterize_inv_measures.out"
 WHERE = "exsyl_inv_1 at typ_1p20V_25C, slew 0.0186 ns, load 0.001 pF"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -410,7 +413,7 @@ def test_a_corner_lib_given_as_one_string_is_one_lib():
 @pytest.mark.parametrize("name, step, hint", [
     ("exsyl_inv_1", "make lib", "run make lib first"),
     ("sg13g2_inv_1", "signoff extract signoff/exsyl.toml", "run signoff extract signoff/exsyl.toml first"),
-    ("exsyl_inv_6", "make lib", "exsyl_inv_6 is not drawn yet, the families draw exsyl_buf_6, "),
+    ("exsyl_inv_5", "make lib", "exsyl_inv_5 is not drawn yet, the families draw exsyl_buf_"),
 ])
 def test_a_missing_netlist_names_the_step_that_makes_it(tmp_path, name, step, hint):
     path = tmp_path / f"{name}.spice"
@@ -422,7 +425,7 @@ def test_a_missing_netlist_names_the_step_that_makes_it(tmp_path, name, step, hi
     ("signoff/central.toml", "make lib"),
     (str(CENTRAL), "make lib"),
     ("signoff/kitref.toml", "make kitref"),
-    ("signoff/exsyl.toml", "signoff extract signoff/exsyl.toml"),
+    ("signoff/exsyl.toml", "make lib"),
     ("tests/cases/characterize_one_cell.toml", "signoff extract tests/cases/characterize_one_cell.toml"),
 ])
 def test_the_extraction_step_follows_the_configuration_run(config, step):
@@ -435,8 +438,8 @@ def test_netlists_of_another_folder_name_it_and_the_configuration(tmp_path, conf
 
 
 def test_a_kit_cell_named_for_extraction_follows_the_configuration(tmp_path):
-    assert c.extraction("signoff/exsyl.toml", c.NETLISTS, cells_named=("sg13g2_inv_1",)) == \
-        "signoff extract signoff/exsyl.toml sg13g2_inv_1"
+    assert c.extraction("tests/cases/characterize_one_cell.toml", c.NETLISTS, cells_named=("sg13g2_inv_1",)) == \
+        "signoff extract tests/cases/characterize_one_cell.toml sg13g2_inv_1"
     assert c.extraction("signoff/exsyl.toml", tmp_path, cells_named=("sg13g2_inv_1",)) == \
         f"signoff extract signoff/exsyl.toml sg13g2_inv_1 --to {tmp_path}"
 
@@ -450,7 +453,7 @@ def run_command(tmp_path, config, netlists, *options):
 
 @pytest.mark.parametrize("config, default, step", [
     ("signoff/central.toml", True, "make lib"),
-    ("signoff/exsyl.toml", True, "signoff extract signoff/exsyl.toml"),
+    ("signoff/exsyl.toml", True, "make lib"),
     ("tests/cases/characterize_one_cell.toml", True, "signoff extract tests/cases/characterize_one_cell.toml"),
     ("signoff/central.toml", False, "signoff extract signoff/central.toml --to {netlists}"),
     ("signoff/exsyl.toml", False, "signoff extract signoff/exsyl.toml --to {netlists}"),
@@ -464,8 +467,14 @@ def test_the_command_names_the_extraction_of_the_configuration_run(tmp_path, mon
         monkeypatch.setattr(c, "NETLISTS", netlists)
     code, log = run_command(tmp_path, config, netlists)
     assert code == 1
-    assert log == (f"characterize: exsyl_inv_1: the extracted netlist {netlists / 'exsyl_inv_1.spice'} is missing; "
-                   f"run {step.format(netlists=netlists)} first\n")
+
+    # the configuration's cells not drawn yet are left out first, each on a line of its own
+    name = c.configuration(ROOT / config)["name"]
+    skipped = [f"characterize: skips {cell}, which is not drawn yet (signoff/pending {name}:liberty:{cell}/*)"
+               for cell in c.configuration(ROOT / config)["library"]["cells"] if cell not in families.cells()]
+    assert log.splitlines() == skipped + [
+        f"characterize: exsyl_inv_1: the extracted netlist {netlists / 'exsyl_inv_1.spice'} is missing; "
+        f"run {step.format(netlists=netlists)} first"]
     assert not (tmp_path / "out").exists()
 
 
@@ -833,14 +842,15 @@ def test_two_corners_that_would_write_one_file_are_refused(tmp_path):
                                 f"{tmp_path / 'exsyl_typ_1p20V_25C.lib'}")
 
 
-# committed liberty
+# committed liberty, which signoff/exsyl.toml names
 
 CENTRAL_CORNERS = {corner.name: corner for corner in c.corners(c.configuration(CENTRAL))}
+LIBRARY_CORNERS = {corner.name: corner for corner in c.corners(c.configuration(EXSYL))}
 
 
 def committed(corner):
     """{cell: (cell group, output pin group, {table: (slews, loads, values)})} of a corner's committed Liberty."""
-    library = parse_liberty((ROOT / CENTRAL_CORNERS[corner].libs[0]).read_text())
+    library = parse_liberty((ROOT / LIBRARY_CORNERS[corner].libs[0]).read_text())
     found = {}
     for cell in library.get_groups("cell"):
         output, = [pin for pin in cell.get_groups("pin") if pin["direction"] == "output"]
@@ -854,22 +864,29 @@ def committed(corner):
     return found
 
 
-COMMITTED = {corner: committed(corner) for corner in CENTRAL_CORNERS}
+COMMITTED = {corner: committed(corner) for corner in LIBRARY_CORNERS}
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+def test_the_library_rows_name_the_committed_files():
+    assert set(LIBRARY_CORNERS) == set(CENTRAL_CORNERS)
+    for corner in LIBRARY_CORNERS.values():
+        assert corner.libs == (f"lib/{c.liberty_file(corner)}",), corner.name
+
+
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_the_liberty_says_how_it_was_made(corner):
-    first = (ROOT / CENTRAL_CORNERS[corner].libs[0]).read_text().splitlines()[0]
-    assert "generated" in first and "python -m exsyl.characterize signoff/central.toml" in first
+    first = (ROOT / LIBRARY_CORNERS[corner].libs[0]).read_text().splitlines()[0]
+    assert first == ("/* generated by python -m exsyl.characterize signoff/exsyl.toml --also signoff/central.toml; "
+                     "do not edit */")
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
-def test_the_liberty_holds_every_cell(corner):
-    cells = tomllib.loads(CENTRAL.read_text())["library"]["cells"]
-    assert sorted(COMMITTED[corner]) == sorted(cells)
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
+def test_the_liberty_holds_every_drawn_cell(corner):
+    listed = tomllib.loads(EXSYL.read_text())["library"]["cells"]
+    assert sorted(COMMITTED[corner]) == sorted(name for name in listed if name in families.cells())
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_the_liberty_area_is_the_lef_size(corner):
     for name, (cell, _, _) in COMMITTED[corner].items():
         size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", (ROOT / "lef" / f"{name}.lef").read_text(), re.M)
@@ -877,7 +894,7 @@ def test_the_liberty_area_is_the_lef_size(corner):
         assert cell["area"] == pytest.approx(float(size.group(1)) * float(size.group(2)), rel=1e-6), name
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_the_liberty_max_capacitance_is_the_largest_load(corner):
     for name, (_, output, tables) in COMMITTED[corner].items():
         loads = {table[1] for table in tables.values()}
@@ -885,9 +902,9 @@ def test_the_liberty_max_capacitance_is_the_largest_load(corner):
         assert output["max_capacitance"] == max(loads.pop()), name
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_each_table_has_the_size_of_its_template(corner):
-    library = parse_liberty((ROOT / CENTRAL_CORNERS[corner].libs[0]).read_text())
+    library = parse_liberty((ROOT / LIBRARY_CORNERS[corner].libs[0]).read_text())
     templates = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.get_groups(kind):
@@ -919,13 +936,14 @@ def test_tables_of_two_sizes_get_two_templates():
     assert text.count("rise_power (energy_template_1x3)") == 1
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
-def test_only_the_clock_buffer_is_a_clock_cell(corner):
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
+def test_only_the_clock_buffers_are_clock_cells(corner):
+    assert "exsyl_clkbuf_4" in COMMITTED[corner]
     for name, (cell, _, _) in COMMITTED[corner].items():
-        assert (str(cell.get("is_clock_cell")) == "true") == (name == "exsyl_clkbuf_4"), name
+        assert (str(cell.get("is_clock_cell")) == "true") == families.member(name)[0].clock, name
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_the_liberty_pins_are_the_record_pins(corner):
     for name, (cell, output, _) in COMMITTED[corner].items():
         record, _ = families.member(name)
@@ -938,7 +956,7 @@ def test_the_liberty_pins_are_the_record_pins(corner):
         assert whens == sorted([f"!{record.input}", record.input]), name
 
 
-@pytest.mark.parametrize("corner", CENTRAL_CORNERS)
+@pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_the_liberty_indexes_are_the_kit_points_and_the_added_ones(kit, corner):
     kit_slews, base = c.kit_index(kit[corner], "sg13g2_inv_1")
     for name, (_, _, tables) in COMMITTED[corner].items():
@@ -1078,6 +1096,366 @@ def test_named_cells_go_to_build_lib_and_leave_lib_alone(tmp_path, monkeypatch, 
         assert [cell.args[0] for cell in parse_liberty(text).get_groups("cell")] == ["exsyl_inv_1"]
 
 
+# one liberty per configuration
+
+def stub_netlists(folder, names):
+    """Netlists with the record's ports and nothing inside, enough for cells() when no run reads them."""
+    folder.mkdir(exist_ok=True)
+    for name in names:
+        record, _ = families.member(name)
+        (folder / f"{name}.spice").write_text(f".subckt {name} {record.input} {record.output} VDD VSS\n.ends {name}\n")
+    return folder
+
+
+def also_config(folder, name, cells, libs=None, corners=None, extra=""):
+    """A configuration beside the case library with central's corners, or those named, whose rows' lib name
+    files in folder unless libs gives them."""
+    libs = libs or {corner: str(folder / name / f"exsyl_{corner}.lib") for corner in (corners or CENTRAL_CORNERS)}
+    rows = ""
+    for corner, lib in libs.items():
+        known = CENTRAL_CORNERS[corner]
+        rows += (f'\n[[corner]]\nname = "{corner}"\nprocess = "{known.process}"\nvdd = {known.vdd}\n'
+                 f'temp = {known.temp}\nlib = ["{lib}"]\n')
+    path = folder / f"{name}.toml"
+    path.write_text(f'name = "{name}"\n{extra}\n[library]\ncells = {json.dumps(cells)}\nlef = ["lef/{{cell}}.lef"]\n{rows}')
+    return path
+
+
+@pytest.fixture
+def stand_in_runs(tmp_path, monkeypatch):
+    """Every point and leakage run recorded and answered without ngspice, with the case library's pending row."""
+    done = []
+    entry = c.Edges(0.011, 0.022, 0.033, 0.044, 0.001, 0.002, 0.0021, 0.0034, 1e-9, 1e-9)
+
+    def point(runner, cell, corner, at, shape, thresholds):
+        done.append((cell.name, corner.name, at.slew, at.load))
+        return entry
+
+    def leakage(runner, cell, corner):
+        done.append((cell.name, corner.name, "leakage"))
+        return {f"!{cell.input}": 1.0, cell.input: 2.0}
+
+    monkeypatch.setattr(c, "simulate_point", point)
+    monkeypatch.setattr(c, "simulate_leakage", leakage)
+    rows = tmp_path / "pending"
+    rows.write_text("caselib:liberty:exsyl_inv_5/*    no record draws drive 5\n")
+    monkeypatch.setattr(c, "PENDING", rows)
+    stub_netlists(tmp_path / "netlists", ["exsyl_inv_1", "exsyl_inv_3", "exsyl_buf_6", "exsyl_clkbuf_4"])
+    return done
+
+
+def characterise_cases(tmp_path, *options, config=LIBRARY, out=None):
+    log = io.StringIO()
+    code = c.main([str(config), "--netlists", str(tmp_path / "netlists"), "--out", str(out or tmp_path / "out"),
+                   "--folder", str(tmp_path / "runs"), "--workers", "2", *options], log)
+    return code, log.getvalue()
+
+
+def cells_of(path):
+    return [cell.args[0] for cell in parse_liberty(Path(path).read_text()).get_groups("cell")]
+
+
+def test_each_point_runs_once_for_the_union_of_cells(tmp_path, stand_in_runs):
+    first = also_config(tmp_path, "first", ["exsyl_inv_1", "exsyl_buf_6"])
+    second = also_config(tmp_path, "second", ["exsyl_buf_6", "exsyl_inv_3"])
+    code, log = characterise_cases(tmp_path, "--also", str(first), "--also", str(second))
+    assert code == 0, log
+    assert len(stand_in_runs) == len(set(stand_in_runs))
+    ran = {(name, corner) for name, corner, *_ in stand_in_runs}
+    assert ran == {(name, corner) for name in ("exsyl_inv_1", "exsyl_inv_3", "exsyl_buf_6") for corner in CENTRAL_CORNERS}
+
+    # each cell and corner runs its whole grid and one leakage deck, though two configurations share it
+    for name, corner in ran:
+        _, drive = families.member(name)
+        slews, loads = c.indexes(c.Cell(name, (), Path(), "", drive, 1.0, False), corner, c.kit_liberty(corner))
+        runs = [run for run in stand_in_runs if run[:2] == (name, corner)]
+        assert len(runs) == len(slews) * len(loads) + 1, (name, corner)
+
+
+def test_each_liberty_holds_its_own_cells_in_its_own_order(tmp_path, stand_in_runs):
+    first = also_config(tmp_path, "first", ["exsyl_buf_6", "exsyl_inv_1"])
+    second = also_config(tmp_path, "second", ["exsyl_inv_3"], corners=["slow_1p08V_125C"])
+    code, log = characterise_cases(tmp_path, "--also", str(first), "--also", str(second))
+    assert code == 0, log
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*.lib"))
+    assert written == ["first/exsyl_slow_1p08V_125C.lib", "first/exsyl_typ_1p20V_25C.lib",
+                       "out/exsyl_slow_1p08V_125C.lib", "out/exsyl_typ_1p20V_25C.lib",
+                       "second/exsyl_slow_1p08V_125C.lib"]
+    for corner in CENTRAL_CORNERS:
+        library = (tmp_path / "out" / f"exsyl_{corner}.lib").read_text()
+        assert cells_of(tmp_path / "out" / f"exsyl_{corner}.lib") == ["exsyl_inv_1", "exsyl_inv_3", "exsyl_buf_6"]
+        assert cells_of(tmp_path / "first" / f"exsyl_{corner}.lib") == ["exsyl_buf_6", "exsyl_inv_1"]
+
+        # a shared cell is the same text in both files
+        own = (tmp_path / "first" / f"exsyl_{corner}.lib").read_text()
+        for name in ("exsyl_buf_6", "exsyl_inv_1"):
+            block = re.search(rf"(?ms)^  cell \({name}\) {{$.*?^  }}$", own).group(0)
+            assert block in library, name
+    assert cells_of(tmp_path / "second" / "exsyl_slow_1p08V_125C.lib") == ["exsyl_inv_3"]
+
+
+def test_named_cells_go_to_each_liberty_that_lists_them(tmp_path, stand_in_runs):
+    first = also_config(tmp_path, "first", ["exsyl_buf_6", "exsyl_inv_1"])
+    code, log = characterise_cases(tmp_path, "--also", str(first), "--cells", "exsyl_inv_3", "exsyl_inv_1")
+    assert code == 0, log
+    assert {name for name, *_ in stand_in_runs} == {"exsyl_inv_3", "exsyl_inv_1"}
+    for corner in CENTRAL_CORNERS:
+        assert cells_of(tmp_path / "out" / f"exsyl_{corner}.lib") == ["exsyl_inv_3", "exsyl_inv_1"]
+        assert cells_of(tmp_path / "first" / f"exsyl_{corner}.lib") == ["exsyl_inv_1"]
+
+
+def test_named_cells_that_an_also_configuration_lacks_are_refused(tmp_path, stand_in_runs):
+    first = also_config(tmp_path, "first", ["exsyl_buf_6", "exsyl_inv_1"])
+    code, log = characterise_cases(tmp_path, "--also", str(first), "--cells", "exsyl_inv_3")
+    assert (code, log) == (1, f"characterize: {first} lists none of the cells named\n")
+    assert stand_in_runs == [] and not (tmp_path / "out").exists()
+
+
+def refused(tmp_path, stand_in_runs, *options, config=LIBRARY, out=None):
+    code, log = characterise_cases(tmp_path, *options, config=config, out=out)
+    assert code == 1
+    assert stand_in_runs == [] and not (tmp_path / "runs").exists()
+    assert not list(tmp_path.rglob("*.lib"))
+    assert len(log.splitlines()) == 1, log
+    return log.removeprefix("characterize: ").rstrip("\n")
+
+
+def test_an_also_configuration_with_a_cell_the_first_lacks_is_refused(tmp_path, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1", "exsyl_clkbuf_4"])
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == f"{other} lists exsyl_clkbuf_4, which {LIBRARY} does not"
+
+
+def test_an_also_configuration_with_a_corner_the_first_lacks_is_refused(tmp_path, stand_in_runs):
+    fast = 'process = "ff"\nvdd = 1.32\ntemp = -40\n'
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"])
+    other.write_text(other.read_text() + f'\n[[corner]]\nname = "fast_1p32V_m40C"\n{fast}'
+                                         f'lib = ["{tmp_path}/other/exsyl_fast_1p32V_m40C.lib"]\n')
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == \
+        f"{other} has corner fast_1p32V_m40C, which {LIBRARY} does not"
+
+
+@pytest.mark.parametrize("changed", ['vdd = 1.25', 'temp = 27', 'process = "ff"'])
+def test_an_also_corner_of_other_conditions_is_refused(tmp_path, stand_in_runs, changed):
+    values = {"process": 'process = "tt"', "vdd": "vdd = 1.2", "temp": "temp = 25"}
+    values[changed.split()[0]] = changed
+    row = "\n".join(values.values())
+    other = tmp_path / "other.toml"
+    other.write_text(f'[library]\ncells = ["exsyl_inv_1"]\n\n[[corner]]\nname = "typ_1p20V_25C"\n{row}\n'
+                     f'lib = ["{tmp_path}/other/exsyl_typ_1p20V_25C.lib"]\n')
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == \
+        f"{other}: corner typ_1p20V_25C differs from {LIBRARY}'s in process, vdd or temp"
+
+
+def test_an_also_corner_of_the_same_conditions_passes(tmp_path, stand_in_runs):
+    other = tmp_path / "other.toml"
+    other.write_text(f'[library]\ncells = ["exsyl_inv_1"]\n\n[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\n'
+                     f'vdd = 1.2\ntemp = 25\nlib = ["{tmp_path}/other/exsyl_typ_1p20V_25C.lib"]\n')
+    code, log = characterise_cases(tmp_path, "--also", str(other))
+    assert code == 0, log
+    assert cells_of(tmp_path / "other" / "exsyl_typ_1p20V_25C.lib") == ["exsyl_inv_1"]
+
+
+def test_an_also_configuration_of_another_edge_is_refused(tmp_path, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"], extra="\n[models]\nwaveform = [[0, 0], [0.5, 0.7], [1, 1]]\n")
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == \
+        f"{other}: [models] waveform differs from {LIBRARY}'s, and both take the same runs"
+
+
+@pytest.mark.parametrize("lib", ["lib/exsyl_typ_1p20V_25C.lib", "lib/central/exsyl_typ_1p20V_25C.lib",
+                                 "build/../lib/exsyl_typ_1p20V_25C.lib", str(ROOT / "lib" / "exsyl_typ_1p20V_25C.lib")])
+def test_an_also_row_under_lib_is_refused(tmp_path, stand_in_runs, lib):
+    committed = library_files(ROOT / "lib")
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"], libs={"typ_1p20V_25C": lib})
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == \
+        (f"{other}: corner typ_1p20V_25C names {lib}, in lib/, which holds the committed views and which --also "
+         f"never writes")
+    assert library_files(ROOT / "lib") == committed
+
+
+def test_an_also_row_in_a_folder_named_lib_elsewhere_passes(tmp_path, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"], libs={"typ_1p20V_25C": f"{tmp_path}/lib/typ.lib"})
+    code, log = characterise_cases(tmp_path, "--also", str(other))
+    assert code == 0, log
+    assert cells_of(tmp_path / "lib" / "typ.lib") == ["exsyl_inv_1"]
+
+
+@pytest.mark.parametrize("lib, refused", [("lib/typ.lib", True), ("lib2/typ.lib", False), ("build/lib/typ.lib", False),
+                                          ("lib/../lib2/typ.lib", False), ("lib2/../lib/typ.lib", True)])
+def test_only_the_committed_folder_is_refused(tmp_path, lib, refused):
+    corner = c.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, (lib,))
+    if refused:
+        with pytest.raises(c.CharacterizationError, match=f"^other.toml: corner typ_1p20V_25C names {re.escape(lib)}, in lib/"):
+            c.also_paths([corner], "other.toml", root=tmp_path)
+    else:
+        assert c.also_paths([corner], "other.toml", root=tmp_path) == {"typ_1p20V_25C": tmp_path / lib}
+
+
+def test_an_also_row_without_lib_is_refused(tmp_path, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"])
+    other.write_text(re.sub(r"(?m)^lib = .*\n", "", other.read_text(), count=1))
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == \
+        f"{other}: corner typ_1p20V_25C must name exactly one lib, not 0"
+
+
+@pytest.mark.parametrize("lib", ["", "build/lib/central/", "build/lib/central/*.lib", "build/lib/central/typ.txt"])
+def test_a_lib_that_is_not_one_liberty_file_is_refused(lib):
+    corner = c.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, (lib,))
+    with pytest.raises(c.CharacterizationError) as error:
+        c.liberty_file(corner)
+    assert str(error.value) == f"corner typ_1p20V_25C names lib {lib!r}, not one .lib file"
+
+
+def test_two_configurations_that_would_write_one_file_are_refused(tmp_path, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"], corners=["typ_1p20V_25C"])
+    assert refused(tmp_path, stand_in_runs, "--also", str(other), out=tmp_path / "other") == \
+        (f"corner typ_1p20V_25C of {LIBRARY} and corner typ_1p20V_25C of {other} both write "
+         f"{tmp_path / 'other' / 'exsyl_typ_1p20V_25C.lib'}")
+    assert refused(tmp_path, stand_in_runs, "--also", str(other), "--also", str(other)) == \
+        (f"corner typ_1p20V_25C of {other} and corner typ_1p20V_25C of {other} both write "
+         f"{tmp_path / 'other' / 'exsyl_typ_1p20V_25C.lib'}")
+
+
+def test_a_folder_that_cannot_be_made_stops_with_one_line(tmp_path, stand_in_runs):
+    (tmp_path / "taken").write_text("a file where the folder should be\n")
+    code, log = characterise_cases(tmp_path, out=tmp_path / "taken")
+    assert code == 1
+    assert log.splitlines()[-1] == (f"characterize: cannot write {tmp_path / 'taken' / 'exsyl_typ_1p20V_25C.lib'}: "
+                                    f"File exists")
+
+
+# cells not drawn yet
+
+def test_a_cell_not_drawn_is_skipped_with_its_pending_row(tmp_path, stand_in_runs):
+    assert families.ours("exsyl_inv_5") and "exsyl_inv_5" not in families.cells()
+    code, log = characterise_cases(tmp_path)
+    assert code == 0, log
+    assert log.splitlines()[0] == (f"characterize: skips exsyl_inv_5, which is not drawn yet "
+                                   f"({c.PENDING} caselib:liberty:exsyl_inv_5/*)")
+    assert "exsyl_inv_5" not in {name for name, *_ in stand_in_runs}
+    for corner in CENTRAL_CORNERS:
+        assert cells_of(tmp_path / "out" / f"exsyl_{corner}.lib") == ["exsyl_inv_1", "exsyl_inv_3", "exsyl_buf_6"]
+
+
+@pytest.mark.parametrize("row, covers", [
+    ("caselib:liberty:exsyl_inv_5/*", True),
+    ("caselib:liberty:*", True),
+    ("caselib:liberty", True),
+    ("*:liberty:exsyl_inv_5/*", True),
+    ("case*:liberty:exsyl_inv_5*", True),
+    ("central:liberty:exsyl_inv_5/*", False),
+    ("caselib:arcs:exsyl_inv_5/*", False),
+    ("caselib:liberty:exsyl_inv_5/typ_1p20V_25C", False),
+    ("caselib:liberty:exsyl_inv_50/*", False),
+    ("caselib2:liberty:exsyl_inv_5/*", False),
+])
+def test_a_row_covers_the_liberty_key_as_signoff_reads_it(row, covers):
+    assert pending.covers(row, "caselib:liberty:exsyl_inv_5/*") is covers
+
+
+@pytest.mark.parametrize("rows", [
+    "",
+    "central:liberty:exsyl_inv_5/*    another configuration's name\n",
+    "caselib:liberty:exsyl_inv_5/typ_1p20V_25C    one corner only\n",
+])
+def test_a_cell_not_drawn_without_its_row_stops(tmp_path, stand_in_runs, rows):
+    c.PENDING.write_text(rows)
+    assert refused(tmp_path, stand_in_runs) == \
+        f"exsyl_inv_5 is not drawn yet, and {c.PENDING} holds no row that covers caselib:liberty:exsyl_inv_5/*"
+
+
+def test_an_also_configuration_needs_a_row_of_its_own_name(tmp_path, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1", "exsyl_inv_5"])
+    assert refused(tmp_path, stand_in_runs, "--also", str(other)) == \
+        f"exsyl_inv_5 is not drawn yet, and {c.PENDING} holds no row that covers other:liberty:exsyl_inv_5/*"
+    c.PENDING.write_text(c.PENDING.read_text() + "other:liberty:exsyl_inv_5/*    no record draws drive 5\n")
+    code, log = characterise_cases(tmp_path, "--also", str(other))
+    assert code == 0, log
+    assert log.splitlines()[:2] == [
+        f"characterize: skips exsyl_inv_5, which is not drawn yet ({c.PENDING} caselib:liberty:exsyl_inv_5/*)",
+        f"characterize: skips exsyl_inv_5, which is not drawn yet ({c.PENDING} other:liberty:exsyl_inv_5/*)"]
+    assert cells_of(tmp_path / "other" / "exsyl_typ_1p20V_25C.lib") == ["exsyl_inv_1"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "{pending} is missing, and a cell not drawn yet is left out only while its row stands there"),
+    ("caselib_liberty    no check in the key\n",
+     "{pending} line 1: 'caselib_liberty' is not a key of the form NAME:CHECK[:ITEM]"),
+    ("caselib:liberty:exsyl_inv_5/*\n", "{pending} line 1: the row caselib:liberty:exsyl_inv_5/* has no reason"),
+])
+def test_a_missing_or_garbled_pending_list_stops(tmp_path, stand_in_runs, text, says):
+    if text is None:
+        c.PENDING.unlink()
+    else:
+        c.PENDING.write_text(text)
+    assert refused(tmp_path, stand_in_runs) == says.format(pending=c.PENDING)
+
+
+def test_a_configuration_of_no_drawn_cell_stops(tmp_path, stand_in_runs):
+    config = also_config(tmp_path, "caselib", ["exsyl_inv_5"])
+    assert refused(tmp_path, stand_in_runs, config=config) == f"{config} lists no cell that is drawn yet"
+
+
+def test_a_kit_cell_is_never_skipped(tmp_path):
+    config = {"name": "kitref", "library": {"cells": ["sg13g2_inv_1", "exsyl_inv_1", "sg13g2_buf_16"]}}
+    assert c.drawn(config, pending_path=tmp_path / "none") == (["sg13g2_inv_1", "exsyl_inv_1", "sg13g2_buf_16"], [])
+
+
+def test_a_named_cell_not_drawn_stops(tmp_path, stand_in_runs):
+    c.PENDING.write_text("caselib:liberty:*    every item\n")
+    says = refused(tmp_path, stand_in_runs, "--cells", "exsyl_inv_1", "exsyl_inv_5")
+    assert says.startswith("exsyl_inv_5 is not drawn yet, the families draw ")
+
+
+def test_a_family_module_that_does_not_import_is_one_line(tmp_path, monkeypatch, stand_in_runs):
+    def broken():
+        raise families.BuildError("family module cells.nokit does not import: SyntaxError: invalid syntax")
+
+    monkeypatch.setattr(families, "records", broken)
+    assert refused(tmp_path, stand_in_runs) == "family module cells.nokit does not import: SyntaxError: invalid syntax"
+
+
+# first line
+
+def test_the_first_line_is_the_same_for_build_lib_and_lib(tmp_path, monkeypatch, stand_in_runs):
+    other = also_config(tmp_path, "other", ["exsyl_inv_1"])
+
+    # lib/ and build/lib of a scratch folder, so that neither of the project's is written
+    monkeypatch.chdir(tmp_path)
+    texts = {}
+    for out in ("build/lib", "lib"):
+        code, log = characterise_cases(tmp_path, "--also", str(other), "--cells", "exsyl_inv_1", out=out)
+        assert code == 0, log
+        texts[out] = {corner: ((tmp_path / out / f"exsyl_{corner}.lib").read_text(),
+                               (tmp_path / "other" / f"exsyl_{corner}.lib").read_text()) for corner in CENTRAL_CORNERS}
+    assert texts["build/lib"] == texts["lib"]
+    for library, own in texts["lib"].values():
+        line = f"/* generated by python -m exsyl.characterize {LIBRARY} --also {other} --cells exsyl_inv_1; do not edit */"
+        assert library.splitlines()[0] == own.splitlines()[0] == line
+
+
+# the real flow's files, after make lib
+
+def test_central_signs_off_its_own_liberty_beside_the_library(tmp_path):
+    central = c.configuration(CENTRAL)
+    libraries = {ROOT / corner.libs[0] for corner in c.corners(central)}
+    assert all(path.parent == ROOT / "build" / "lib" / "central" for path in libraries), libraries
+    missing = [str(path) for path in sorted(libraries) if not path.is_file()]
+    assert not missing, f"{', '.join(missing)} is missing; make lib writes it"
+    for path in libraries:
+        assert cells_of(path) == central["library"]["cells"], path
+
+    # the committed library holds a cell that central does not list, which is what finding R17 failed on
+    assert set(cells_of(ROOT / "lib" / "exsyl_typ_1p20V_25C.lib")) - set(central["library"]["cells"])
+    run = subprocess.run(["signoff", "run", "signoff/central.toml", "--only", "liberty", "--out", str(tmp_path / "signoff")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.strip().splitlines()[-1].startswith("SIGNOFF PARTIAL central "), run.stdout + run.stderr
+    report = json.loads((tmp_path / "signoff" / "report.json").read_text())
+    assert report["checks"]["liberty"]["status"] == "pass", report["checks"]["liberty"]
+    listed = [item for item in report["checks"]["liberty"]["items"] if item["name"].endswith("/listed")]
+    assert len(listed) == len(libraries) and all(item["status"] == "pass" for item in listed), listed
+
+
 # one real run
 
 def test_one_point_runs_in_ngspice_with_an_empty_home(tmp_path, monkeypatch, extracted):
@@ -1117,7 +1495,7 @@ def midpoints(corner):
     return [(corner, slew, load) for slew, load in points]
 
 
-MIDPOINTS = [point for corner in CENTRAL_CORNERS for point in midpoints(corner)]
+MIDPOINTS = [point for corner in LIBRARY_CORNERS for point in midpoints(corner)]
 
 
 def bilinear(slews, loads, rows, slew, load):

@@ -334,8 +334,7 @@ def test_a_period_whose_half_lets_the_tree_settle_gives_the_figures_of_a_long_on
 @pytest.mark.parametrize("master, says", [
     ("exsyl_clkbuf_4", "run signoff extract signoff/central.toml first"),
     ("sg13g2_buf_4", "run signoff extract signoff/kitref.toml first"),
-    ("exsyl_clkbuf_8", "exsyl_clkbuf_8 is not drawn yet, the families draw exsyl_buf_6, exsyl_clkbuf_4, exsyl_inv_1, "
-                       "exsyl_inv_3"),
+    ("exsyl_clkbuf_8", f"exsyl_clkbuf_8 is not drawn yet, the families draw {', '.join(sorted(families.cells()))}"),
 ])
 def test_a_missing_buffer_netlist_names_the_step_that_writes_it(tmp_path, master, says):
     with pytest.raises(t.ClockTreeError) as error:
@@ -357,8 +356,7 @@ def test_a_buffer_netlist_whose_ports_are_not_the_record_pins_fails(tmp_path):
 
 @pytest.mark.parametrize("cell, says", [
     ("exsyl_buf_6", "; run make views first"),
-    ("exsyl_clkbuf_8", "; exsyl_clkbuf_8 is not drawn yet, the families draw exsyl_buf_6, exsyl_clkbuf_4, "
-                       "exsyl_inv_1, exsyl_inv_3"),
+    ("exsyl_clkbuf_8", f"; exsyl_clkbuf_8 is not drawn yet, the families draw {', '.join(sorted(families.cells()))}"),
     ("sg13g2_nobuf_4", ""),
 ])
 def test_a_cell_missing_from_the_liberty_names_the_step_that_writes_it(cell, says):

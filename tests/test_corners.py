@@ -194,15 +194,15 @@ def test_no_makefile_rule_names_a_corner():
     assert not re.search(r"\b(typ|slow|fast)_\d", text)
 
 
-@pytest.mark.parametrize("target, config, out", [
-    ("lib", "signoff/central.toml", "build/lib"),
-    ("views", "signoff/central.toml", "lib"),
-    ("kitref", "signoff/kitref.toml", "build/kitref"),
+@pytest.mark.parametrize("target, arguments", [
+    ("lib", ["signoff/exsyl.toml", "--also", "signoff/central.toml", "--out", "build/lib"]),
+    ("views", ["signoff/exsyl.toml", "--also", "signoff/central.toml", "--out", "lib"]),
+    ("kitref", ["signoff/kitref.toml", "--out", "build/kitref"]),
 ])
-def test_each_rule_tells_the_characteriser_where_to_write(target, config, out):
+def test_each_rule_tells_the_characteriser_where_to_write(target, arguments):
     runs = [line for line in recipe(target) if "exsyl.characterize" in line]
     assert len(runs) == 1, runs
-    assert runs[0].split()[3:] == [config, "--out", out]
+    assert runs[0].split()[3:] == arguments
 
 
 def test_only_make_views_writes_lib():
@@ -219,12 +219,21 @@ def test_the_verilog_writer_reads_the_folder_its_rule_wrote(target, libs):
     runs = [line for line in recipe(target) if "exsyl.verilog" in line]
     assert len(runs) == 1, runs
     words = runs[0].split()
-    assert words[3] == "signoff/central.toml" and option(runs[0], "--libs") == libs
+    assert words[3] == "signoff/exsyl.toml" and option(runs[0], "--libs") == libs
     assert option(runs[0], "--lib") is None
 
 
-@pytest.mark.parametrize("target, config", [("views", "central.toml"), ("kitref", "kitref.toml")])
+@pytest.mark.parametrize("target, config", [("views", "exsyl.toml"), ("kitref", "kitref.toml")])
 def test_signoff_finds_each_liberty_where_its_rule_writes_it(target, config):
     out = option(next(line for line in recipe(target) if "exsyl.characterize" in line), "--out")
     for row in c.corners(c.configuration(SIGNOFF / config)):
         assert Path(row.libs[0]).parent == Path(out), row
+
+
+# the central set's Liberty goes where its own rows name it, from the --also of make lib and make views
+@pytest.mark.parametrize("target", ["lib", "views"])
+def test_the_central_liberty_is_written_where_its_rows_name_it(target):
+    run = next(line for line in recipe(target) if "exsyl.characterize" in line)
+    assert option(run, "--also") == "signoff/central.toml"
+    for row in c.corners(c.configuration(SIGNOFF / "central.toml")):
+        assert Path(row.libs[0]).parent == Path("build/lib/central"), row

@@ -549,13 +549,27 @@ def test_a_garbled_liberty_cell_stops(scratch):
 def test_a_cell_not_drawn_yet_is_left_with_its_pending_row(scratch):
     config = scratch / "signoff" / "not_drawn.toml"
     text = (scratch / "signoff" / "central.toml").read_text()
-    config.write_text(re.sub(r"(?m)^cells = .*$", 'cells = ["exsyl_inv_6", "exsyl_inv_1"]', text))
+    config.write_text(re.sub(r"(?m)^cells = .*$", 'cells = ["exsyl_clkbuf_2", "exsyl_inv_1"]', text))
     log = io.StringIO()
     names = d.run("signoff/not_drawn.toml", out=scratch / "out", root=scratch, log=log,
                   upset=scratch / "build" / "upset" / "central" / "upset.csv")
     assert names == ["exsyl_inv_1"]
-    assert "exsyl_inv_6 is not drawn yet; its row library:view:datasheet:exsyl_inv_6 stays pending" in log.getvalue()
+    assert ("exsyl_clkbuf_2 is not drawn yet; its row library:view:datasheet:exsyl_clkbuf_2 stays pending"
+            in log.getvalue())
     assert sorted(path.name for path in (scratch / "out").iterdir()) == ["exsyl_inv_1.pdf", "exsyl_inv_1.rst"]
+
+
+def test_a_cell_not_drawn_yet_without_its_pending_row_stops(scratch):
+    config = scratch / "signoff" / "not_drawn.toml"
+    text = (scratch / "signoff" / "central.toml").read_text()
+    config.write_text(re.sub(r"(?m)^cells = .*$", 'cells = ["exsyl_clkbuf_2", "exsyl_inv_1"]', text))
+    rows = scratch / "signoff" / "pending"
+    rows.write_text("".join(line for line in rows.read_text().splitlines(True)
+                            if not line.startswith("library:view:datasheet:exsyl_clkbuf_2 ")))
+    with pytest.raises(d.DatasheetError, match="exsyl_clkbuf_2 is not drawn yet, and .* holds no row that covers "
+                                               "library:view:datasheet:exsyl_clkbuf_2"):
+        d.run("signoff/not_drawn.toml", out=scratch / "out", root=scratch, log=io.StringIO(),
+              upset=scratch / "build" / "upset" / "central" / "upset.csv")
 
 
 def test_a_named_cell_outside_the_configuration_stops(scratch):

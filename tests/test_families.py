@@ -306,8 +306,8 @@ def test_the_recipe_adds_exsyl_inv_2_through_its_liberty(tmp_path):
     # the record's entry, the schematic and the configuration
     source = copy / "cells" / "inv.py"
     text = source.read_text()
-    assert "drives={1: (1,), 3: (2, 4)}," in text
-    source.write_text(text.replace("drives={1: (1,), 3: (2, 4)},", "drives={1: (1,), 2: (2,), 3: (2, 4)},"))
+    assert "drives={1: (1,), 3: (2, 4)," in text
+    source.write_text(text.replace("drives={1: (1,), 3: (2, 4),", "drives={1: (1,), 2: (2,), 3: (2, 4),"))
     shutil.copy(CASES / "recipe_exsyl_inv_2.cdl", copy / "cdl" / "exsyl_inv_2.cdl")
     config = copy / "signoff" / "exsyl.toml"
     config.write_text(config.read_text().replace('cells = ["exsyl_inv_1", ', 'cells = ["exsyl_inv_1", "exsyl_inv_2", ', 1))

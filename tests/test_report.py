@@ -15,8 +15,13 @@ from exsyl import report as r
 from exsyl.stick import Stick
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATION = ROOT / "signoff" / "central.toml"
+CONFIGURATION = ROOT / "signoff" / "exsyl.toml"
 CORNERS = [row["name"] for row in characterize.configuration(CONFIGURATION)["corner"]]
+
+# the inverter drives of the library, from the record
+INVERTER = next(record for record in families.records() if record.prefix == "exsyl_inv")
+INVERTERS = [INVERTER.name(drive) for drive in sorted(INVERTER.drives)]
+INVERTER_DRIVES = ", ".join(str(drive) for drive in sorted(INVERTER.drives))
 
 
 def kit_root():
@@ -184,7 +189,7 @@ def test_built_cell_without_table_entry(monkeypatch):
     with pytest.raises(r.ReportError) as raised:
         r.rows()
     assert str(raised.value) == ("exsyl_inv_2: the FAMILY record with prefix exsyl_inv in cells/ lists no kit cells "
-                                 "for drive 2, only for drives 1, 3")
+                                 f"for drive 2, only for drives {INVERTER_DRIVES}")
 
 
 def test_a_cell_of_no_family_names_the_families():
@@ -543,7 +548,7 @@ def test_family_alone_narrows_the_library_report(capsys):
     assert r.main(["area", "--family", "exsyl_inv"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "in library" not in lines[0]
-    assert [text.split()[0] for text in lines if text.startswith("exsyl_")] == ["exsyl_inv_1", "exsyl_inv_3"]
+    assert [text.split()[0] for text in lines if text.startswith("exsyl_")] == INVERTERS
 
 
 LIBRARY_HEAD = HEAD + "  in library"
@@ -755,9 +760,10 @@ def characterisation():
 
 
 def test_the_liberty_of_each_corner_is_its_row_lib():
-    rows = characterize.configuration(CONFIGURATION)["corner"]
-    assert r.liberties("signoff/central.toml") == [(row["name"], ROOT / row["lib"][0]) for row in rows]
-    assert [name for name, _ in r.liberties("signoff/central.toml")] == CORNERS
+    for path in ("signoff/exsyl.toml", "signoff/central.toml"):
+        rows = characterize.configuration(ROOT / path)["corner"]
+        assert r.liberties(path) == [(row["name"], ROOT / row["lib"][0]) for row in rows]
+        assert [name for name, _ in r.liberties(path)] == CORNERS
 
 
 # half a unit of the last printed digit of each column
@@ -787,7 +793,7 @@ def test_characterisation_reads_the_medians_of_the_reference(characterisation):
 
 
 def configuration_with_libs(path, libs):
-    """A copy of signoff/central.toml whose corner rows name the given Liberty files, in the order of its rows."""
+    """A copy of signoff/exsyl.toml whose corner rows name the given Liberty files, in the order of its rows."""
     text = CONFIGURATION.read_text().replace('include = "signoff/', f'include = "{ROOT}/signoff/')
     for corner, lib in zip(CORNERS, libs):
         text = text.replace(f'lib = ["lib/exsyl_{corner}.lib"]', f'lib = ["{lib}"]')
@@ -830,7 +836,7 @@ def test_characterisation_of_a_liberty_without_our_cells_fails(tmp_path, monkeyp
 def test_characterisation_of_a_cell_without_kit_cells_fails(tmp_path, monkeypatch, capsys):
     characterisation_inputs(tmp_path, monkeypatch, lambda text: text.replace("cell (exsyl_inv_3)", "cell (exsyl_inv_2)"))
     assert characterisation_error(capsys) == ("error: exsyl_inv_2: the FAMILY record with prefix exsyl_inv in cells/ "
-                                              "lists no kit cells for drive 2, only for drives 1, 3")
+                                              f"lists no kit cells for drive 2, only for drives {INVERTER_DRIVES}")
 
 
 def test_characterisation_reads_the_liberty_that_the_row_names(tmp_path, monkeypatch, capsys):
@@ -852,7 +858,7 @@ def test_a_corner_row_with_two_libs_fails(tmp_path, monkeypatch, capsys):
 def test_a_corner_row_without_its_process_fails(tmp_path, monkeypatch, capsys):
     characterisation_inputs(tmp_path, monkeypatch)
     path = Path(r.CONFIGURATION)
-    text = path.read_text().replace(f'include = "{ROOT}/signoff/central.limits.toml"\n', "")
+    text = path.read_text().replace(f'include = "{ROOT}/signoff/exsyl.limits.toml"\n', "")
     path.write_text(text)
     line = characterisation_error(capsys)
     assert line.startswith(f"error: {path}: corner {CORNERS[0]} ") and "process" in line

@@ -4,7 +4,8 @@ from cells import inv
 from exsyl import build, families, tech
 from exsyl.stick import DIFFUSIONS, TIES, Stick, StickError
 
-COMMITTED = ["exsyl_buf_6", "exsyl_clkbuf_4", "exsyl_inv_1", "exsyl_inv_3"]
+# every cell with a committed schematic
+COMMITTED = sorted(path.stem for path in (tech.ROOT / "cdl").glob("*.cdl"))
 
 
 @pytest.fixture(scope="module")
@@ -129,7 +130,7 @@ def test_a_family_that_puts_an_input_on_a_drain_fails_the_build_in_one_line(tmp_
 
 # committed cells
 
-def test_the_families_draw_the_four_committed_cells():
+def test_the_families_draw_every_committed_cell():
     assert sorted(families.cells()) == COMMITTED
 
 

@@ -484,10 +484,22 @@ def test_the_kit_cells_of_the_study_come_from_the_records():
     assert kit == expected
 
 
-def test_a_cell_not_drawn_yet_adds_no_kit_cells():
-    assert "exsyl_inv_6" not in families.cells()
-    assert u.study_cells({"library": {"cells": ["exsyl_inv_6", "exsyl_inv_1"]}}) == (["exsyl_inv_6", "exsyl_inv_1"],
-                                                                                     list(families.kit_cells("exsyl_inv_1")))
+def test_a_cell_not_drawn_yet_is_left_out_while_its_row_stands(tmp_path):
+    assert "exsyl_clkbuf_2" not in families.cells()
+    rows = tmp_path / "pending"
+    rows.write_text("library:study:upset_exsyl_clkbuf_2    not drawn yet\n")
+    log = io.StringIO()
+    found = u.study_cells({"library": {"cells": ["exsyl_clkbuf_2", "exsyl_inv_1"]}}, log, rows)
+    assert found == (["exsyl_inv_1"], list(families.kit_cells("exsyl_inv_1")))
+    assert log.getvalue() == "upset: skips exsyl_clkbuf_2, which is not drawn yet (library:study:upset_exsyl_clkbuf_2)\n"
+
+
+def test_a_cell_not_drawn_yet_without_its_row_stops(tmp_path):
+    rows = tmp_path / "pending"
+    rows.write_text("library:study:upset_exsyl_clkbuf_8    not drawn yet\n")
+    with pytest.raises(u.UpsetError, match="^exsyl_clkbuf_2 is not drawn yet, and .* holds no row that covers "
+                                           "library:study:upset_exsyl_clkbuf_2$"):
+        u.study_cells({"library": {"cells": ["exsyl_clkbuf_2", "exsyl_inv_1"]}}, io.StringIO(), rows)
 
 
 # typical corner
@@ -551,8 +563,8 @@ def test_a_missing_netlist_names_its_step(tmp_path, name):
 @pytest.mark.parametrize("config, name, step", [
     ("signoff/central.toml", "exsyl_inv_1", "make upset"),
     ("signoff/central.toml", "sg13g2_inv_1", "make upset"),
-    ("signoff/exsyl.toml", "exsyl_inv_1", "signoff extract signoff/exsyl.toml"),
-    ("signoff/exsyl.toml", "sg13g2_inv_1", "signoff extract signoff/exsyl.toml sg13g2_inv_1"),
+    ("signoff/exsyl.toml", "exsyl_inv_1", "make upset"),
+    ("signoff/exsyl.toml", "sg13g2_inv_1", "make upset"),
     ("signoff/kitref.toml", "sg13g2_inv_1", "signoff extract signoff/kitref.toml"),
 ])
 def test_the_extraction_step_follows_the_configuration_run(config, name, step):
@@ -573,7 +585,7 @@ def run_command(tmp_path, config, netlists, *options):
 
 @pytest.mark.parametrize("config, default, step", [
     ("signoff/central.toml", True, "make upset"),
-    ("signoff/exsyl.toml", True, "signoff extract signoff/exsyl.toml"),
+    ("signoff/exsyl.toml", True, "make upset"),
     ("tests/cases/characterize_one_cell.toml", True, "signoff extract tests/cases/characterize_one_cell.toml"),
     ("signoff/central.toml", False, "signoff extract signoff/central.toml --to {netlists}"),
 ])
@@ -586,8 +598,10 @@ def test_the_command_names_the_extraction_of_the_configuration_run(tmp_path, mon
         monkeypatch.setattr(c, "NETLISTS", netlists)
     code, log = run_command(tmp_path, config, netlists, "--cells", "exsyl_inv_1")
     assert code == 1
-    assert log == (f"upset: exsyl_inv_1: the extracted netlist {netlists / 'exsyl_inv_1.spice'} is missing; "
-                   f"run {step.format(netlists=netlists)} first\n")
+    *skips, last = log.splitlines()
+    assert all(line.startswith("upset: skips ") for line in skips)
+    assert last == (f"upset: exsyl_inv_1: the extracted netlist {netlists / 'exsyl_inv_1.spice'} is missing; "
+                    f"run {step.format(netlists=netlists)} first")
     assert not (tmp_path / "out").exists()
 
 
@@ -598,8 +612,8 @@ def test_the_command_names_the_kit_load_for_extraction(tmp_path, monkeypatch):
     monkeypatch.setattr(c, "NETLISTS", netlists)
     code, log = run_command(tmp_path, "signoff/exsyl.toml", netlists, "--cells", "exsyl_inv_1")
     assert code == 1
-    assert log == (f"upset: sg13g2_inv_1: the extracted netlist {netlists / 'sg13g2_inv_1.spice'} is missing; "
-                   f"run signoff extract signoff/exsyl.toml sg13g2_inv_1 first\n")
+    assert log.splitlines()[-1] == (f"upset: sg13g2_inv_1: the extracted netlist "
+                                    f"{netlists / 'sg13g2_inv_1.spice'} is missing; run make upset first")
 
 
 @pytest.mark.parametrize("workers", ["1", "2"])
@@ -669,20 +683,21 @@ def test_a_missing_gds_names_make_upset(tmp_path):
 
 
 def test_a_missing_gds_of_a_cell_not_drawn_says_so(tmp_path):
-    assert "exsyl_inv_6" not in families.cells()
-    undrawn = c.Cell("exsyl_inv_6", INVERTER.ports, INVERTER.netlist, "!A", 6, 1.0, False)
+    assert "exsyl_clkbuf_2" not in families.cells()
+    undrawn = c.Cell("exsyl_clkbuf_2", INVERTER.ports, INVERTER.netlist, "A", 2, 1.0, True)
     with pytest.raises(u.UpsetError) as error:
         u.spacing(undrawn, tmp_path, u.strikes(INVERTER))
-    assert str(error.value) == (f"exsyl_inv_6: GDS file {tmp_path / 'exsyl_inv_6.gds'} is missing; "
-                                f"exsyl_inv_6 is not drawn yet, the families draw {drawn()}")
+    assert str(error.value) == (f"exsyl_clkbuf_2: GDS file {tmp_path / 'exsyl_clkbuf_2.gds'} is missing; "
+                                f"exsyl_clkbuf_2 is not drawn yet, the families draw {drawn()}")
 
 
 def test_a_configuration_cell_not_drawn_stops_the_command_with_one_line(tmp_path):
-    assert "exsyl_inv_6" not in families.cells()
+    assert "exsyl_clkbuf_2" not in families.cells()
     config = tmp_path / "undrawn.toml"
-    config.write_text('include = "signoff/central.toml"\n\n[library]\ncells = ["exsyl_inv_6"]\n')
+    config.write_text('include = "signoff/central.toml"\n\n[library]\ncells = ["exsyl_clkbuf_2"]\n')
     log = io.StringIO()
     assert u.main([str(config), "--out", str(tmp_path / "out")], log) == 1
-    assert log.getvalue() == (f"upset: exsyl_inv_6: no LEF of {ROOT / 'lef' / 'exsyl_inv_6.lef'} exists; "
-                              f"exsyl_inv_6 is not drawn yet, the families draw {drawn()}\n")
+    assert log.getvalue() == ("upset: skips exsyl_clkbuf_2, which is not drawn yet "
+                              "(library:study:upset_exsyl_clkbuf_2)\n"
+                              "upset: the configuration lists no cell that is drawn yet\n")
     assert not (tmp_path / "out").exists()

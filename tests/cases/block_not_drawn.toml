@@ -2,7 +2,7 @@
 include = "signoff/central.limits.toml"
 
 [library]
-cells = ["exsyl_inv_6", "exsyl_clkbuf_4"]
+cells = ["exsyl_clkbuf_2", "exsyl_clkbuf_4"]
 layout = "build/gds/{cell}.gds"
 lef = ["lef/{cell}.lef"]
 

@@ -51,6 +51,23 @@ and `make check` printed the stage times below.
 
 doc/upset.rst and doc/block.rst give their figures, the block's from the run of commit 8217058.
 
+## Adding a drive
+
+A new drive of a family is added in the steps below, which exsyl_inv_6, exsyl_inv_12, exsyl_buf_3 and
+exsyl_buf_12 followed. The chapter on writing a cell in the reference manual gives each step in full.
+
+1. `.venv/bin/python -m exsyl.report area --drives N --family PREFIX` prints the drive's area beside the kit's.
+2. The drive goes into `drives` of the family's record in cells/, with the kit drives it is compared with.
+   `.venv/bin/python -m exsyl.build CELL` prints the finger count that each stage settled on.
+3. cdl/CELL.cdl is written by hand from the family's sizing and those finger counts, one line per finger.
+4. The cell goes into `cells` of signoff/exsyl.toml, and of signoff/central.toml if it joins the central set.
+5. `make cells`, a copy of build/lef/CELL.lef into lef/, and
+   `signoff run signoff/exsyl.toml --only drc,abutment,lvs,pex,lef,original` sign off the layout.
+6. `make views` writes lib/ and verilog/ for the library and build/lib/central for the central set.
+7. `make upset` and `make datasheets` give the cell's upset rows and datasheet, committed as
+   doc/upset_table.rst and doc/datasheets/CELL.rst.
+8. The rows of signoff/pending that the cell now passes are removed in the same change.
+
 ## Reference manual
 
 doc/ is the library's reference manual. `make docs` builds it with Sphinx into build/doc/index.html, and a
