@@ -6,7 +6,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from exsyl import block, characterize, families, spef
+from exsyl import block, characterize, decks, families, kit_tables, runs, spef
 from exsyl.families import hint
 
 ROOT = characterize.ROOT
@@ -174,7 +174,7 @@ def read_build(folder):
 
 def pin_group(liberty, cell, pin, where):
     try:
-        text = characterize.kit_cell_text(liberty, cell)
+        text = kit_tables.kit_cell_text(liberty, cell)
     except characterize.CharacterizationError:
         raise ClockTreeError(f"{where} has no cell {cell}") from None
     start = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)\s*{{", text)
@@ -227,7 +227,7 @@ class Libraries:
 
     def thresholds(self):
         try:
-            return characterize.kit_thresholds(self.texts[0][1])
+            return kit_tables.kit_thresholds(self.texts[0][1])
         except characterize.CharacterizationError as error:
             raise ClockTreeError(f"{self.texts[0][0]}: {error}") from None
 
@@ -276,7 +276,7 @@ class Timing:
 
 
 def timing(build, shape, thresholds):
-    times, _ = characterize.edge(shape, build.slew, thresholds)
+    times, _ = decks.edge(shape, build.slew, thresholds)
     rise_at = LEAD - times[0]
     fall_at = rise_at + build.period / 2
     return Timing(rise_at, fall_at, fall_at + build.period / 2)
@@ -298,7 +298,7 @@ def deck(build, corner, libraries, shape, netlists=NETLISTS):
         except characterize.CharacterizationError as error:
             raise ClockTreeError(str(error)) from None
     middle = corner.vdd * thresholds.delay
-    pwl = characterize.source(shape, build.slew, thresholds, plan.rise_at, plan.fall_at, corner.vdd)
+    pwl = decks.source(shape, build.slew, thresholds, plan.rise_at, plan.fall_at, corner.vdd)
     lines = [f"clock tree of counter in {build.name} at {corner.name}",
              f".lib cornerMOSlv.lib {corner.section}",
              f".temp {corner.temp:g}"]
@@ -376,7 +376,7 @@ def spread(delays):
 
 def measured(build, corner, text):
     names = tuple(f"{edge}{index}" for index in range(len(build.tree.flops)) for edge in ("rise", "fall"))
-    values = characterize.parse(text, names + ("supply",), f"{build.name} at {corner.name}")
+    values = decks.parse(text, names + ("supply",), f"{build.name} at {corner.name}")
     found = {"rise": {}, "fall": {}}
     for index, flop in enumerate(build.tree.flops):
         for edge in found:
@@ -394,7 +394,7 @@ def measured(build, corner, text):
 
 
 # no progress lines for a handful of runs
-class Runner(characterize.Runner):
+class Runner(runs.Runner):
     def report(self):
         self.done += 1
 
@@ -407,7 +407,7 @@ def simulate(builds, scenes, shape, folder=FOLDER / "runs", workers=None, log=sy
             libraries = Libraries(scene.corner, build.exsyl_libs[scene.process])
             text = deck(build, scene.corner, libraries, shape)
             jobs.append((build, scene.corner, text))
-    runner = Runner(folder, min(len(jobs), workers or characterize.workers_available()), log)
+    runner = Runner(folder, min(len(jobs), workers or runs.workers_available()), log)
 
     def run(build, corner, text):
         where = f"{build.name} at {corner.name}"
@@ -494,7 +494,7 @@ def main(argv=None, out=sys.stdout, log=sys.stderr):
     parser.add_argument("--config", default="signoff/central.toml", help="configuration that gives the corners")
     parser.add_argument("--straight", action="store_true",
                         help="drive the clock port with a straight ramp, not the configuration's waveform")
-    parser.add_argument("--workers", type=characterize.workers_count, default=None, help="default: the cores this process may use")
+    parser.add_argument("--workers", type=runs.workers_count, default=None, help="default: the cores this process may use")
     arguments = parser.parse_args(argv)
     try:
         config = characterize.configuration(arguments.config)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from exsyl import characterize, families, measure, pending, report, tech
+from exsyl import characterize, families, kit_tables, measure, pending, report, tech
 
 ROOT = tech.ROOT
 COMMAND = "python -m exsyl.datasheet"
@@ -609,7 +609,7 @@ class Kit:
     def liberty(self, corner):
         if corner not in self.libraries:
             try:
-                path = characterize.kit_root() / characterize.KIT / characterize.KIT_LIBERTY.format(corner=corner)
+                path = kit_tables.kit_root() / kit_tables.KIT / kit_tables.KIT_LIBERTY.format(corner=corner)
             except characterize.CharacterizationError as error:
                 raise DatasheetError(str(error)) from None
             self.libraries[corner] = Liberty(path, f"; the kit has no Liberty for corner {corner}")
@@ -754,7 +754,7 @@ def layout_picture(gds, name, folder):
     if not pins:
         raise DatasheetError(f"{name}: {gds} has no pin labels on Metal1.text {PIN_TEXT[0]}/{PIN_TEXT[1]}")
     try:
-        properties = characterize.kit_root() / LAYER_PROPERTIES
+        properties = kit_tables.kit_root() / LAYER_PROPERTIES
     except characterize.CharacterizationError as error:
         raise DatasheetError(f"{name}: {error}") from None
     view = lay.LayoutView()

@@ -5,8 +5,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from exsyl import characterize
-from exsyl.characterize import CharacterizationError, Point
+from exsyl import characterize, decks, kit_tables, runs
+from exsyl.configuration import CharacterizationError
+from exsyl.decks import Point
 
 ROOT = characterize.ROOT
 NETLISTS = characterize.NETLISTS
@@ -29,7 +30,7 @@ class Candidate:
 def driver():
     """The kit cell whose output edge the study takes, read when needed so that a broken cells/kit.py
     stops the command in one line."""
-    return characterize.kit().DRIVER
+    return kit_tables.kit().DRIVER
 
 
 def sampled(times, volts, vdd, rising):
@@ -86,7 +87,7 @@ def driver_edge(runner, corner, load_pf, rising, thresholds, netlists=NETLISTS, 
     """The output edge of the kit inverter, driven by a straight ramp, into a capacitor."""
     cell, = kit_cells({"library": {"cells": [driver()], "lef": []}}, [driver()], netlists, config_path)
     ramp = (0.0, 1.0), (0.0, 1.0)
-    deck, plan = characterize.transient_deck(cell, corner, Point(driver(), corner.name, DRIVER_SLEW, load_pf),
+    deck, plan = decks.transient_deck(cell, corner, Point(driver(), corner.name, DRIVER_SLEW, load_pf),
                                              ramp, thresholds, step=1e-13, record="edge.txt")
     where = f"{driver()} edge into {load_pf:g} pF"
     times, volts = runner.ngspice(deck, where, lambda output, folder: recorded(folder / "edge.txt", where))
@@ -98,15 +99,15 @@ def driver_edge(runner, corner, load_pf, rising, thresholds, netlists=NETLISTS, 
 
 
 def candidates(corner, folder, netlists=NETLISTS, config_path=CONFIG):
-    text = characterize.kit_liberty(corner.name)
-    thresholds = characterize.kit_thresholds(text)
+    text = kit_tables.kit_liberty(corner.name)
+    thresholds = kit_tables.kit_thresholds(text)
     pin_name = characterize.record_of(driver())[0].input
     found_pin = re.search(rf"pin\s*\(\s*{re.escape(pin_name)}\s*\)\s*{{[^}}]*?\bcapacitance\s*:\s*([\d.eE+-]+)",
-                          characterize.kit_cell_text(text, driver()))
+                          kit_tables.kit_cell_text(text, driver()))
     if not found_pin:
         raise CharacterizationError(f"the kit's Liberty gives no capacitance for pin {pin_name} of {driver()}")
     pin = float(found_pin.group(1))
-    runner = characterize.Runner(folder, 1)
+    runner = runs.Runner(folder, 1)
     runner.prepare()
     found = [Candidate("straight ramp", ((0, 0), (1, 1)))]
     for fanout in FANOUTS:
@@ -118,7 +119,7 @@ def candidates(corner, folder, netlists=NETLISTS, config_path=CONFIG):
 
 
 def kit_grid(cell, corner, slews, loads):
-    kit_slews, kit_loads = characterize.kit_index(characterize.kit_liberty(corner.name), cell.name)
+    kit_slews, kit_loads = kit_tables.kit_index(kit_tables.kit_liberty(corner.name), cell.name)
     return [(slew, load) for slew in kit_slews for load in kit_loads]
 
 
@@ -126,9 +127,9 @@ def errors(results):
     """{(cell, corner, table): [percent error of each kit point]}."""
     found = {}
     for result in results:
-        text = characterize.kit_liberty(result.corner.name)
+        text = kit_tables.kit_liberty(result.corner.name)
         for table in TABLES:
-            slews, loads, rows = characterize.kit_table(text, result.cell.name, table)
+            slews, loads, rows = kit_tables.kit_table(text, result.cell.name, table)
             found[(result.cell.name, result.corner.name, table)] = [
                 100 * (getattr(result.grid[(slew, load)], table) - kit) / kit
                 for slew, row in zip(slews, rows) for load, kit in zip(loads, row)]
@@ -138,7 +139,7 @@ def errors(results):
 def study(config_path, folder, workers, log=sys.stderr, netlists=NETLISTS):
     config = characterize.configuration(config_path)
     corner_list = characterize.corners(config, config_path)
-    cells_found = kit_cells(config, characterize.kit().EDGE_CELLS, netlists, config_path)
+    cells_found = kit_cells(config, kit_tables.kit().EDGE_CELLS, netlists, config_path)
     typical = characterize.corner_of(corner_list, characterize.TYPICAL_PROCESS, config_path)
     shapes = candidates(typical, Path(folder) / "driver", netlists, config_path)
     rows = []
@@ -166,11 +167,11 @@ def main(argv=None, out=sys.stdout, log=sys.stderr):
                                      description="Compares input edge shapes by the kit cells' error against the kit's tables.")
     parser.add_argument("config", nargs="?", default=CONFIG)
     parser.add_argument("--folder", default=str(ROOT / "build" / "edge"))
-    parser.add_argument("--workers", type=characterize.workers_count, default=None)
+    parser.add_argument("--workers", type=runs.workers_count, default=None)
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the kit's CELL.spice from make kitref")
     arguments = parser.parse_args(argv)
     try:
-        workers = arguments.workers or characterize.workers_available()
+        workers = arguments.workers or runs.workers_available()
         corner_list, rows = study(arguments.config, arguments.folder, workers, log, Path(arguments.netlists))
     except CharacterizationError as error:
         print(f"edge: {error}", file=log)

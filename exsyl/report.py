@@ -5,7 +5,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from exsyl import characterize, families, layout, measure, tech
+from exsyl import characterize, families, kit_tables, layout, measure, tech
 
 CDL = measure.LIBRARY / "cdl" / "sg13g2_stdcell.cdl"
 CONFIGURATION = "signoff/exsyl.toml"
@@ -404,10 +404,10 @@ def liberty_text(path):
 def liberty_figures(text, cell, load, where):
     """The figures of FIGURES for one cell at SLEW and load, tables interpolated bilinearly."""
     try:
-        body = characterize.kit_cell_text(text, cell)
+        body = kit_tables.kit_cell_text(text, cell)
         found = {}
         for name in (*DELAYS, "rise_power", "fall_power"):
-            slews, loads, rows_found = characterize.kit_table(text, cell, name)
+            slews, loads, rows_found = kit_tables.kit_table(text, cell, name)
             found[name] = bilinear(slews, loads, rows_found, SLEW, load, f"{where}: {cell} {name}")
     except characterize.CharacterizationError as error:
         raise ReportError(f"{where}: {error}") from None

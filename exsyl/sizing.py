@@ -9,8 +9,9 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from exsyl import families
-from exsyl.characterize import CharacterizationError, Corner, workers_available, workers_count
-from exsyl.characterize import parse as parse_measures
+from exsyl.configuration import CharacterizationError, Corner
+from exsyl.decks import parse as parse_measures
+from exsyl.runs import workers_available, workers_count
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"

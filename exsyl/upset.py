@@ -6,9 +6,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from exsyl import characterize, drains, families, pending, report
+from exsyl import characterize, decks, drains, families, pending, report, runs
 from exsyl.families import hint
-from exsyl.characterize import CharacterizationError
+from exsyl.configuration import CharacterizationError
 
 ROOT = characterize.ROOT
 
@@ -175,7 +175,7 @@ def deck(strike, corner, load, charge):
     vdd = corner.vdd
     node = probe(strike)
     extreme = "max" if strike.node_high else "min"
-    lines = [characterize.header(strike.cell, corner)]
+    lines = [decks.header(strike.cell, corner)]
     if load.netlist.resolve() != strike.cell.netlist.resolve():
         lines.append(f".include {load.netlist.resolve()}")
     lines += [f"Va a 0 {input_level(strike, vdd):g}",
@@ -237,12 +237,12 @@ def search_strike(runner, strike, corner, load):
     def upsets_at(charge):
         where = f"{strike.where}, {charge * 1e15:.4g} fC"
         return runner.ngspice(deck(strike, corner, load, charge), where,
-                              lambda text, folder: upsets(strike, corner.vdd, characterize.parse(text, MEASURES, where), where))
+                              lambda text, folder: upsets(strike, corner.vdd, decks.parse(text, MEASURES, where), where))
 
     return search(upsets_at, START * strike.cell.drive, strike.where)
 
 
-class Runner(characterize.Runner):
+class Runner(runs.Runner):
     """The characteriser's pool, with progress in nodes searched and ngspice runs."""
 
     def __init__(self, folder, workers, log=sys.stderr):
@@ -505,14 +505,14 @@ def hand(folder, log=sys.stderr):
 
 
 def hand_deck(folder):
-    runner = characterize.Runner(folder, 1)
+    runner = runs.Runner(folder, 1)
     runner.prepare()
     run_folder = runner.run_folder()
-    run = characterize.run_deck(HAND_DECK, run_folder, "the hand deck")
+    run = runs.run_deck(HAND_DECK, run_folder, "the hand deck")
     if run.returncode != 0:
         raise UpsetError(f"the hand deck: ngspice exited with {run.returncode}, see {run_folder}/run.out")
     try:
-        return characterize.parse(run.stdout, (HAND_NAME,), "the hand deck")[HAND_NAME]
+        return decks.parse(run.stdout, (HAND_NAME,), "the hand deck")[HAND_NAME]
     except CharacterizationError as error:
         raise UpsetError(f"{error}, see {run_folder}/run.out") from None
 
@@ -540,7 +540,7 @@ def main(argv=None, log=sys.stderr):
     parser.add_argument("--gds", default="build/gds", help="folder of our CELL.gds")
     parser.add_argument("--out", help="folder for upset.csv and upset_table.rst, default build/upset/NAME")
     parser.add_argument("--folder", help="run folders, default build/upset/NAME/runs")
-    parser.add_argument("--workers", type=characterize.workers_count, default=None,
+    parser.add_argument("--workers", type=runs.workers_count, default=None,
                         help="default: the cores this process may use")
     arguments = parser.parse_args(argv)
     netlists = ROOT / arguments.netlists
@@ -557,7 +557,7 @@ def main(argv=None, log=sys.stderr):
         name = characterize.configuration(arguments.config).get("name", Path(arguments.config).stem)
         out = Path(arguments.out or ROOT / "build" / "upset" / name)
         folder = Path(arguments.folder or out / "runs")
-        workers = arguments.workers or characterize.workers_available()
+        workers = arguments.workers or runs.workers_available()
         rows = study(arguments.config, netlists, ROOT / arguments.gds, folder, workers, log, arguments.cells)
         write_csv(rows, out / "upset.csv")
         text = table(rows, f"python -m exsyl.upset {arguments.config}")

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from exsyl import block, characterize, clock_tree, families
+from exsyl import block, block_setup, characterize, clock_tree, families
 from exsyl.families import Family
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -752,7 +752,7 @@ def test_measure_gives_each_scene_the_kit_liberty_of_its_row(monkeypatch, tmp_pa
     folder = built_folder(tmp_path / "central")
     typical, slow = central_scenes()
     other = characterize.Corner("slow_1p35V_125C", "mos_ss", 1.35, 125.0)
-    block.measure(folder, (typical, block.Scene("slow", "ss", "SLOW_LIBS", other)))
+    block.measure(folder, (typical, block_setup.Scene("slow", "ss", "SLOW_LIBS", other)))
     platform = CASES / "fake_flow" / "platforms" / "ihp-sg13g2" / "lib"
     assert environments[0]["TYP_LIBS"] == f"{platform / 'sg13g2_stdcell_typ_1p20V_25C.lib'} a.lib"
     assert environments[0]["SLOW_LIBS"] == f"{platform / 'sg13g2_stdcell_slow_1p35V_125C.lib'} b.lib"

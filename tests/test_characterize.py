@@ -14,7 +14,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from exsyl import characterize as c
-from exsyl import families, pending
+from exsyl import decks, families, kit_tables, liberty_writer, pending, runs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -28,14 +28,14 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 INVERTER = c.Cell("exsyl_inv_1", ("A", "Y", "VDD", "VSS"), Path("exsyl_inv_1.spice"), "!A", 1, 5.4432, False)
 BUFFER = c.Cell("exsyl_buf_6", ("A", "X", "VDD", "VSS"), Path("exsyl_buf_6.spice"), "A", 6, 19.9584, False)
 TYPICAL = c.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, ("lib/exsyl_typ_1p20V_25C.lib",))
-FIRST_POINT = c.Point("exsyl_inv_1", "typ_1p20V_25C", 0.0186, 0.001)
+FIRST_POINT = decks.Point("exsyl_inv_1", "typ_1p20V_25C", 0.0186, 0.001)
 
 # a made-up plan, in seconds, for figures() alone
-PLAN = c.Timing(lead=1e-10, tail=2e-10, rise_at=2e-10, fall_at=5e-9, stop=9e-9, step=1e-12)
+PLAN = decks.Timing(lead=1e-10, tail=2e-10, rise_at=2e-10, fall_at=5e-9, stop=9e-9, step=1e-12)
 
 
 def measures(**changed):
-    values = c.parse(MEASURES.read_text(), c.TRANSIENT, "here")
+    values = decks.parse(MEASURES.read_text(), decks.TRANSIENT, "here")
     values.update(changed)
     return values
 
@@ -47,7 +47,7 @@ def replace_line(text, name, line):
 @pytest.fixture(scope="module")
 def kit():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds ihp-sg13g2"
-    return {name: c.kit_liberty(name) for name in ("typ_1p20V_25C", "slow_1p08V_125C")}
+    return {name: kit_tables.kit_liberty(name) for name in ("typ_1p20V_25C", "slow_1p08V_125C")}
 
 
 @pytest.fixture(scope="module")
@@ -60,18 +60,18 @@ def extracted(tmp_path_factory):
     return folder / "netlists"
 
 
-def run_first_point(tmp_path, thresholds=None, timeout=c.TIMEOUT):
-    runner = c.Runner(tmp_path / "runs", 1, io.StringIO(), timeout)
+def run_first_point(tmp_path, thresholds=None, timeout=runs.TIMEOUT):
+    runner = runs.Runner(tmp_path / "runs", 1, io.StringIO(), timeout)
     shape = c.waveform(c.configuration(CENTRAL))
-    job = (c.simulate_point, (runner, INVERTER, TYPICAL, FIRST_POINT, shape, thresholds or c.Thresholds()))
+    job = (runs.simulate_point, (runner, INVERTER, TYPICAL, FIRST_POINT, shape, thresholds or decks.Thresholds()))
     return runner.run([job])[0]
 
 
 # ngspice output
 
 def test_parse_reads_every_measure():
-    values = c.parse(MEASURES.read_text(), c.TRANSIENT, "here")
-    assert set(values) == set(c.TRANSIENT)
+    values = decks.parse(MEASURES.read_text(), decks.TRANSIENT, "here")
+    assert set(values) == set(decks.TRANSIENT)
     assert values["delay1"] == 1.1e-11
     assert values["supply2"] == -1.9e-14
 
@@ -83,31 +83,31 @@ def test_parse_reads_every_measure():
 def test_a_failed_measure_stops(line):
     text = replace_line(MEASURES.read_text(), "delay1", line)
     with pytest.raises(c.CharacterizationError, match=f"^{WHERE}: measure delay1 found no crossing"):
-        c.parse(text, c.TRANSIENT, WHERE)
+        decks.parse(text, decks.TRANSIENT, WHERE)
 
 
 def test_a_missing_measure_stops():
     text = replace_line(MEASURES.read_text(), "slew2", "")
     with pytest.raises(c.CharacterizationError, match=f"^{WHERE}: ngspice printed no slew2$"):
-        c.parse(text, c.TRANSIENT, WHERE)
+        decks.parse(text, decks.TRANSIENT, WHERE)
 
 
 def test_a_measure_printed_twice_stops():
     text = MEASURES.read_text() + "settled1            =  1.200000e-06\n"
     with pytest.raises(c.CharacterizationError, match=f"^{WHERE}: measure settled1 is printed twice"):
-        c.parse(text, c.TRANSIENT, WHERE)
+        decks.parse(text, decks.TRANSIENT, WHERE)
 
 
 @pytest.mark.parametrize("word", ["1.2.3e-9", "nan", "inf", "1e-9s", "failed"])
 def test_a_garbled_number_stops(word):
     text = replace_line(MEASURES.read_text(), "input2", f"input2              =  {word}")
     with pytest.raises(c.CharacterizationError, match=f"^{WHERE}: measure input2 printed '{re.escape(word)}'"):
-        c.parse(text, c.TRANSIENT, WHERE)
+        decks.parse(text, decks.TRANSIENT, WHERE)
 
 
 def test_empty_output_stops():
     with pytest.raises(c.CharacterizationError, match=f"^{WHERE}: ngspice printed no delay1, slew1, .*settled2$"):
-        c.parse("", c.TRANSIENT, WHERE)
+        decks.parse("", decks.TRANSIENT, WHERE)
 
 
 # levels
@@ -128,15 +128,15 @@ def level_cases():
 def test_an_output_within_one_percent_of_its_rail_passes(vdd, high, offset, passes):
     values = {"settled1": (vdd if high else 0.0) + offset * vdd}
     if passes:
-        c.check_levels(INVERTER, vdd, values, "here", (("settled1", high),))
+        decks.check_levels(INVERTER, vdd, values, "here", (("settled1", high),))
     else:
         with pytest.raises(c.CharacterizationError, match="^here: the output is .* at settled1, not within 1%"):
-            c.check_levels(INVERTER, vdd, values, "here", (("settled1", high),))
+            decks.check_levels(INVERTER, vdd, values, "here", (("settled1", high),))
 
 
 def test_an_output_that_has_not_settled_stops_the_figures():
     with pytest.raises(c.CharacterizationError, match=f"^{WHERE}: the output is 1.18 V at settled2"):
-        c.figures(INVERTER, TYPICAL, FIRST_POINT, measures(settled2=1.18), PLAN, WHERE)
+        decks.figures(INVERTER, TYPICAL, FIRST_POINT, measures(settled2=1.18), PLAN, WHERE)
 
 
 # figures
@@ -144,16 +144,16 @@ def test_an_output_that_has_not_settled_stops_the_figures():
 @pytest.mark.parametrize("name, value", [("slew1", 0.0), ("slew2", -1e-12)])
 def test_a_slew_of_zero_or_below_stops(name, value):
     with pytest.raises(c.CharacterizationError, match=f"^here: measure {name} printed .*not a positive time"):
-        c.figures(INVERTER, TYPICAL, FIRST_POINT, measures(**{name: value}), PLAN, "here")
+        decks.figures(INVERTER, TYPICAL, FIRST_POINT, measures(**{name: value}), PLAN, "here")
 
 
 def test_a_small_positive_slew_passes():
-    edges = c.figures(INVERTER, TYPICAL, FIRST_POINT, measures(slew1=1e-15), PLAN, "here")
+    edges = decks.figures(INVERTER, TYPICAL, FIRST_POINT, measures(slew1=1e-15), PLAN, "here")
     assert edges.fall_transition == pytest.approx(1e-6)
 
 
 def test_figures_map_the_edges_of_an_inverter():
-    edges = c.figures(INVERTER, TYPICAL, FIRST_POINT, measures(), PLAN, "here")
+    edges = decks.figures(INVERTER, TYPICAL, FIRST_POINT, measures(), PLAN, "here")
 
     # the first input edge rises, so an inverter's output falls on it
     assert (edges.cell_fall, edges.cell_rise) == pytest.approx((0.011, 0.022))
@@ -166,8 +166,8 @@ def test_figures_map_the_edges_of_an_inverter():
 
 
 def test_figures_map_the_edges_of_a_buffer():
-    point = c.Point("exsyl_buf_6", "typ_1p20V_25C", 0.0186, 0.001)
-    edges = c.figures(BUFFER, TYPICAL, point, measures(settled1=1.2, settled2=0.0), PLAN, "here")
+    point = decks.Point("exsyl_buf_6", "typ_1p20V_25C", 0.0186, 0.001)
+    edges = decks.figures(BUFFER, TYPICAL, point, measures(settled1=1.2, settled2=0.0), PLAN, "here")
     assert (edges.cell_rise, edges.cell_fall) == pytest.approx((0.011, 0.022))
     assert (edges.rise_transition, edges.fall_transition) == pytest.approx((0.033, 0.044))
     assert (edges.rise_energy, edges.fall_energy) == pytest.approx((0.01248, 0.01368))
@@ -176,9 +176,9 @@ def test_figures_map_the_edges_of_a_buffer():
 
 
 def test_the_energy_is_the_mean_supply_charge_less_the_load():
-    point = c.Point("exsyl_inv_1", "typ_1p20V_25C", 0.0186, 0.02)
+    point = decks.Point("exsyl_inv_1", "typ_1p20V_25C", 0.0186, 0.02)
     values = measures(supply1=-8e-15, ground1=40e-15, supply2=-36e-15, ground2=6e-15)
-    edges = c.figures(INVERTER, TYPICAL, point, values, PLAN, "here")
+    edges = decks.figures(INVERTER, TYPICAL, point, values, PLAN, "here")
 
     # by hand: half C V^2 of 0.02 pF at 1.2 V is 14.4 fJ
     # first edge 1.2 V x (8 + 40) fC / 2 = 28.8 fJ, less 14.4 fJ
@@ -188,24 +188,24 @@ def test_the_energy_is_the_mean_supply_charge_less_the_load():
 
 
 def test_the_leakage_window_is_the_span_the_charge_was_integrated_over(kit):
-    point = c.Point("exsyl_inv_1", "typ_1p20V_25C", 0.0966, 0.0234)
-    thresholds = c.kit_thresholds(kit["typ_1p20V_25C"])
-    deck, plan = c.transient_deck(INVERTER, TYPICAL, point, c.waveform(c.configuration(CENTRAL)), thresholds)
+    point = decks.Point("exsyl_inv_1", "typ_1p20V_25C", 0.0966, 0.0234)
+    thresholds = kit_tables.kit_thresholds(kit["typ_1p20V_25C"])
+    deck, plan = decks.transient_deck(INVERTER, TYPICAL, point, c.waveform(c.configuration(CENTRAL)), thresholds)
     spans = []
     for number in (1, 2):
         start, end = re.search(rf"^\.meas tran supply{number} integ i\(vvdd\) from=(\S+) to=(\S+)$", deck, re.M).groups()
         spans.append(float(end) - float(start))
-    edges = c.figures(INVERTER, TYPICAL, point, measures(), plan, "here")
+    edges = decks.figures(INVERTER, TYPICAL, point, measures(), plan, "here")
     assert edges.fall_window == pytest.approx(spans[0], rel=1e-5)
     assert edges.rise_window == pytest.approx(spans[1], rel=1e-5)
 
 
 def test_the_capacitance_range_takes_the_least_and_greatest_in_either_order():
     def entry(rise, fall):
-        return c.Edges(0.01, 0.01, 0.02, 0.02, 0.001, 0.001, rise, fall, 1e-9, 1e-9)
+        return decks.Edges(0.01, 0.01, 0.02, 0.02, 0.001, 0.001, rise, fall, 1e-9, 1e-9)
     for first, second in ((0.0021, 0.0034), (0.0034, 0.0021)):
         grid = {(0.0186, 0.001): entry(first, second), (0.0186, 0.3): entry(second, first)}
-        result = c.Characterised(INVERTER, TYPICAL, (0.0186,), (0.001, 0.3), grid, {}, c.Thresholds())
+        result = c.Characterised(INVERTER, TYPICAL, (0.0186,), (0.001, 0.3), grid, {}, decks.Thresholds())
         assert result.capacitance_range("rise") == (0.0021, 0.0034)
         assert result.capacitance_range("fall") == (0.0021, 0.0034)
 
@@ -268,7 +268,7 @@ def test_the_first_failure_stops_the_pool(tmp_path):
         finished.append(number)
 
     log = io.StringIO()
-    runner = c.Runner(tmp_path / "runs", 2, log)
+    runner = runs.Runner(tmp_path / "runs", 2, log)
     with pytest.raises(c.CharacterizationError, match="the first job failed"):
         runner.run([(fail, ())] + [(slow, (number,)) for number in range(8)])
     assert len(finished) < 8
@@ -293,7 +293,7 @@ echo "$2" >> {ends}
 """)
 
     def run(workers, decks):
-        runner = c.Runner(tmp_path / "runs", workers, io.StringIO())
+        runner = runs.Runner(tmp_path / "runs", workers, io.StringIO())
 
         def one(deck):
             return runner.ngspice(deck, f"deck {deck}", lambda text, folder: text.strip())
@@ -347,7 +347,7 @@ def test_a_runner_runs_again_after_a_failure(pool, tmp_path):
 
 def test_progress_counts_up_to_every_run(tmp_path):
     log = io.StringIO()
-    runner = c.Runner(tmp_path / "runs", 2, log)
+    runner = runs.Runner(tmp_path / "runs", 2, log)
     results = runner.run([(pow, (2, number)) for number in range(45)])
     assert results == [2 ** number for number in range(45)]
     lines = log.getvalue().splitlines()
@@ -359,7 +359,7 @@ def test_progress_counts_up_to_every_run(tmp_path):
 
 def test_progress_is_printed_while_the_runs_go_on(tmp_path):
     log = io.StringIO()
-    runner = c.Runner(tmp_path / "runs", 2, log)
+    runner = runs.Runner(tmp_path / "runs", 2, log)
 
     def waits_for_the_first():
         for _ in range(500):
@@ -375,7 +375,7 @@ def test_a_slew_derate_other_than_one_is_refused(kit):
     text = re.sub(r"(slew_derate_from_library\s*:\s*)1", r"\g<1>0.5", kit["typ_1p20V_25C"])
     assert "slew_derate_from_library : 0.5" in text
     with pytest.raises(c.CharacterizationError, match="slew_derate_from_library 0.5"):
-        c.kit_thresholds(text)
+        kit_tables.kit_thresholds(text)
 
 
 # configuration
@@ -563,7 +563,7 @@ def test_a_configuration_without_lef_says_so():
 
 
 def test_a_kit_cell_without_lef_takes_the_kit_lef():
-    assert c.lef_paths({"library": {"cells": ["sg13g2_inv_1"]}}, "sg13g2_inv_1") == [c.kit_root() / c.KIT / c.KIT_LEF]
+    assert c.lef_paths({"library": {"cells": ["sg13g2_inv_1"]}}, "sg13g2_inv_1") == [kit_tables.kit_root() / kit_tables.KIT / kit_tables.KIT_LEF]
 
 
 def test_the_command_without_lef_says_so_with_one_line(tmp_path):
@@ -585,7 +585,7 @@ def test_workers_below_one_are_refused(capsys, workers):
 
 
 def test_one_worker_is_taken():
-    assert c.workers_count("1") == 1
+    assert runs.workers_count("1") == 1
 
 
 def test_a_missing_configuration_stops():
@@ -669,8 +669,8 @@ def test_every_configuration_drives_the_same_waveform():
 # indexes
 
 def test_added_slews_keep_the_kit_points_and_add_one_between_the_first_two(kit):
-    slews, _ = c.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
-    found = c.added_slews(slews)
+    slews, _ = kit_tables.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
+    found = kit_tables.added_slews(slews)
     assert set(slews) <= set(found) and len(found) == len(slews) + 1
     added, = set(found) - set(slews)
     assert slews[0] < added < slews[1]
@@ -686,8 +686,8 @@ def geometric_steps(low, high, found):
 
 
 def test_added_loads_put_two_geometric_points_in_the_first_interval_of_drive_1(kit):
-    _, base = c.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
-    found = c.added_loads(base)
+    _, base = kit_tables.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
+    found = kit_tables.added_loads(base)
     assert set(base) <= set(found) and len(found) == len(base) + 2
     inside, ratio = geometric_steps(base[0], base[1], found)
     assert inside == pytest.approx([0.00286, 0.008181], rel=1e-3)
@@ -696,42 +696,42 @@ def test_added_loads_put_two_geometric_points_in_the_first_interval_of_drive_1(k
 
 @pytest.mark.parametrize("drive", [3, 4, 6, 16])
 def test_added_loads_keep_the_kit_points_and_step_at_most_the_first_ratio(kit, drive):
-    _, base = c.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
-    loads = c.drive_loads(drive, base)
-    found = c.added_loads(loads)
+    _, base = kit_tables.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
+    loads = kit_tables.drive_loads(drive, base)
+    found = kit_tables.added_loads(loads)
     assert set(loads) <= set(found)
     inside, ratio = geometric_steps(loads[0], loads[1], found)
     assert len(found) == len(loads) + len(inside) and len(inside) >= 2
-    assert ratio <= c.FIRST_RATIO * 1.001
+    assert ratio <= kit_tables.FIRST_RATIO * 1.001
     assert ratio ** (len(inside) + 1) == pytest.approx(loads[1] / loads[0], rel=1e-3)
     assert list(found) == sorted(found)
 
 
 @pytest.mark.parametrize("span, count", [(9, 2), (27, 2), (27.1, 3), (81, 3), (81.1, 4)])
 def test_the_first_interval_is_split_at_the_first_ratio(span, count):
-    found = c.added_loads((0.001, round(0.001 * span, 7), 0.3))
+    found = kit_tables.added_loads((0.001, round(0.001 * span, 7), 0.3))
     inside, ratio = geometric_steps(0.001, round(0.001 * span, 7), found)
     assert len(inside) == count
-    assert ratio <= c.FIRST_RATIO * 1.001
+    assert ratio <= kit_tables.FIRST_RATIO * 1.001
 
 
 def test_the_drive_rule_keeps_the_first_load_and_scales_the_rest(kit):
-    _, base = c.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
+    _, base = kit_tables.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_1")
     assert base == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-    assert c.drive_loads(1, base) == base
-    assert c.drive_loads(4, base) == pytest.approx((0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2))
+    assert kit_tables.drive_loads(1, base) == base
+    assert kit_tables.drive_loads(4, base) == pytest.approx((0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2))
 
 
 @pytest.mark.parametrize("loads", [(0.001,), (0.0, 0.0234), (0.001, 0.001, 0.039), (0.0234, 0.001, 0.039)],
                          ids=["one-point", "first-zero", "first-twice", "falling"])
 def test_a_load_index_that_does_not_rise_from_above_zero_stops(loads):
     with pytest.raises(c.CharacterizationError, match="a load index needs two rising points at least"):
-        c.added_loads(loads)
+        kit_tables.added_loads(loads)
 
 
 def test_a_one_point_slew_index_stops():
     with pytest.raises(c.CharacterizationError, match="a slew index needs two points at least"):
-        c.added_slews((0.0186,))
+        kit_tables.added_slews((0.0186,))
 
 
 # input edge
@@ -739,20 +739,20 @@ def test_a_one_point_slew_index_stops():
 @pytest.mark.parametrize("slew", [0.0186e-9, 0.0966e-9, 2.5074e-9])
 @pytest.mark.parametrize("shaped", [True, False], ids=["waveform", "ramp"])
 def test_the_edge_takes_the_slew_from_20_to_80_percent(kit, slew, shaped):
-    thresholds = c.kit_thresholds(kit["typ_1p20V_25C"])
+    thresholds = kit_tables.kit_thresholds(kit["typ_1p20V_25C"])
     shape = c.waveform(c.configuration(CENTRAL)) if shaped else c.waveform({"models": {}})
-    times, shares = c.edge(shape, slew, thresholds)
+    times, shares = decks.edge(shape, slew, thresholds)
     lower, middle, upper = np.interp([0.2, 0.5, 0.8], shares, times)
     assert upper - lower == pytest.approx(slew, rel=1e-9)
     assert middle == pytest.approx(0.0, abs=1e-9 * slew)
 
 
 def test_the_falling_edge_is_the_rising_one_turned_over(kit):
-    thresholds = c.kit_thresholds(kit["typ_1p20V_25C"])
+    thresholds = kit_tables.kit_thresholds(kit["typ_1p20V_25C"])
     shape = c.waveform(c.configuration(CENTRAL))
     slew, rise_at, fall_at, vdd = 0.0966e-9, 1e-9, 5e-9, 1.08
-    times, shares = c.edge(shape, slew, thresholds)
-    words = c.source(shape, slew, thresholds, rise_at, fall_at, vdd).split()
+    times, shares = decks.edge(shape, slew, thresholds)
+    words = decks.source(shape, slew, thresholds, rise_at, fall_at, vdd).split()
     points = [(float(time), float(volts)) for time, volts in zip(words[::2], words[1::2])]
     assert len(points) == 1 + 2 * len(times)
     falling = points[1 + len(times):]
@@ -769,30 +769,30 @@ def test_kit_thresholds_refuse_an_output_fall_threshold_of_its_own(kit):
     text = re.sub(r"(output_threshold_pct_fall\s*:\s*)50", r"\g<1>40", kit["typ_1p20V_25C"])
     assert "output_threshold_pct_fall : 40" in text
     with pytest.raises(c.CharacterizationError, match="output_threshold_pct_rise and output_threshold_pct_fall apart"):
-        c.kit_thresholds(text)
+        kit_tables.kit_thresholds(text)
 
 
 def test_kit_thresholds_refuse_an_input_fall_threshold_of_its_own(kit):
     text = re.sub(r"(input_threshold_pct_fall\s*:\s*)50", r"\g<1>40", kit["typ_1p20V_25C"])
     with pytest.raises(c.CharacterizationError, match="input_threshold_pct_rise and input_threshold_pct_fall apart"):
-        c.kit_thresholds(text)
+        kit_tables.kit_thresholds(text)
 
 
 # kit tables
 
 def test_the_kit_index_of_inv_16_follows_the_drive_rule(kit):
     for text in kit.values():
-        slews, loads = c.kit_index(text, "sg13g2_inv_16")
-        _, base = c.kit_index(text, "sg13g2_inv_1")
+        slews, loads = kit_tables.kit_index(text, "sg13g2_inv_16")
+        _, base = kit_tables.kit_index(text, "sg13g2_inv_1")
         assert slews == (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
         assert loads[0] == 0.001
         assert loads[1:] == pytest.approx([16 * load for load in (0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)])
-        assert loads == pytest.approx(c.drive_loads(16, base))
+        assert loads == pytest.approx(kit_tables.drive_loads(16, base))
 
 
 def test_the_kit_table_is_read_whole(kit):
-    slews, loads, rows = c.kit_table(kit["typ_1p20V_25C"], "sg13g2_inv_16", "cell_rise")
-    assert (slews, loads) == c.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_16")
+    slews, loads, rows = kit_tables.kit_table(kit["typ_1p20V_25C"], "sg13g2_inv_16", "cell_rise")
+    assert (slews, loads) == kit_tables.kit_index(kit["typ_1p20V_25C"], "sg13g2_inv_16")
     assert len(rows) == 7 and all(len(row) == 7 for row in rows)
     assert all(0 < value for row in rows for value in row)
     assert all(list(row) == sorted(row) for row in rows)
@@ -800,9 +800,9 @@ def test_the_kit_table_is_read_whole(kit):
 
 def test_a_cell_not_in_the_kit_stops(kit):
     with pytest.raises(c.CharacterizationError, match="has no cell nokit_inv_1"):
-        c.kit_index(kit["typ_1p20V_25C"], "nokit_inv_1")
+        kit_tables.kit_index(kit["typ_1p20V_25C"], "nokit_inv_1")
     with pytest.raises(c.CharacterizationError, match="has no cell nokit_inv_1"):
-        c.kit_table(kit["typ_1p20V_25C"], "nokit_inv_1", "cell_rise")
+        kit_tables.kit_table(kit["typ_1p20V_25C"], "nokit_inv_1", "cell_rise")
 
 
 # cells and paths
@@ -923,12 +923,12 @@ def test_each_table_has_the_size_of_its_template(corner):
 
 
 def test_tables_of_two_sizes_get_two_templates():
-    entry = c.Edges(0.01, 0.01, 0.02, 0.02, 0.001, 0.001, 0.002, 0.002, 1e-9, 1e-9)
+    entry = decks.Edges(0.01, 0.01, 0.02, 0.02, 0.001, 0.001, 0.002, 0.002, 1e-9, 1e-9)
     results = []
     for loads in ((0.001, 0.3), (0.001, 0.01, 0.3)):
         grid = {(0.0186, load): entry for load in loads}
-        results.append(c.Characterised(INVERTER, TYPICAL, (0.0186,), loads, grid, {"A": 1.0}, c.Thresholds()))
-    text = c.liberty("case", "a test", results)
+        results.append(c.Characterised(INVERTER, TYPICAL, (0.0186,), loads, grid, {"A": 1.0}, decks.Thresholds()))
+    text = liberty_writer.liberty("case", "a test", results)
     assert text.count("lu_table_template (delay_template_1x2)") == 1
     assert text.count("lu_table_template (delay_template_1x3)") == 1
     assert text.count("cell_rise (delay_template_1x2)") == 1
@@ -958,10 +958,10 @@ def test_the_liberty_pins_are_the_record_pins(corner):
 
 @pytest.mark.parametrize("corner", LIBRARY_CORNERS)
 def test_the_liberty_indexes_are_the_kit_points_and_the_added_ones(kit, corner):
-    kit_slews, base = c.kit_index(kit[corner], "sg13g2_inv_1")
+    kit_slews, base = kit_tables.kit_index(kit[corner], "sg13g2_inv_1")
     for name, (_, _, tables) in COMMITTED[corner].items():
         _, drive = c.record_of(name)
-        loads = c.drive_loads(drive, base)
+        loads = kit_tables.drive_loads(drive, base)
         for slews_found, loads_found, _ in tables.values():
             assert len(slews_found) == 8 and set(kit_slews) <= set(slews_found), name
             added, = set(slews_found) - set(kit_slews)
@@ -970,7 +970,7 @@ def test_the_liberty_indexes_are_the_kit_points_and_the_added_ones(kit, corner):
             assert loads_found[0] == 0.001, name
             assert set(loads_found) >= set(loads), name
             inside, ratio = geometric_steps(loads[0], loads[1], loads_found)
-            assert len(inside) >= 2 and ratio <= c.FIRST_RATIO * 1.001, name
+            assert len(inside) >= 2 and ratio <= kit_tables.FIRST_RATIO * 1.001, name
             assert len(loads_found) == len(loads) + len(inside), name
 
 
@@ -1020,11 +1020,11 @@ def test_the_ports_are_the_record_pins_and_the_supplies(tmp_path, ports, passes)
 def test_our_load_index_is_the_kit_index_cell_scaled_by_drive(kit):
     text = kit["typ_1p20V_25C"]
     ours = c.Cell("exsyl_inv_3", ("A", "Y", "VDD", "VSS"), Path("exsyl_inv_3.spice"), "!A", 3, 8.0, False)
-    slews, base = c.kit_index(text, families.kit().INDEX)
-    assert c.indexes(ours, "typ_1p20V_25C", text) == (c.added_slews(slews), c.added_loads(c.drive_loads(3, base)))
+    slews, base = kit_tables.kit_index(text, families.kit().INDEX)
+    assert c.indexes(ours, "typ_1p20V_25C", text) == (kit_tables.added_slews(slews), kit_tables.added_loads(kit_tables.drive_loads(3, base)))
     theirs = c.Cell("sg13g2_inv_16", ("Y", "A", "VDD", "VSS"), Path("sg13g2_inv_16.spice"), "!A", 16, 8.0, False)
-    slews, loads = c.kit_index(text, "sg13g2_inv_16")
-    assert c.indexes(theirs, "typ_1p20V_25C", text) == (c.added_slews(slews), c.added_loads(loads))
+    slews, loads = kit_tables.kit_index(text, "sg13g2_inv_16")
+    assert c.indexes(theirs, "typ_1p20V_25C", text) == (kit_tables.added_slews(slews), kit_tables.added_loads(loads))
 
 
 # cells to run
@@ -1125,7 +1125,7 @@ def also_config(folder, name, cells, libs=None, corners=None, extra=""):
 def stand_in_runs(tmp_path, monkeypatch):
     """Every point and leakage run recorded and answered without ngspice, with the case library's pending row."""
     done = []
-    entry = c.Edges(0.011, 0.022, 0.033, 0.044, 0.001, 0.002, 0.0021, 0.0034, 1e-9, 1e-9)
+    entry = decks.Edges(0.011, 0.022, 0.033, 0.044, 0.001, 0.002, 0.0021, 0.0034, 1e-9, 1e-9)
 
     def point(runner, cell, corner, at, shape, thresholds):
         done.append((cell.name, corner.name, at.slew, at.load))
@@ -1167,7 +1167,7 @@ def test_each_point_runs_once_for_the_union_of_cells(tmp_path, stand_in_runs):
     # each cell and corner runs its whole grid and one leakage deck, though two configurations share it
     for name, corner in ran:
         _, drive = families.member(name)
-        slews, loads = c.indexes(c.Cell(name, (), Path(), "", drive, 1.0, False), corner, c.kit_liberty(corner))
+        slews, loads = c.indexes(c.Cell(name, (), Path(), "", drive, 1.0, False), corner, kit_tables.kit_liberty(corner))
         runs = [run for run in stand_in_runs if run[:2] == (name, corner)]
         assert len(runs) == len(slews) * len(loads) + 1, (name, corner)
 
@@ -1515,12 +1515,12 @@ def simulated(kit, extracted, tmp_path_factory):
     config = c.configuration(CENTRAL)
     shape = c.waveform(config)
     cell, = c.cells(config, extracted, ["exsyl_inv_1"], step="make lib")
-    runner = c.Runner(tmp_path_factory.mktemp("midpoints"), c.workers_available(), io.StringIO())
+    runner = runs.Runner(tmp_path_factory.mktemp("midpoints"), runs.workers_available(), io.StringIO())
     jobs = []
     for corner, slew, load in MIDPOINTS:
-        point = c.Point(cell.name, corner, slew, load)
-        thresholds = c.kit_thresholds(kit[corner])
-        jobs.append((c.simulate_point, (runner, cell, CENTRAL_CORNERS[corner], point, shape, thresholds)))
+        point = decks.Point(cell.name, corner, slew, load)
+        thresholds = kit_tables.kit_thresholds(kit[corner])
+        jobs.append((runs.simulate_point, (runner, cell, CENTRAL_CORNERS[corner], point, shape, thresholds)))
     return dict(zip(MIDPOINTS, runner.run(jobs)))
 
 

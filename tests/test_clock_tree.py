@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from exsyl import block, characterize, families, spef
+from exsyl import block, block_setup, characterize, families, spef
 from exsyl import clock_tree as t
 from exsyl.families import Family
 
@@ -288,7 +288,7 @@ def test_a_missing_or_wrong_supply_measure_fails(central, typical, supply, says)
 
 CHAIN = CASES / "clock_tree_chain.spef"
 CORNER = characterize.Corner(TYPICAL, "mos_tt", 1.2, 25.0)
-SCENE = block.Scene("typ", "tt", "TYP_LIBS", CORNER)
+SCENE = block_setup.Scene("typ", "tt", "TYP_LIBS", CORNER)
 STRAIGHT = ((0.0, 1.0), (0.0, 1.0))
 
 

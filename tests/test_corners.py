@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from exsyl import characterize as c
-from exsyl import families, verilog
+from exsyl import families, kit_tables, liberty_writer, runs, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -82,12 +82,12 @@ def test_every_configuration_and_limits_file_has_rows():
 @pytest.mark.parametrize("config, name", CORNER_ROWS, ids=[f"{config}-{name}" for config, name in CORNER_ROWS])
 def test_every_corner_names_a_kit_liberty(config, name):
     assert kit_file(name).is_file(), f"{config}: corner {name} has no kit Liberty {kit_file(name)}"
-    assert c.kit_liberty(name) == kit_file(name).read_text()
+    assert kit_tables.kit_liberty(name) == kit_file(name).read_text()
 
 
 def test_a_corner_the_kit_does_not_have_stops_with_one_line():
     with pytest.raises(c.CharacterizationError) as error:
-        c.kit_liberty(NOKIT)
+        kit_tables.kit_liberty(NOKIT)
     assert str(error.value) == f"the kit has no Liberty for corner {NOKIT} ({kit_file(NOKIT)})"
 
 
@@ -150,9 +150,9 @@ def test_a_third_corner_runs_one_point_in_ngspice(three_corners, tmp_path, monke
 
     # the kit Liberty files read and the decks run, on their way through
     read, decks = [], []
-    kit_liberty, run_deck = c.kit_liberty, c.run_deck
+    kit_liberty, run_deck = kit_tables.kit_liberty, runs.run_deck
     monkeypatch.setattr(c, "kit_liberty", lambda name: read.append(name) or kit_liberty(name))
-    monkeypatch.setattr(c, "run_deck",
+    monkeypatch.setattr(runs, "run_deck",
                         lambda deck, *rest: decks.append(Path(deck).read_text()) or run_deck(deck, *rest))
 
     result, = c.characterise([cell], [fast], c.waveform(config), tmp_path / "runs", 1, io.StringIO(),
@@ -165,15 +165,15 @@ def test_a_third_corner_runs_one_point_in_ngspice(three_corners, tmp_path, monke
 
     # index and thresholds of the kit's fast Liberty
     text = kit_file(FAST).read_text()
-    slews, base = c.kit_index(text, families.kit().INDEX)
-    assert (result.slews, result.loads) == (c.added_slews(slews), c.added_loads(base))
-    assert result.thresholds.header == c.kit_thresholds(text).header
+    slews, base = kit_tables.kit_index(text, families.kit().INDEX)
+    assert (result.slews, result.loads) == (kit_tables.added_slews(slews), kit_tables.added_loads(base))
+    assert result.thresholds.header == kit_tables.kit_thresholds(text).header
     entry = result.grid[(0.0966, 0.0234)]
     assert all(0 < getattr(entry, name) < 1 for name in TABLES)
 
     point = c.Characterised(cell, fast, (0.0966,), (0.0234,), {(0.0966, 0.0234): entry}, result.leakage,
                             result.thresholds)
-    liberty = c.liberty(f"exsyl_{FAST}", "a test", [point])
+    liberty = liberty_writer.liberty(f"exsyl_{FAST}", "a test", [point])
     assert f"  operating_conditions ({FAST}) {{" in liberty
     assert "  nom_voltage : 1.32;" in liberty and "  nom_temperature : -40;" in liberty
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from exsyl import characterize, edge, families
-from exsyl.characterize import CharacterizationError
+from exsyl import characterize, decks, edge, families, kit_tables, runs
+from exsyl.configuration import CharacterizationError
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = characterize.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0)
@@ -127,7 +127,7 @@ def rc_points():
 @pytest.mark.parametrize("rising, expected", [(True, rc_points()), (False, straight_points())])
 def test_the_driver_edge_is_taken_from_its_own_window(tmp_path, rising, expected):
     runner = StandIn(tmp_path)
-    points = edge.driver_edge(runner, TYPICAL, 0.0234, rising, characterize.Thresholds())
+    points = edge.driver_edge(runner, TYPICAL, 0.0234, rising, decks.Thresholds())
     assert [share for _, share in points[1:-1]] == list(edge.LEVELS[1:-1])
     assert (points[0][1], points[-1][1]) == (0, 1)
     assert [time for time, _ in points] == pytest.approx([time for time, _ in expected], abs=2e-3)
@@ -135,7 +135,7 @@ def test_the_driver_edge_is_taken_from_its_own_window(tmp_path, rising, expected
 
 def test_the_driver_deck_drives_the_kit_inverter_with_the_straight_ramp_into_the_load(tmp_path):
     runner = StandIn(tmp_path)
-    edge.driver_edge(runner, TYPICAL, 0.0234, True, characterize.Thresholds())
+    edge.driver_edge(runner, TYPICAL, 0.0234, True, decks.Thresholds())
     deck, = runner.decks
     assert re.search(r"^Xcell .* sg13g2_inv_1$", deck, re.M)
     assert f".include {(ROOT / 'build' / 'extracted' / 'sg13g2_inv_1.spice').resolve()}" in deck
@@ -157,25 +157,25 @@ def test_the_driver_deck_drives_the_kit_inverter_with_the_straight_ramp_into_the
 def test_a_missing_or_garbled_driver_record_fails(tmp_path, text, says):
     runner = StandIn(tmp_path, lambda deck, vdd: text)
     with pytest.raises(CharacterizationError, match=f"^sg13g2_inv_1 edge into 0.0234 pF: {says}"):
-        edge.driver_edge(runner, TYPICAL, 0.0234, True, characterize.Thresholds())
+        edge.driver_edge(runner, TYPICAL, 0.0234, True, decks.Thresholds())
 
 
 def test_a_record_that_stays_on_one_side_of_the_middle_fails(tmp_path):
     runner = StandIn(tmp_path, lambda deck, vdd: " 0.0 1.2\n 1e-12 1.2\n")
     with pytest.raises(CharacterizationError, match="no samples in its window"):
-        edge.driver_edge(runner, TYPICAL, 0.0234, True, characterize.Thresholds())
+        edge.driver_edge(runner, TYPICAL, 0.0234, True, decks.Thresholds())
 
 
 def test_one_ngspice_run_gives_the_committed_waveform(tmp_path):
 
     # signoff/central.toml took its waveform from the rising output of sg13g2_inv_1 into eight of its inputs
     config = characterize.configuration(ROOT / "signoff" / "central.toml")
-    text = characterize.kit_liberty(TYPICAL.name)
+    text = kit_tables.kit_liberty(TYPICAL.name)
     pin = float(re.search(r"pin\s*\(\s*A\s*\)\s*{[^}]*?\bcapacitance\s*:\s*([\d.eE+-]+)",
-                          characterize.kit_cell_text(text, edge.driver()))[1])
-    runner = characterize.Runner(tmp_path / "runs", 1, io.StringIO())
+                          kit_tables.kit_cell_text(text, edge.driver()))[1])
+    runner = runs.Runner(tmp_path / "runs", 1, io.StringIO())
     runner.prepare()
-    points = edge.driver_edge(runner, TYPICAL, 8 * pin, True, characterize.kit_thresholds(text))
+    points = edge.driver_edge(runner, TYPICAL, 8 * pin, True, kit_tables.kit_thresholds(text))
     committed = config["models"]["waveform"]
     assert [share for _, share in points] == [share for _, share in committed]
     assert [time for time, _ in points] == pytest.approx([time for time, _ in committed], abs=2e-3)
@@ -190,7 +190,7 @@ def test_a_missing_driver_netlist_names_its_extraction(tmp_path, monkeypatch, de
     if default:
         monkeypatch.setattr(characterize, "NETLISTS", netlists)
     with pytest.raises(CharacterizationError) as error:
-        edge.driver_edge(StandIn(tmp_path), TYPICAL, 0.0234, True, characterize.Thresholds(), netlists)
+        edge.driver_edge(StandIn(tmp_path), TYPICAL, 0.0234, True, decks.Thresholds(), netlists)
     assert str(error.value) == (f"sg13g2_inv_1: the extracted netlist {netlists / 'sg13g2_inv_1.spice'} "
                                 f"is missing; run {step.format(netlists=netlists)} first")
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from exsyl import families
+from exsyl import decks, families, kit_tables, runs
 from exsyl import characterize as c
 from exsyl import upset as u
 
@@ -51,7 +51,7 @@ def test_the_pulse_written_out_integrates_to_its_charge():
 
 
 def test_the_injected_charge_in_ngspice_is_q_within_one_percent(tmp_path):
-    runner = c.Runner(tmp_path / "runs", 1, io.StringIO())
+    runner = runs.Runner(tmp_path / "runs", 1, io.StringIO())
     deck = "\n".join(["pulse into a resistor",
                       "Rsink node 0 1k",
                       u.pulse("strike", "node", "0", 20e-15),
@@ -59,7 +59,7 @@ def test_the_injected_charge_in_ngspice_is_q_within_one_percent(tmp_path):
                       f".meas tran charge integ v(node) from=0 to={u.STOP:.6g}",
                       ".end"]) + "\n"
     runner.prepare()
-    found = runner.ngspice(deck, "pulse", lambda text, folder: c.parse(text, ("charge",), "pulse"))
+    found = runner.ngspice(deck, "pulse", lambda text, folder: decks.parse(text, ("charge",), "pulse"))
 
     # the current leaves through Rsink, so its charge is the integral of v(node) over 1 kohm
     assert found["charge"] / 1e3 == pytest.approx(20e-15, rel=0.01)
@@ -289,7 +289,7 @@ def test_each_run_folder_has_the_kit_spiceinit_with_one_thread(tmp_path):
     worker.start()
     worker.join()
     assert [folder.name for folder in folders] == ["worker_0", "worker_1"]
-    kit = (c.kit_root() / c.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    kit = (kit_tables.kit_root() / kit_tables.KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     for folder in folders:
         text = (folder / ".spiceinit").read_text()
         assert text.startswith(kit)
@@ -301,7 +301,7 @@ def test_a_failed_run_stops_one_worker_at_once(tmp_path):
     after = []
 
     def fails():
-        runner.ngspice("not a deck\n", "here", lambda text, folder: c.parse(text, ("never",), "here"))
+        runner.ngspice("not a deck\n", "here", lambda text, folder: decks.parse(text, ("never",), "here"))
 
     with pytest.raises(c.CharacterizationError, match="^here: ngspice exited with 1"):
         runner.run([(fails, ()), (after.append, (1,)), (after.append, (2,))])

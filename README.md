@@ -34,20 +34,21 @@ options, is in the commands chapter of the reference manual.
 of signoff/pending is an item that is not met yet, with its reason. While the list holds a row that covers a
 failing item, the verdict of that run is SIGNOFF OPEN, which exits 0, and no release is cut. `.ci/run`
 installs the packages, runs `make check` with an empty HOME, and prints signoff/pending. On two cores
-(`taskset -c 0,1`) the whole of `.ci/run` took 22.8 minutes (1370 s) on commit 6c43b61, on a clean clone,
-and `make check` printed the stage times below.
+(`taskset -c 0,1`) the whole of `.ci/run` took 42.2 minutes (2530 s) on commit 4f082b1, on a clean clone,
+with the eight drawn cells of the library, and `make check` printed the stage times below. The characteriser's
+two stages take two thirds of it.
 
 | Stage | Wall time on two cores (s) |
 |---|---|
-| cells, with the packages of .venv | 24 |
-| lib | 206 |
-| kitref | 745 |
-| upset | 81 |
-| block | 78 |
-| datasheets | 7 |
-| docs | 2 |
-| test | 141 |
-| signoff | 84 |
+| cells, with the packages of .venv | 35 |
+| lib | 825 |
+| kitref | 877 |
+| upset | 225 |
+| block | 107 |
+| datasheets | 19 |
+| docs | 4 |
+| test | 323 |
+| signoff | 112 |
 
 doc/upset.rst and doc/block.rst give their figures, the block's from the run of commit 8217058.
 
