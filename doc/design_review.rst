@@ -300,3 +300,9 @@ Findings of the project
      - ``test_a_diagonal_gap_of_one_net_opens_to_m1_b`` (0.149, 0.178 and 0.181 um apart, in both orders),
        ``test_a_diagonal_gap_that_a_third_shape_bridges_is_no_notch`` and
        ``test_a_corner_inside_a_third_shape_is_no_corner_of_the_net`` in tests/test_compact.py.
+   * - P6
+     - doc/library.rst said that ports follow the kit, whose cells list the output first, so a positional
+       netlist would cross A and Y.
+     - low
+     - The chapter states our port order.
+     - No test. A change to the documents.

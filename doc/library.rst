@@ -8,8 +8,10 @@ the result on the kit's layers. Every built cell is checked for its contact cuts
 characterised in ngspice, placed in a routed block and signed off with ``signoff``.
 
 Drive 1 is the output stage of the kit's inverter, 0.74 um of NMOS and 1.12 um of PMOS with L = 0.13 um.
-Ports follow the kit, with A in, Y or X out, and VDD and VSS on the rails. Every device is sg13_lv_nmos or
-sg13_lv_pmos.
+Port names follow the kit, with A in, Y or X out, and VDD and VSS on the rails. The order does not. Our
+subcircuits list A Y VDD VSS (A X VDD VSS for the buffers) and our Verilog modules list A before Y or X,
+while the kit's cells list the output first. A netlist that connects by position must follow our CDL and
+Verilog. Every device is sg13_lv_nmos or sg13_lv_pmos.
 
 Cells
 -----
