@@ -116,10 +116,10 @@ def test_each_kind_refuses_and_never_starts_signoff(capsys, stand_in, configs):
     code, out, err = gate(capsys, "--pending", EACH_KIND, "--configs", *configs)
     lines = err.splitlines()
     assert code == 1
-    assert lines[0] == f"release: {release.shown(EACH_KIND)} holds 21 rows, and a release needs the list empty"
+    assert lines[0] == f"release: {release.shown(EACH_KIND)} holds 22 rows, and a release needs the list empty"
     assert "exsyl: 11 rows" in lines
-    assert "library: 10 rows" in lines
-    assert lines.index("exsyl: 11 rows") < lines.index("library: 10 rows")
+    assert "library: 11 rows" in lines
+    assert lines.index("exsyl: 11 rows") < lines.index("library: 11 rows")
     for key, _ in release.rows(EACH_KIND):
         assert any(line.split()[0] == key for line in lines[1:])
     assert out == ""
